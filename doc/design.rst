@@ -1,0 +1,417 @@
+madpas_dac2c design
+===================
+
+Switches
+--------
+
+Each top plate has three switches. A lone NMOS pulls it to vss and also does the
+reset, a lone PMOS charges it to vref, and a transmission gate between top_a and top_b
+shares the charge in phi_b. The NMOS gates swing between 0 and vdd. The gates of the
+vref PMOS and of the share PMOS are driven below ground by a capacitively coupled
+shifter, because a plain transmission gate cannot pass 0.75 to 1.0 V at ss_cold
+(finding B2 of the design review of the madpas plan). Every switch PMOS has its n-well
+on vref, so its gate-to-body voltage is vref minus the negative gate level and stays
+within 1.98 V.
+
+Every switch is drawn at the smallest size the rules allow, ten fingers of 0.43 um at
+L = 0.15 um. Even at that size the vss NMOS settles far faster than it needs to. The
+vref and share switches are brought into the settling window by the depth of their
+gate drive, which is set by the coupling capacitor Cg.
+
+Coupled shifter
+~~~~~~~~~~~~~~~
+
+There is one shifter for the share switch and one for each vref switch. Its output
+node G is the gate of the switch PMOS.
+
+======  ==============================================  ====================
+Device  Connections                                     Size
+======  ==============================================  ====================
+Cg      X to G                                          see the size table
+Ch      Y to H                                          2 x 2 um
+Mg      source vref, drain G, gate H, n-well vref       0.42 / 0.15 um
+Mh      source vref, drain H, gate G, n-well vref       0.42 / 0.15 um
+======  ==============================================  ====================
+
+X and Y are the outputs of two small inverters on vdd. While X is high, Y has been low,
+so H sits below ground and Mg holds G at vref, and the switch is off. When X falls, G
+drops by k vdd, where k = Cg / (Cg + load on G), and the switch turns on. Mh is then on
+and holds H at vref. When X rises again, G returns to vref with the charge it left
+with. Mg and Mh only refresh G and H. The negative nodes G and H touch only PMOS gates,
+p+ diffusions inside the vref n-well and MIM plates, never an n+ junction in the
+substrate.
+
+We changed one thing in the proposed circuit. Y is not the inverse of X but the
+inverse of the opposite phase (Y = not phi_a for the share shifter, Y = not phi_b for
+both vref shifters), so Y rises one dead time before X falls and falls one dead time
+after X rises. If Y lags X, Mg is still on while G goes down and drains the charge of
+Cg into vref. With Y = not X arriving 0.2 ns late, the share PMOS gate at ss_cold ends
+at -0.28 V instead of -0.40 V and t_phase / tau of the share gate falls from 11.2 to
+6.6 (see the alternatives below). The price is that the Y inverters of the vref shifters toggle in
+every clock, which costs 0.08 uW at ss_cold.
+
+A few things matter in layout:
+
+- The bottom plates (met3) of Cg and Ch face the inverters, so their own parasitic
+  loads X and Y and not G and H.
+- The share NMOS and PMOS are each drawn as two mirrored halves of five fingers, so
+  both plates see six diffusion regions of each device. The decks model them so.
+- The switch PMOS devices and Mg, Mh sit in an n-well tied to vref, apart from the
+  vdd n-well of the inverters.
+- Cg sets the gate level and with it the settling of the vref and share switches
+  (about one unit of t_phase / tau per 25 mV of gate level at ss_cold). Extra wiring
+  load on G lowers k, so G should be routed short.
+- A finger width of exactly 0.42 um is legal, but ngspice 45 finds no model bin for a
+  10-finger device of W = 4.2 um because W / nf rounds just below the bin edge. Single
+  0.42 um fingers simulate, so the inverters and Mg, Mh keep 0.42 um.
+
+Chosen sizes
+~~~~~~~~~~~~
+
+==============================  ==================================================
+Parameter                       Value
+==============================  ==================================================
+share_n_w, share_n_nf           0.43 um, 10 (L = 0.15 um)
+share_p_w, share_p_nf           0.43 um, 10 (L = 0.15 um)
+vref_p_w, vref_p_nf             0.43 um, 10 (L = 0.15 um)
+vss_n_w, vss_n_nf               0.43 um, 10 (L = 0.15 um)
+Cg of the share shifter         cap_mim_m3_1, 3.25 x 3.25 um
+Cg of each vref shifter         cap_mim_m3_1, 4.2 x 4.2 um
+Ch of every shifter             cap_mim_m3_1, 2 x 2 um
+Mg, Mh                          pfet_01v8, 0.42 / 0.15 um, one finger
+Driver inverters                nfet_01v8 0.42 / 0.15 um, pfet_01v8 0.84 / 0.15 um
+==============================  ==================================================
+
+The same values are in study/sky130/sizes.spice, which the decks read. The NMOS gates
+of the share and vss switches are driven by inverters of the driver size.
+
+How the figures were made
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every figure in this section comes from ``make -C study/sky130``. It runs the decks in
+study/sky130 at the four locked corners, one ngspice thread per run and each run in
+its own folder under build/study/sky130 with seed 1, and writes every table to
+build/study/sky130/tables.md. A full run takes under a minute on three cores.
+
+The models are those of libs.tech/combined/sky130.lib.spice. The transistors come
+from section tt, ss or ff. That library pairs its passive corners with typical
+transistors only (sections hh and ll), so for high or low passives we load the process
+section and replace its resistor and capacitor cards by those of hh or ll. signoff
+builds its corners the same way.
+
+=======  =======  ====  ====  ==================
+Corner   Process  vdd   Temp  Passives
+=======  =======  ====  ====  ==================
+tt       tt       1.80  27    typical
+ss       ss       1.62  125   high (cards of hh)
+ss_cold  ss       1.62  -40   high (cards of hh)
+ff       ff       1.98  -40   low (cards of ll)
+=======  =======  ====  ====  ==================
+
+Plate load
+~~~~~~~~~~
+
+The plate capacitance is 1.2 pF at typical passives, scaled by the ratio that the
+cap_mim_m3_1 model gives for one 7 um unit at the corner. The model moves both the
+area coefficient and the edge term, so the unit grows by 14.5 % at high passives and
+shrinks by 13.3 % at low passives. The switches' own load on a plate comes from an AC
+run on the vss NMOS, the vref PMOS and one side of the share gate, all off, at plate
+voltages of 0, 0.5 and 1.0 V. The largest of the three is used, and wiring adds 20 fF.
+
+.. table:: Plate capacitance (``make -C study/sky130``)
+
+   =======  ==============  ======  =============  ===========  ==============
+   Corner   7 um unit (fF)  C (pF)  Switches (fF)  Wiring (fF)  C + Cload (pF)
+   =======  ==============  ======  =============  ===========  ==============
+   tt       102.25          1.200   24.5           20           1.245
+   ss       117.05          1.374   28.8           20           1.423
+   ss_cold  117.05          1.374   26.0           20           1.420
+   ff       88.60           1.040   21.2           20           1.081
+   =======  ==============  ======  =============  ===========  ==============
+
+On-resistance
+~~~~~~~~~~~~~
+
+Each switch sits between mid + 0.5 mV and mid - 0.5 mV while mid is swept from 0 to
+vref in 5 mV steps, and Ron is 1 mV over the current. The 1 / 2 um gates of rows (i)
+to (iii) are single fingers. Row (i) has its PMOS n-well on vdd as a conventional gate
+would, and every other PMOS has it on vref. Rows (iii) and (iv) use the gate level that
+the chosen shifter holds at the end of its phase at that corner (the worst over all
+clocks of the transient), listed in the second table. Row (i) reproduces the dead
+zone of finding B2.
+
+.. table:: Peak on-resistance and where it peaks (``make -C study/sky130``)
+
+   ===========================================  ====================  ====================  ====================  ====================
+   Switch                                       tt                    ss                    ss_cold               ff
+   ===========================================  ====================  ====================  ====================  ====================
+   (i) 1 / 2 um gate, gates 0 / vdd             12.4 kOhm at 0.960 V  15.4 kOhm at 0.815 V  1.03 MOhm at 0.870 V  3.7 kOhm at 1.000 V
+   (ii) 1 / 2 um gate, PMOS gate at -0.9 V      1.61 kOhm at 0.980 V  2.01 kOhm at 0.810 V  2.25 kOhm at 0.715 V  1.08 kOhm at 1.000 V
+   (iii) 1 / 2 um gate, PMOS gate from shifter  2.24 kOhm at 0.945 V  3.58 kOhm at 0.775 V  9.23 kOhm at 0.700 V  1.27 kOhm at 1.000 V
+   Chosen share gate, shifter                   1.09 kOhm at 0.985 V  1.68 kOhm at 0.840 V  3.16 kOhm at 0.725 V  619 Ohm at 1.000 V
+   Chosen share gate, gates 0 / vdd             2.7 kOhm at 0.970 V   3.74 kOhm at 0.840 V  72.2 kOhm at 0.815 V  1.2 kOhm at 1.000 V
+   (iv) vref PMOS, shifter                      916 kOhm at 0.000 V   681 kOhm at 0.000 V   17.6 GOhm at 0.010 V  767 kOhm at 0.000 V
+   (v) vss NMOS                                 28.8 kOhm at 1.000 V  547 kOhm at 1.000 V   259 MOhm at 1.000 V   1.95 kOhm at 1.000 V
+   ===========================================  ====================  ====================  ====================  ====================
+
+.. table:: PMOS gate level used in rows (iii) and (iv), in V (``make -C study/sky130``)
+
+   =======  ======  ======  =======  ======
+   Shifter  tt      ss      ss_cold  ff
+   =======  ======  ======  =======  ======
+   share    -0.486  -0.369  -0.402   -0.581
+   vref     -0.571  -0.436  -0.459   -0.691
+   =======  ======  ======  =======  ======
+
+The peaks of rows (iv) and (v) are never reached in operation, because one end of
+these switches always sits on its own rail. Their settling is set by the small-signal
+resistance at that rail. The largest chord resistance (rail-to-plate voltage over the
+current, with the plate at the far rail) shows how much slower the first part of a
+full-scale step is.
+
+.. table:: vref and vss switches from their own rail (``make -C study/sky130``)
+
+   =============================  =========  =========  =========  =========
+   Figure                         tt         ss         ss_cold    ff
+   =============================  =========  =========  =========  =========
+   vref PMOS at vref              1.04 kOhm  1.34 kOhm  1.42 kOhm  828 Ohm
+   vref PMOS chord, plate at 0 V  2.13 kOhm  2.79 kOhm  4.05 kOhm  1.58 kOhm
+   vss NMOS at 0 V                225 Ohm    374 Ohm    238 Ohm    155 Ohm
+   vss NMOS chord, plate at vref  584 Ohm    992 Ohm    799 Ohm    385 Ohm
+   =============================  =========  =========  =========  =========
+
+Settling
+~~~~~~~~
+
+We take tau = R_share (C + Cload) / 2 for the share phase and tau = R_charge (C + Cload)
+for the charge phase, with the peak Ron of the share gate and the Ron of the vref and
+vss switches at their rail. The transient runs both plates with every switch, shifter
+and inverter at 20 MHz, with ideal phases of 23 ns at half swing and 2 ns between
+them. Its code pattern gives a full-scale vss step (both plates from vref to 0 in the
+reset), a full-scale charge step (top_a from 0 to vref), a full-scale share step (1 V
+apart, ending at 0.5 V) and a share step that ends at 0.75 V, next to the peak of the
+share gate's Ron. The time constant is fitted between 10 % and 0.1 % of each step.
+
+.. table:: t_phase / tau at 23 ns (``make -C study/sky130``)
+
+   ===============================  ======  =====  =======  ======
+   Switch and source                tt      ss     ss_cold  ff
+   ===============================  ======  =====  =======  ======
+   Share gate, DC, peak Ron         33.91   19.28  10.24    68.80
+   Share gate, transient to 0.75 V  61.58   22.07  11.24    151.31
+   Share gate, transient to 0.5 V   103.84  44.50  44.50    208.91
+   vref PMOS, DC, Ron at vref       17.76   12.09  11.40    25.68
+   vref PMOS, transient 0 to vref   17.54   11.93  11.20    25.46
+   vss NMOS, DC, Ron at 0 V         81.97   43.20  68.00    137.37
+   vss NMOS, transient 1 V to 0     80.74   42.71  66.38    136.14
+   ===============================  ======  =====  =======  ======
+
+The share gate and the vref PMOS lie between 9.5 and 12 at ss_cold, which is the
+worst corner for both. The vss NMOS does not. At its smallest legal size its
+t_phase / tau at ss_cold is 68 (66 from the transient), because its gate sees the
+full vdd and it works from ground. A longer channel would slow it but would add gate
+charge, so we keep the smallest device and leave this switch above the window.
+
+The residual is read just before the switch opens. For a share step it is half of
+top_a - top_b, as the settle bench reads it. The last row is the drift of the held
+plate (at 0 V) while the other plate is charged to vref.
+
+.. table:: Residual at the end of the phase, in LSB of 0.977 mV (``make -C study/sky130``)
+
+   =============================  =======  =======  =======  =======
+   Step                           tt       ss       ss_cold  ff
+   =============================  =======  =======  =======  =======
+   vss, 1 V to 0                  < 0.001  0.002    < 0.001  < 0.001
+   charge, 0 to vref              < 0.001  0.020    0.045    < 0.001
+   share, 1 V apart, to 0.5 V     < 0.001  < 0.001  < 0.001  < 0.001
+   share, 0.5 V apart, to 0.75 V  < 0.001  < 0.001  0.003    < 0.001
+   held plate, other one charged  0.005    0.112    0.002    0.005
+   =============================  =======  =======  =======  =======
+
+Shifters
+~~~~~~~~
+
+The shifter figures come from the same transient. The off level is G just before X
+falls, the lowest level is its minimum in the first 3 ns of the phase, and k is that
+drop over the drop of X. The level at the end of the phase is the worst over all
+clocks of the run. G creeps up during the phase because the gate charge of the switch
+PMOS changes as the plates settle. H during refresh is its level in the opposite
+phase, so the gate drive of Mg is vref minus that level.
+
+.. table:: Coupled shifters with the chosen sizes (``make -C study/sky130``)
+
+   ===============================  ======  ======  =======  ======
+   Shifter and figure               tt      ss      ss_cold  ff
+   ===============================  ======  ======  =======  ======
+   Share, G off level (V)           1.013   1.010   1.008    1.016
+   Share, G lowest (V)              -0.582  -0.455  -0.459   -0.695
+   Share, G at end of phase (V)     -0.486  -0.369  -0.402   -0.581
+   Share, k                         0.833   0.852   0.871    0.807
+   Share, H during refresh (V)      -0.646  -0.500  -0.514   -0.781
+   Share, G fall, 90 to 10 % (ns)   0.06    0.09    0.06     0.05
+   Share, G restore, to 10 mV (ns)  0.15    0.20    0.21     0.13
+   vref, G off level (V)            1.008   1.007   1.005    1.010
+   vref, G lowest (V)               -0.598  -0.459  -0.476   -0.723
+   vref, G at end of phase (V)      -0.571  -0.436  -0.459   -0.691
+   vref, k                          0.887   0.900   0.913    0.869
+   vref, H during refresh (V)       -0.647  -0.500  -0.514   -0.782
+   vref, G fall, 90 to 10 % (ns)    0.06    0.09    0.06     0.05
+   vref, G restore, to 10 mV (ns)   0.16    0.21    0.22     0.14
+   ===============================  ======  ======  =======  ======
+
+The run records ``|Vgs|``, ``|Vgd|`` and ``|Vgb|`` of all 30 transistors from 100 ns on. The
+settled figure takes the samples from 2 ns after each phase edge to 1 ns before the
+next one and is judged at 1 mV. It equals vdd at every corner and is reached by the
+inverters and by the NMOS switches, whose gates swing the full vdd. Mg, Mh and the
+switch PMOS devices, which see the negative level, stay at 1.79 V or below. The figure
+at any time includes the overshoot of the inverter outputs at the edges of the ideal
+input sources, which briefly reaches 2.023 V at ff.
+
+.. table:: Largest gate-oxide voltage, in V (``make -C study/sky130``)
+
+   ==========================================  =========  ==============  ==============  =========
+   Figure                                      tt         ss              ss_cold         ff
+   ==========================================  =========  ==============  ==============  =========
+   Largest, settled                            1.800      1.621           1.621           1.980
+   Device                                      xshare.xn  xgate_share.xn  xgate_share.xn  xshare.xn
+   Largest on Mg, Mh and switch PMOS, settled  1.649      1.502           1.516           1.785
+   Largest at any time                         1.850      1.678           1.698           2.023
+   ==========================================  =========  ==============  ==============  =========
+
+Power is averaged over eight clocks (400 ns) in which the share shifter switches in
+every clock and each vref shifter in two of the eight. The plates' own draw from vref
+is listed for comparison.
+
+.. table:: Average power, in uW (``make -C study/sky130``)
+
+   ===========================  ====  ====  =======  ====
+   Supply                       tt    ss    ss_cold  ff
+   ===========================  ====  ====  =======  ====
+   Share shifter (vdd)          0.39  0.34  0.30     0.46
+   vref shifter of top_a (vdd)  0.20  0.18  0.16     0.23
+   vref shifter of top_b (vdd)  0.20  0.18  0.16     0.23
+   Three shifters (vdd)         0.78  0.69  0.61     0.92
+   NMOS gate inverters (vdd)    0.65  0.54  0.50     0.80
+   Shifter latches (vref)       0.00  0.00  0.00     0.00
+   Plates (vref)                7.27  8.30  8.28     6.33
+   ===========================  ====  ====  =======  ====
+
+Alternatives
+~~~~~~~~~~~~
+
+We ran the same transient with seven other drives of the same switches:
+
+- Cg of 6 x 6 um on every shifter (k about 0.95), to see what a deeper gate level buys.
+- Cg of 2.5 x 2.5 um on every shifter, to see how fast the margin goes.
+- Y = not X, as first proposed, with the two inverters switching together.
+- Y = not X with Y 0.2 ns late, as one more gate delay in the Y path would make it.
+- An ideal source holding the PMOS gates at -0.9 V while on (reference only).
+- Plain gates, with the PMOS gates driven between vdd and 0 by an inverter.
+- The chosen circuits with one finger per share device, which is the
+  share_tenth_width fault.
+
+Where a step did not reach 0.1 % within the phase, the ratio is ln(step / residual)
+instead of the fit. This applies to Y = not X late and to the tenth at ss and ss_cold
+in the share table, and to Cg 2.5 x 2.5 um at ss_cold and to the plain gates in the
+charge table. With plain gates the vref PMOS never charges its plate, so the share
+steps of that run do not start from the intended levels and are left out. Its share
+gate gives 0.45 at ss_cold from the DC Ron (72.2 kOhm peak).
+
+.. table:: Share step to 0.75 V, t_phase / tau and residual in LSB (``make -C study/sky130``)
+
+   ======================  ==============  ==============  ==============  ===============
+   Drive                   tt              ss              ss_cold         ff
+   ======================  ==============  ==============  ==============  ===============
+   Chosen                  61.58, < 0.001  22.07, < 0.001  11.24, 0.003    151.31, < 0.001
+   Cg 6 x 6 um             68.78, < 0.001  26.22, < 0.001  16.60, < 0.001  160.48, < 0.001
+   Cg 2.5 x 2.5 um         55.75, < 0.001  18.91, < 0.001  7.35, 0.104     143.13, < 0.001
+   Y = not X               60.87, < 0.001  22.07, < 0.001  11.29, 0.002    151.31, < 0.001
+   Y = not X, 0.2 ns late  49.96, < 0.001  17.31, < 0.001  6.56, 0.362     126.12, < 0.001
+   Ideal -0.9 V            75.66, < 0.001  34.84, < 0.001  28.63, < 0.001  165.50, < 0.001
+   Share gate at a tenth   6.97, 0.247     2.52, 20.332    1.75, 43.839    17.89, < 0.001
+   ======================  ==============  ==============  ==============  ===============
+
+.. table:: Charge step, t_phase / tau and residual in LSB (``make -C study/sky130``)
+
+   ======================  ==============  ============  ==============  ==============
+   Drive                   tt              ss            ss_cold         ff
+   ======================  ==============  ============  ==============  ==============
+   Chosen                  17.54, < 0.001  11.93, 0.020  11.20, 0.045    25.46, < 0.001
+   Cg 6 x 6 um             19.05, < 0.001  12.95, 0.011  12.43, 0.012    27.58, < 0.001
+   Cg 2.5 x 2.5 um         12.82, 0.007    9.12, 0.274   5.94, 2.699     17.95, < 0.001
+   Y = not X               17.59, < 0.001  11.98, 0.020  11.24, 0.044    25.34, < 0.001
+   Y = not X, 0.2 ns late  15.05, < 0.001  10.66, 0.062  9.90, 0.213     21.44, < 0.001
+   Ideal -0.9 V            21.62, < 0.001  16.45, 0.005  16.97, < 0.001  28.63, < 0.001
+   Share gate at a tenth   17.59, < 0.001  12.01, 0.013  11.22, 0.043    25.46, < 0.001
+   Plain gates             3.48, 31.776    4.19, 15.551  0.33, 737.993   3.00, 51.449
+   ======================  ==============  ============  ==============  ==============
+
+.. table:: PMOS gate at the end of the phase, share / vref, in V (``make -C study/sky130``)
+
+   ======================  ===============  ===============  ===============  ===============
+   Drive                   tt               ss               ss_cold          ff
+   ======================  ===============  ===============  ===============  ===============
+   Chosen                  -0.486 / -0.571  -0.369 / -0.436  -0.402 / -0.459  -0.581 / -0.691
+   Cg 6 x 6 um             -0.687 / -0.676  -0.529 / -0.520  -0.542 / -0.533  -0.835 / -0.824
+   Cg 2.5 x 2.5 um         -0.347 / -0.307  -0.256 / -0.220  -0.305 / -0.270  -0.409 / -0.364
+   Y = not X               -0.487 / -0.573  -0.372 / -0.438  -0.404 / -0.460  -0.577 / -0.690
+   Y = not X, 0.2 ns late  -0.234 / -0.426  -0.209 / -0.335  -0.277 / -0.385  -0.209 / -0.501
+   Ideal -0.9 V            -0.900 / -0.900  -0.900 / -0.900  -0.900 / -0.900  -0.900 / -0.900
+   Share gate at a tenth   -0.704 / -0.571  -0.544 / -0.436  -0.553 / -0.459  -0.857 / -0.691
+   ======================  ===============  ===============  ===============  ===============
+
+.. table:: Largest settled gate-oxide voltage (V) and shifter power from vdd (uW) (``make -C study/sky130``)
+
+   ======================  ============  ============  ============  ============
+   Drive                   tt            ss            ss_cold       ff
+   ======================  ============  ============  ============  ============
+   Chosen                  1.800, 0.78   1.621, 0.69   1.621, 0.61   1.980, 0.92
+   Cg 6 x 6 um             1.800, 0.83   1.621, 0.72   1.620, 0.64   1.981, 0.99
+   Cg 2.5 x 2.5 um         1.800, 0.73   1.621, 0.65   1.621, 0.58   1.980, 0.85
+   Y = not X               1.800, 0.70   1.621, 0.61   1.621, 0.53   1.980, 0.85
+   Y = not X, 0.2 ns late  1.800, 1.11   1.621, 0.84   1.621, 0.71   1.980, 1.45
+   Ideal -0.9 V            1.900, ideal  1.900, ideal  1.900, ideal  1.981, ideal
+   Share gate at a tenth   1.803, 0.63   1.622, 0.56   1.622, 0.50   1.984, 0.75
+   Plain gates             1.804, 0.41   1.623, 0.34   1.623, 0.31   1.984, 0.50
+   ======================  ============  ============  ============  ============
+
+The deeper drive (Cg 6 x 6 um) settles faster than the window allows at ss_cold
+(16.6 for the share gate, 12.4 for the vref PMOS), and the shallower one misses the
+lower edge by far. Between them the share gate moves by about one unit of
+t_phase / tau per 25 mV of gate level. Y = not X works as well as the chosen timing
+when both inverters switch together and costs 0.08 uW less, but 0.2 ns of lag in Y
+takes the share gate out of the window, which is why we keep Y on the opposite phase.
+The tenth-width share gate fails settling at tt, ss and ss_cold and passes at ff
+(17.9), so the fault is caught at three of the four corners. At ff the alternatives
+with a deeper or an ideal gate drive, the plain gates and the tenth read 1 to 4 mV
+above vdd, from plate undershoot at the switch edges.
+
+Open points
+~~~~~~~~~~~
+
+The vss NMOS stays above the window at every corner (68 at ss_cold) at its smallest
+legal size.
+
+At ss (125 C) the off switches leak. With one plate at vref and the held plate at
+0 V, the vref PMOS of the held plate lets in 4.7 nA and the share gate 4.2 nA, so the
+held plate drifts by 0.15 LSB in 23 ns by these DC figures and by 0.11 LSB in the
+transient. The other three corners stay below 0.01 LSB. We did not try longer
+channels, since L = 0.15 um was fixed for this study. The settle and delta benches at
+ss will show whether this matters.
+
+.. table:: Leakage into a held plate, other plate at the opposite rail (``make -C study/sky130``)
+
+   ==========================  =======  =====  =======  =======
+   Held plate and figure       tt       ss     ss_cold  ff
+   ==========================  =======  =====  =======  =======
+   0 V, vref PMOS (nA)         0.0564   4.72   < 0.01   < 0.01
+   0 V, share gate (nA)        0.0507   4.18   < 0.01   < 0.01
+   0 V, drift in 23 ns (LSB)   0.002    0.147  < 0.001  < 0.001
+   vref, vss NMOS (nA)         < 0.01   0.326  < 0.01   < 0.01
+   vref, share gate (nA)       0.0507   4.18   < 0.01   < 0.01
+   vref, drift in 23 ns (LSB)  < 0.001  0.075  < 0.001  < 0.001
+   ==========================  =======  =====  =======  =======
+
+The settled gate-oxide figure equals vdd (1.980 V at ff) on every NMOS driven to vdd,
+which no circuit of the cell avoids. Excursions above it last only for the inverter
+edges.

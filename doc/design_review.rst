@@ -1,0 +1,69 @@
+Design review
+=============
+
+Each row is a fault that was shown in the plan of ``madpas_dac2c`` before design work, with the fix that the architecture now carries and the test or run that covers it. Rows R2.1 and R2.2 come from the second review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - O1 SKY130 mismatch depends on the model set
+     - The older libs.tech/ngspice models give sigma(dC/C) = 2.8 % / sqrt(A / um2) and a 3 sigma delta of about 0.26 %. The plan's 0.04 % holds only for libs.tech/combined, which is the set that signoff simulates.
+     - high
+     - The kit file carries the coefficient of the set that signoff simulates, and every prediction is held against that set. THD at delta_eval with the older set (about -79 dB) is run as a margin study outside CI.
+     - Later issue: a test that reads the coefficient from the model file that signoff loads, the Monte Carlo agreement (``madpas:agree:sigma_sky130``) and the margin study (``madpas:study:mismatch_margin_sky130``).
+   * - O2 and L3 Share-state noise picks up leakage noise
+     - The DC point of the floating pair is set by leakage, with a pole near 1 Hz. Single-ended .noise on top_b at ss and 125 C reads 62 to 72 uV instead of 47.9 uV, depending on where the integral starts, and the recursion then gives 82 to 92 uV for a cell whose real figure is about 64 to 68 uV.
+     - high
+     - The share term is taken from .noise of (top_a - top_b) / 2 and the charge term on the plate tied to vref. The DC point of the share state is set with a noiseless resistor.
+     - Later issue, with the noise bench: a test that the share term does not move when the integral starts at 1 mHz, 1 Hz or 1 kHz, and the agreement with sqrt(kT/C) (``dac2c_sky130:spec:noise*``, ``madpas:agree:noise_sky130``).
+   * - O3, L4, L5 and B3 Settling budget
+     - 23 ns over 2.5 ns is 9.2, below the plan's own 9.5, and leaving the 170 fF of switch and wiring load out of tau brings the real ratio to about 8.3, right at 0.25 LSB. The plan's slow reference, with phases ten times longer, also drifted with leakage (0.27 LSB at the ff and 125 C crossing), and the SKY130 high capacitance corner of a 7 um unit is +14.5 %, not +11.5 %.
+     - medium
+     - tau is held at 2.42 ns or less with the plate load included, for about 0.08 LSB. The settle bench measures the residual of every phase directly on top_a and top_b, and the capacitance corners take both the area and the edge term.
+     - Later issue: the settle bench (``dac2c_sky130:spec:settle*``), a hand-calculation test of the residual sum against e^(-t/tau) at a known tau, and the settling agreement (``madpas:agree:settle_sky130``). The switch sizes of this issue are checked at the locked corners under ``madpas:study:switches_sky130``.
+   * - O4 Unshaped reproduction counted the gain error
+     - At delta = 0.1 % without shaping the plan's figure read -62.6 dB, almost all of it the linear gain error in the fundamental bin, so a loop that modelled delta as a pure gain would also have passed. With the fundamental left out the figure is -70.6 dB.
+     - medium
+     - The reproduction uses the full-band harmonic THD of y (-65.6 dB at 0.1 %), and the THD row leaves DC and the fundamental out. A stuck swap then reads about -76.6 dB at delta_eval = 0.05 % and would pass the row, so the thd bench checks the first-order schedule on top_a and top_b.
+     - Later issue: the reproduction tests and a pure-gain loop that must fail them (``madpas:model:reproduce_unshaped``), the thd bench (``dac2c_sky130:spec:thd*``) and the swap_stuck fault (``madpas:fault:swap_stuck_sky130``).
+   * - L1 Coupling between the top plates
+     - With Cc from top_a to top_b, both weights become (1 + Cc/C) / 2 whichever plate is charged. The delta bench then reads 0 and the loop reports about -92 dB, while the real in-band error at first-order shaping is -64 dB for 1 fF. A 24 / 48 um share gate alone extracts as 3 fF or more.
+     - high
+     - The delta bench measures a_plus and a_minus, and the loop uses them. Cc is budgeted at 0.25 fF, with grounded shields between the plate routes and between A and B units, and the independent check includes Cc. A T-switch with a grounded middle node was not taken, because that node rejoins the pair after a reset in every share and makes a radix error (about 4 LSB at the major carry for 5 fF).
+     - The shields are drawn in this issue. Later issue: the top_coupling fault (``madpas:fault:top_coupling_sky130``), delta and Cc from the extracted capacitances (``madpas:check:delta_extracted_sky130``), the delta bench (``dac2c_sky130:spec:delta*``) and a loop test with a known coupling (``madpas:model:reproduce_first_order``).
+   * - L2 Second-order THD counted the linear error of equation 13
+     - Equation 13 fixes t(n,N) = 1 for the halved words, so mismatch puts a time-invariant gain of (1 - delta) / 2 on them. At delta = 0.1 % the figure read -62.8 dB, about 26 dB worse than first order, with a spike at f_b / 5 that spoils the 40 dB per decade fit.
+     - medium
+     - For shaping 2, y_ideal applies the halving at the measured capacitor ratio. DC and the bins of the fundamental are left out of the THD figure and of the slope fit.
+     - Later issue: the second-order reproduction test (``madpas:model:second_order``) and the thd2 stretch row (``dac2c_sky130:spec:thd*``).
+   * - B1 share_tenth_width escaped the settle row
+     - The switches were to be sized at ss and -40 C, a crossing that CI never ran, which gave a 36 / 72 um share gate on SG13G2. At ss and 125 C a tenth of it still has t/tau = 11 and settles to 0.008 LSB, so the fault passed at every locked corner.
+     - high
+     - ss_cold (ss, vmin, -40 C, high passives) is a locked corner on both kits. The switches are sized there to t/tau between 9.5 and 12 with their own load, and every switch has at least ten fingers, so a tenth-width copy is a legal device.
+     - ss_cold is in the locked limits that signoff runs from this issue on. Later issue: the share_tenth_width fault at every locked corner (``madpas:fault:share_tenth_width_sky130``).
+   * - B2 Dead zone of the SKY130 transmission gate
+     - At ss, -40 C and 1.62 V a 1 / 2 um gate reaches 1.03 MOhm at 0.87 V. Meeting the budget with it needs about 800 / 1600 um for the share switch, which adds 2.3 pF to each plate and about 300 uW of drive. The extra load also dilutes a 1 % short C12 to a delta of 0.15 to 0.18 %, which passes the row.
+     - high
+     - On SKY130 the vref and share switches are driven beyond the rails, the vref switch boosted from vref and the share switch by a drive that touches neither plate, with every gate-oxide voltage within 1.98 V. A bootstrapped share switch was not taken, because a bootstrap network that touches a floating plate loses charge in every share.
+     - The switch study of this issue, listed until its figures meet the rows at every locked corner (``madpas:study:switches_sky130``). Later issue: the power row (``dac2c_sky130:spec:power*``) and the c12_short fault on the delta row (``madpas:fault:c12_short_delta_sky130``).
+   * - B4 Planned noise figure
+     - At 125 C and the low capacitance corner, 1.2 pF drops to 1.04 pF on SKY130 and 1.08 pF on SG13G2. sqrt(kT/C) is then 72.7 uV and 71.3 uV, not the 77 uV of the plan.
+     - medium
+     - The planned values are corrected, and sizing takes the corner from both model terms and from the extracted plate parasitic.
+     - Later issue: the noise agreement against sqrt(kT/C) at each corner (``madpas:agree:noise_sky130``, ``dac2c_sky130:spec:noise*``).
+   * - R2.1 Inputs used through phi_a
+     - The port table asked for d and swap to be stable only around the rising clk edge, but plain steering gates use them for the whole of phi_a. A swap that changes 5 ns after the edge charges C11 and then ties C12 to the same rail, and the held charge of every earlier bit is lost.
+     - high
+     - Fixed in the cell. d, swap and rst are held in latches that are transparent only during phi_b and close at the falling edge of phi_b, which follows the rising clk edge by the delay of the non-overlap generator. The steering therefore sees stable values for all of phi_a.
+     - Later issue: a bench that switches the inputs at the setup and hold limits (``dac2c_sky130:spec:settle*``).
+   * - R2.2 Load on out
+     - The load on out adds to C12 only, and no value was given for it or for the dummy on top_a. Since delta = (C11 - C12) / (C11 + C12), an imbalance of 5 fF on 2.4 pF is already 0.21 %, so a cell that meets the row with out open can fail once a buffer gate and a wire are connected.
+     - high
+     - The out load is specified as one nfet_01v8 gate of W = 1 um, L = 0.5 um (the input of the later buffer) plus at most 1 fF of wire. top_a carries an identical gate as a dummy.
+     - Later issue: benches at both load limits (``dac2c_sky130:spec:delta*``).

@@ -1,0 +1,5 @@
+import sys
+
+from madpas.cli import main
+
+sys.exit(main())

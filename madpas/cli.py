@@ -1,0 +1,86 @@
+"""The madpas command."""
+
+import argparse
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+SIGNOFF_CONFIGS = {
+    "sky130": "signoff/dac2c_sky130.toml",
+    "ihp-sg13g2": "signoff/dac2c_ihp.toml",
+}
+
+
+class CommandError(Exception):
+    pass
+
+
+def check_kit(kit):
+    if kit not in SIGNOFF_CONFIGS:
+        known = ", ".join(SIGNOFF_CONFIGS)
+        raise CommandError(f"unknown kit {kit} (known kits: {known})")
+
+
+def project_root(start=None):
+    folder = Path(start or Path.cwd()).resolve()
+    for candidate in (folder, *folder.parents):
+        if (candidate / "pyproject.toml").is_file():
+            return candidate
+    raise CommandError(f"no pyproject.toml in {folder} or any folder above it")
+
+
+def run_signoff(args):
+    check_kit(args.kit)
+    root = project_root()
+    config = SIGNOFF_CONFIGS[args.kit]
+    if not (root / config).is_file():
+        raise CommandError(f"configuration {config} not found in {root}")
+    signoff = shutil.which("signoff")
+    if signoff is None:
+        raise CommandError("signoff is not on PATH, so nothing was signed off")
+
+    process = subprocess.Popen([signoff, "run", config], cwd=root)
+    try:
+        status = process.wait()
+    except KeyboardInterrupt:
+        status = process.wait()
+
+    # A signal death is reported the way a shell does, never as a pass.
+    if status < 0:
+        return 128 - status
+    return status
+
+
+def run_render(args):
+    check_kit(args.kit)
+    try:
+        from madpas import render
+    except ImportError as error:
+        raise CommandError(f"render is not available ({error})") from None
+    status = render.main(args.kit)
+    return 0 if status is None else int(status)
+
+
+def build_parser():
+    parser = argparse.ArgumentParser(prog="madpas")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    signoff = commands.add_parser("signoff", help="run signoff on the cell of one kit")
+    signoff.add_argument("--kit", required=True)
+    signoff.set_defaults(handler=run_signoff)
+
+    render = commands.add_parser("render", help="write the schematic and layout parameters of one kit")
+    render.add_argument("--kit", required=True)
+    render.set_defaults(handler=run_render)
+
+    return parser
+
+
+def main(argv=None):
+    args = build_parser().parse_args(argv)
+    try:
+        return args.handler(args)
+    except CommandError as error:
+        print(f"madpas {args.command}: {error}", file=sys.stderr)
+        return 2
