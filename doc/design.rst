@@ -415,3 +415,37 @@ ss will show whether this matters.
 The settled gate-oxide figure equals vdd (1.980 V at ff) on every NMOS driven to vdd,
 which no circuit of the cell avoids. Excursions above it last only for the inverter
 edges.
+
+Input timing
+------------
+
+d, swap and rst pass through latches that are transparent while phi_b is high and
+close when phi_b falls, a few gate delays after the rising clk edge. The steering gates
+read only the latch outputs, so an input may change at any time outside a short
+window around the rising edge, and the charged plate is chosen for the whole of phi_a.
+The cell asks for d, swap and rst to be stable from 0.5 ns before to 1 ns after the
+rising clk edge (setup 0.5 ns, hold 1 ns).
+
+``make -C study/sky130 inputs`` checks this on the schematic netlist at the four
+locked corners. Word 1 resets both plates. In word 2 (clk rises at 75 ns) d = 1 and
+swap = 0 are applied, so C11 is charged and out is held at 0, and then one input moves
+once at a given time after the edge (d to 0, or swap to 1). At the end of phi_a the
+cell must show either the old word (top_a at vref, out held) or the new one, both
+within half an LSB. A plate between the two is a corrupt case.
+
+.. table:: Input edge against the rising clk edge (``make -C study/sky130 inputs``)
+
+   =======  ============================  ============================  =========================
+   Corner   d taken as new / as old (ns)  swap taken as new / old (ns)  Corrupt cases
+   =======  ============================  ============================  =========================
+   tt       up to 0.05 / from 0.10        up to 0.10 / from 0.15        none
+   ss       up to 0.10 / from 0.15        up to 0.20 / from 0.25        none
+   ss_cold  up to 0.05 / from 0.10        up to 0.15 / from 0.25        swap at 0.20 ns
+   ff       up to 0.05 / from 0.10        up to 0.10 / from 0.15        none
+   =======  ============================  ============================  =========================
+
+Every edge from 0.25 ns to 10 ns after the clock keeps the old word at every corner,
+including the swap edge 5 ns after the clock that corrupted the plan's plain steering.
+The one corrupt case, swap at 0.20 ns at ss_cold, charges top_a to 0.10 V and out to
+vref. It lies inside the capture window, which the 1 ns hold time covers with margin.
+rst uses the same latch and was not swept.

@@ -1,4 +1,4 @@
-source params.tcl
+source ../../../layout/sky130/params.tcl
 source ../../../layout/sky130/logic.tcl
 drc off
 cellname create dac2c_logic
@@ -21,6 +21,6 @@ set n [drc list count total]
 puts "DRCCOUNT $n"
 set why [drc listall why]
 foreach {msg boxes} $why {puts "DRC: $msg ([llength $boxes]) [lrange $boxes 0 1]"}
-save dac2c_logic
+file mkdir build
 gds write build/dac2c_logic.gds
 quit -noprompt

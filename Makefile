@@ -1,0 +1,45 @@
+KIT ?= sky130
+BUILD := build/$(KIT)
+PYTHON ?= python3
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+SHELL := bash
+.SHELLFLAGS := -eo pipefail -c
+.DELETE_ON_ERROR:
+
+KITS := sky130
+ifeq ($(filter $(KIT),$(KITS)),)
+$(error KIT=$(KIT) is not built yet (kits with a layout: $(KITS)))
+endif
+
+.PHONY: all render layout netlist signoff test study clean
+
+all: signoff
+
+# schematics and layout parameters from params/$(KIT).toml
+render:
+	$(PYTHON) -m madpas render --kit $(KIT)
+
+# xschem needs $(HOME)/.xschem, or some runs exit 1 and write no netlist
+netlist: render
+	mkdir -p $(BUILD) $(HOME)/.xschem
+	xschem -q -x -n -s --rcfile xschem/$(KIT)/xschemrc -o $(BUILD) -N madpas_dac2c.spice xschem/$(KIT)/madpas_dac2c.sch
+	grep -q '^\.subckt madpas_dac2c ' $(BUILD)/madpas_dac2c.spice
+
+layout: render
+	mkdir -p $(BUILD)
+	cd layout/$(KIT) && magic -dnull -noconsole -rcfile $(MAGIC_RC) madpas_dac2c.tcl < /dev/null 2>&1 | tee ../../$(BUILD)/layout.log
+	grep -q '^LAYOUT DONE' $(BUILD)/layout.log
+	test -s $(BUILD)/madpas_dac2c.gds
+
+signoff: layout netlist
+	$(PYTHON) -m madpas signoff --kit $(KIT) 2>&1 | tee build/signoff-$(KIT).txt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+study:
+	$(MAKE) -C study/$(KIT)
+
+clean:
+	rm -rf build

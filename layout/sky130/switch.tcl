@@ -1,0 +1,495 @@
+# switch block of madpas_dac2c: plate switches, share switch and gate shifters
+
+# paint in the current side; sign -1 mirrors about x = 0
+proc switch_snap {v} {
+    return [format %.3f [expr {round($v / 0.005) * 0.005}]]
+}
+
+proc switch_rect {layer x1 y1 x2 y2} {
+    set xa [expr {$::switch_sign * $x1}]
+    set xb [expr {$::switch_sign * $x2}]
+    if {$xa > $xb} {set t $xa; set xa $xb; set xb $t}
+    if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
+    box [switch_snap $xa]um [switch_snap $y1]um [switch_snap $xb]um [switch_snap $y2]um
+    paint $layer
+}
+
+# contacts are painted after all wires so that no later paint splits them
+proc switch_cut {layer x1 y1 x2 y2} {
+    lappend ::switch_cuts [list $::switch_sign $layer $x1 $y1 $x2 $y2]
+}
+
+proc switch_flush {} {
+    set sign $::switch_sign
+    foreach cut $::switch_cuts {
+        lassign $cut ::switch_sign layer x1 y1 x2 y2
+        switch_rect $layer $x1 $y1 $x2 $y2
+    }
+    set ::switch_cuts {}
+    set ::switch_sign $sign
+}
+
+proc switch_center {layer x y w h} {
+    switch_rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+# via stack between two levels (0 li, 1 met1, 2 met2, 3 met3, 4 met4)
+proc switch_stack {x y from to} {
+    set pads {{locali 0.33 0.33} {metal1 0.32 0.32} {metal2 0.4 0.4} {metal3 0.5 0.5} {metal4 0.5 0.5}}
+    set cuts {{mcon 0.17} {via1 0.26} {via2 0.28} {via3 0.32}}
+    for {set level $from} {$level <= $to} {incr level} {
+        lassign [lindex $pads $level] layer w h
+        switch_center $layer $x $y $w $h
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        lassign [lindex $cuts $level] layer size
+        set xa [expr {$x - $size / 2.0}]
+        set ya [expr {$y - $size / 2.0}]
+        switch_cut $layer $xa $ya [expr {$xa + $size}] [expr {$ya + $size}]
+    }
+}
+
+# horizontal and vertical wires of a given width
+proc switch_hwire {layer x1 x2 y w} {
+    switch_rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]
+}
+
+proc switch_vwire {layer x y1 y2 w} {
+    switch_rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
+}
+
+# one diffusion strip of nf gates; contacts at x0 + k * pitch, gate bar below or above
+proc switch_strip {type x0 y0 w l nf pitch side {places {}}} {
+    set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
+    set dcon [expr {$type eq "n" ? "ndiffc" : "pdiffc"}]
+    set dir [expr {$side eq "below" ? -1 : 1}]
+    set ytop [expr {$y0 + $w}]
+    set edge [expr {$side eq "below" ? $y0 : $ytop}]
+    set xend [expr {$x0 + $nf * $pitch}]
+    switch_rect $diff [expr {$x0 - 0.145}] $y0 [expr {$xend + 0.145}] $ytop
+
+    # source and drain contacts; a contact at one edge (lo, hi) keeps li away from its neighbours
+    set xs {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$x0 + $k * $pitch}]
+        lappend xs $x
+        set place [lindex $places $k]
+        set c1 [expr {$place eq "hi" ? $ytop - 0.23 : $y0 + 0.06}]
+        set c2 [expr {$place eq "lo" ? $y0 + 0.23 : $ytop - 0.06}]
+        set l1 [expr {$place eq "hi" ? $ytop - 0.32 : $y0 - 0.02}]
+        set l2 [expr {$place eq "lo" ? $y0 + 0.32 : $ytop + 0.02}]
+        switch_rect locali [expr {$x - 0.085}] $l1 [expr {$x + 0.085}] $l2
+        switch_cut $dcon [expr {$x - 0.085}] $c1 [expr {$x + 0.085}] $c2
+    }
+
+    # gates joined by a poly bar with a contact above each
+    set hl [expr {$l / 2.0}]
+    set far [expr {$side eq "below" ? $ytop + 0.13 : $y0 - 0.13}]
+    # a p contact keeps 0.235 from the diffusion (licon.9 with psdm)
+    set gap [expr {$type eq "p" ? 0.05 : 0.0}]
+    set bar1 [expr {$edge + $dir * (0.15 + $gap)}]
+    set bar2 [expr {$edge + $dir * (0.42 + $gap)}]
+    set con1 [expr {$edge + $dir * (0.2 + $gap)}]
+    set con2 [expr {$edge + $dir * (0.37 + $gap)}]
+    for {set k 0} {$k < $nf} {incr k} {
+        set xg [expr {$x0 + ($k + 0.5) * $pitch}]
+        switch_rect poly [expr {$xg - $hl}] $far [expr {$xg + $hl}] $bar1
+        switch_cut polycont [expr {$xg - 0.085}] $con1 [expr {$xg + 0.085}] $con2
+    }
+    set xg0 [expr {$x0 + 0.5 * $pitch}]
+    set xg1 [expr {$xend - 0.5 * $pitch}]
+    switch_rect poly [expr {$xg0 - max($hl, 0.165)}] $bar1 [expr {$xg1 + max($hl, 0.165)}] $bar2
+    switch_rect locali [expr {$xg0 - 0.165}] $con1 [expr {$xg1 + 0.165}] $con2
+    return $xs
+}
+
+# met1 column from a contact to a bus, with a via1 on the bus when asked
+proc switch_column {x ydiff yto via} {
+    switch_cut mcon [expr {$x - 0.085}] [expr {$ydiff - 0.085}] [expr {$x + 0.085}] [expr {$ydiff + 0.085}]
+    set ya [expr {min($ydiff - 0.145, $yto - 0.16)}]
+    set yb [expr {max($ydiff + 0.145, $yto + 0.16)}]
+    switch_vwire metal1 $x $ya $yb 0.23
+    if {$via} {
+        switch_center metal1 $x $yto 0.32 0.32
+        switch_cut via1 [expr {$x - 0.13}] [expr {$yto - 0.13}] [expr {$x + 0.13}] [expr {$yto + 0.13}]
+    }
+}
+
+# met2 bus over a list of columns
+proc switch_bus {xs y} {
+    set xs [lsort -real $xs]
+    switch_hwire metal2 [expr {[lindex $xs 0] - 0.17}] [expr {[lindex $xs end] + 0.17}] $y 0.34
+}
+
+# MIM capacitor: plate on met3, top plate brought up to met4; returns the met4 region
+proc switch_mim {x1 y1 side_w side_l} {
+    set x2 [expr {$x1 + $side_w}]
+    set y2 [expr {$y1 + $side_l}]
+    switch_rect metal3 [expr {$x1 - 0.14}] [expr {$y1 - 0.14}] [expr {$x2 + 0.14}] [expr {$y2 + 0.14}]
+    switch_rect mimcap $x1 $y1 $x2 $y2
+    switch_rect metal4 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    switch_cut mimcapcontact [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
+    return [list [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]]
+}
+
+# cross-coupled keeper pair in its own n-well; contacts g, vref, h
+proc switch_keeper {x0 y0} {
+    global P
+    set w $P(keeper_p.w)
+    set l $P(keeper_p.l)
+    set hl [expr {$l / 2.0}]
+    set ytop [expr {$y0 + $w}]
+    switch_rect nwell [expr {$x0 - 0.5}] [expr {$y0 - 1.45}] [expr {$x0 + 1.7}] [expr {$y0 + 0.9}]
+    switch_rect pdiff [expr {$x0 - 0.145}] $y0 [expr {$x0 + 1.345}] $ytop
+    foreach k {0 1 2} {
+        set x [expr {$x0 + 0.6 * $k}]
+        switch_cut pdiffc [expr {$x - 0.085}] [expr {$y0 + 0.06}] [expr {$x + 0.085}] [expr {$ytop - 0.06}]
+    }
+
+    # left gate (h) contacted below, right gate (g) above
+    set xl [expr {$x0 + 0.3}]
+    set xr [expr {$x0 + 0.9}]
+    set lo [expr {$y0 - 0.42}]
+    set hi [expr {$ytop + 0.42}]
+    switch_rect poly [expr {$xl - $hl}] [expr {$y0 - 0.2}] [expr {$xl + $hl}] [expr {$ytop + 0.13}]
+    switch_rect poly [expr {$xl - 0.165}] [expr {$lo - 0.05}] [expr {$xl + 0.165}] [expr {$y0 - 0.2}]
+    switch_cut polycont [expr {$xl - 0.085}] $lo [expr {$xl + 0.085}] [expr {$lo + 0.17}]
+    switch_rect poly [expr {$xr - $hl}] [expr {$y0 - 0.13}] [expr {$xr + $hl}] [expr {$ytop + 0.2}]
+    switch_rect poly [expr {$xr - 0.165}] [expr {$ytop + 0.2}] [expr {$xr + 0.165}] [expr {$hi + 0.05}]
+    switch_cut polycont [expr {$xr - 0.085}] [expr {$hi - 0.17}] [expr {$xr + 0.085}] $hi
+
+    # cross wiring on li
+    set xg [expr {$x0}]
+    set xv [expr {$x0 + 0.6}]
+    set xh [expr {$x0 + 1.2}]
+    switch_rect locali [expr {$xg - 0.085}] [expr {$y0 - 0.02}] [expr {$xg + 0.085}] $hi
+    switch_rect locali [expr {$xg - 0.085}] [expr {$hi - 0.17}] [expr {$xr + 0.165}] $hi
+    switch_rect locali [expr {$xv - 0.085}] [expr {$y0 - 0.02}] [expr {$xv + 0.085}] [expr {$ytop + 0.02}]
+    switch_rect locali [expr {$xh - 0.085}] $lo [expr {$xh + 0.085}] [expr {$ytop + 0.02}]
+    switch_rect locali [expr {$xl - 0.165}] $lo [expr {$xh + 0.085}] [expr {$lo + 0.17}]
+
+    # n-tap on vref below, joined to the source and to the vref line on met2
+    set yt [expr {$y0 - 1.0}]
+    switch_rect nsubdiff [expr {$x0 - 0.3}] [expr {$yt - 0.215}] [expr {$x0 + 1.5}] [expr {$yt + 0.215}]
+    switch_rect locali [expr {$x0 - 0.3}] [expr {$yt - 0.215}] [expr {$x0 + 1.5}] [expr {$yt + 0.215}]
+    switch_cut nsc [expr {$x0 - 0.15}] [expr {$yt - 0.085}] [expr {$x0 + 1.35}] [expr {$yt + 0.085}]
+    switch_cut mcon [expr {$x0 - 0.15}] [expr {$yt - 0.085}] [expr {$x0 + 1.35}] [expr {$yt + 0.085}]
+    switch_rect metal1 [expr {$x0 - 0.3}] [expr {$yt - 0.3}] [expr {$x0 + 1.5}] [expr {$yt + 0.3}]
+    switch_column $xv [expr {$y0 + $w / 2.0}] $yt 0
+    switch_cut via1 [expr {$xv - 0.13}] [expr {$yt - 0.13}] [expr {$xv + 0.13}] [expr {$yt + 0.13}]
+
+    # g and h up to met4
+    set yg [expr {$hi - 0.085}]
+    set yh [expr {$lo + 0.085}]
+    switch_stack $xv $yg 1 4
+    switch_cut mcon [expr {$xv - 0.085}] [expr {$yg - 0.085}] [expr {$xv + 0.085}] [expr {$yg + 0.085}]
+    switch_stack $xh $yh 1 4
+    switch_cut mcon [expr {$xh - 0.085}] [expr {$yh - 0.085}] [expr {$xh + 0.085}] [expr {$yh + 0.085}]
+    return [list $xv $yg $xh $yh $yt]
+}
+
+# closed p-tap ring on vss
+proc switch_ring {x1 y1 x2 y2} {
+    foreach side [list [list $x1 $y1 $x2 $y1] [list $x1 $y2 $x2 $y2] [list $x1 $y1 $x1 $y2] [list $x2 $y1 $x2 $y2]] {
+        lassign $side xa ya xb yb
+        switch_rect psubdiff [expr {$xa - 0.215}] [expr {$ya - 0.215}] [expr {$xb + 0.215}] [expr {$yb + 0.215}]
+        switch_rect locali [expr {$xa - 0.215}] [expr {$ya - 0.215}] [expr {$xb + 0.215}] [expr {$yb + 0.215}]
+        switch_rect metal1 [expr {$xa - 0.3}] [expr {$ya - 0.3}] [expr {$xb + 0.3}] [expr {$yb + 0.3}]
+        switch_cut psc [expr {$xa - 0.085}] [expr {$ya - 0.085}] [expr {$xb + 0.085}] [expr {$yb + 0.085}]
+        switch_cut mcon [expr {$xa - 0.085}] [expr {$ya - 0.085}] [expr {$xb + 0.085}] [expr {$yb + 0.085}]
+    }
+}
+
+# contact positions of a strip, split into the two alternating nets (ends on the first)
+proc switch_split {xs} {
+    set even {}
+    set odd {}
+    set k 0
+    foreach x $xs {
+        if {$k % 2} {lappend odd $x} else {lappend even $x}
+        incr k
+    }
+    return [list $even $odd]
+}
+
+# one half of the share switch; the second net meets the other row on a mid bus at ymid
+proc switch_share_half {ymid} {
+    global P
+    set yp $::switch_y(p)
+    set yn $::switch_y(n)
+    set half [expr {$P(share_n.nf) / 2}]
+    set pitch [expr {$P(share_n.l) + 0.35}]
+    set x0 [expr {-0.6 - $half * $pitch}]
+    set pplaces {}
+    set nplaces {}
+    for {set k 0} {$k <= $half} {incr k} {
+        lappend pplaces [expr {$k % 2 ? "lo" : "hi"}]
+        lappend nplaces [expr {$k % 2 ? "hi" : "lo"}]
+    }
+    set xs [switch_strip p $x0 $yp $P(share_p.w) $P(share_p.l) $half $pitch below $pplaces]
+    switch_strip n $x0 $yn $P(share_n.w) $P(share_n.l) $half $pitch below $nplaces
+    lassign [switch_split $xs] near far
+
+    # near contacts leave away from the axis row, far contacts join the other row
+    set phi [expr {$yp + $P(share_p.w) - 0.145}]
+    set plo [expr {$yp + 0.145}]
+    set nhi [expr {$yn + $P(share_n.w) - 0.145}]
+    set nlo [expr {$yn + 0.145}]
+    foreach x $near {
+        switch_column $x $phi $::switch_y(top) 1
+        switch_column $x $nlo $::switch_y(bot) 1
+    }
+    foreach x $far {
+        switch_column $x $nhi $plo 0
+        switch_cut mcon [expr {$x - 0.085}] [expr {$plo - 0.085}] [expr {$x + 0.085}] [expr {$plo + 0.085}]
+        switch_center metal1 $x $ymid 0.32 0.32
+        switch_cut via1 [expr {$x - 0.13}] [expr {$ymid - 0.13}] [expr {$x + 0.13}] [expr {$ymid + 0.13}]
+    }
+    switch_bus $far $ymid
+    return $xs
+}
+
+# crossing link from a mid bus to the strap on the other side, on met4 over the met3 shield
+proc switch_link {ymid} {
+    set xa [expr {-0.6 - $::switch_pitch(share)}]
+    set xb [expr {-$::switch_strap}]
+    switch_center metal2 $xa $ymid 0.4 0.4
+    switch_center metal3 $xa $ymid 0.5 0.5
+    switch_cut via2 [expr {$xa - 0.14}] [expr {$ymid - 0.14}] [expr {$xa + 0.14}] [expr {$ymid + 0.14}]
+    switch_cut via3 [expr {$xa - 0.16}] [expr {$ymid - 0.16}] [expr {$xa + 0.16}] [expr {$ymid + 0.16}]
+    switch_hwire metal4 [expr {$xa - 0.25}] [expr {$xb + 0.25}] $ymid 0.34
+    switch_center metal2 $xb $ymid 0.4 0.4
+    switch_center metal3 $xb $ymid 0.5 0.5
+    switch_cut via2 [expr {$xb - 0.14}] [expr {$ymid - 0.14}] [expr {$xb + 0.14}] [expr {$ymid + 0.14}]
+    switch_cut via3 [expr {$xb - 0.16}] [expr {$ymid - 0.16}] [expr {$xb + 0.16}] [expr {$ymid + 0.16}]
+}
+
+# plate switches, buses and shifter of one side, drawn for side A
+proc switch_side {} {
+    global P
+    set yp $::switch_y(p)
+    set yn $::switch_y(n)
+    set top $::switch_y(top)
+    set bot $::switch_y(bot)
+    set vn $::switch_y(vn)
+
+    # vref switch and vss switch share the column grid
+    set pitch [expr {$P(vref_p.l) + 0.35}]
+    set x0 [expr {$::switch_strap - 0.6 - $P(vref_p.nf) * $pitch}]
+    set xs [switch_strip p $x0 $yp $P(vref_p.w) $P(vref_p.l) $P(vref_p.nf) $pitch below]
+    switch_strip n $x0 $yn $P(vss_n.w) $P(vss_n.l) $P(vss_n.nf) $pitch below
+    lassign [switch_split $xs] rail plate
+    set cp [expr {$yp + $P(vref_p.w) / 2.0}]
+    set cn [expr {$yn + $P(vss_n.w) / 2.0}]
+    foreach x $rail {
+        switch_column $x $cp $::switch_y(tap) 0
+        switch_column $x $cn $vn 1
+    }
+    foreach x $plate {
+        switch_column $x $cp $top 1
+        switch_column $x $cn $bot 1
+    }
+
+    # share switch half and plate buses
+    set share [switch_share_half $::switch_y(mid)]
+    lassign [switch_split $share] near far
+    switch_bus [concat $plate $near] $top
+    switch_bus [concat $plate $near] $bot
+    switch_vwire metal2 $::switch_strap [expr {$bot - 0.17}] [expr {$top + 0.17}] 0.3
+    switch_hwire metal2 [expr {$::switch_ring(x) - 0.2}] [expr {[lindex $rail end] + 0.17}] $vn 0.34
+    switch_cut via1 [expr {$::switch_ring(x) - 0.13}] [expr {$vn - 0.13}] [expr {$::switch_ring(x) + 0.13}] [expr {$vn + 0.13}]
+
+    # gate bars out to their stacks
+    set xga [expr {$x0 - 0.7}]
+    set xgz [expr {$x0 - 0.3}]
+    set ybp [expr {$yp - 0.335}]
+    set ybn [expr {$yn - 0.285}]
+    switch_hwire locali [expr {$xga - 0.165}] [expr {$x0 + 0.1}] $ybp 0.17
+    switch_hwire locali [expr {$xgz - 0.165}] [expr {$x0 + 0.1}] $ybn 0.17
+    switch_stack $xga $ybp 1 4
+    switch_cut mcon [expr {$xga - 0.085}] [expr {$ybp - 0.085}] [expr {$xga + 0.085}] [expr {$ybp + 0.085}]
+    switch_stack $xgz $ybn 1 3
+    switch_cut mcon [expr {$xgz - 0.085}] [expr {$ybn - 0.085}] [expr {$xgz + 0.085}] [expr {$ybn + 0.085}]
+
+    # inputs from the logic
+    set xx $::switch_in(x)
+    set xy $::switch_in(y)
+    set xz $::switch_in(z)
+    switch_vwire metal3 $xx 0 1.0 0.4
+    switch_vwire metal3 $xy 0 2.7 0.4
+    switch_vwire metal3 $xz 0 [expr {$ybn + 0.25}] 0.4
+    switch_rect metal3 $xgz [expr {$ybn - 0.25}] $xz [expr {$ybn + 0.25}]
+
+    # shifter capacitors
+    set cg $P(cg_vref.w)
+    set ch $P(ch.w)
+    set chx [expr {$xy + 0.4 - $ch}]
+    set cgx [expr {$chx - 1.5 - $cg}]
+    set cgregion [switch_mim $cgx 3.6 $cg $P(cg_vref.l)]
+    set chregion [switch_mim $chx 2.6 $ch $P(ch.l)]
+    set xfeed [expr {$cgx + 1.5}]
+    switch_rect metal3 [expr {$xfeed - 0.2}] 0.6 [expr {$xx + 0.2}] 1.0
+    switch_vwire metal3 $xfeed 0.6 3.7 0.4
+
+    # keeper pair and its gate wiring on met4
+    lassign [switch_keeper [expr {$xz + 1.0}] 2.6] xg yg xh yh
+    switch_vwire metal4 $xg $yg 6.4 0.4
+    switch_hwire metal4 [expr {[lindex $cgregion 2] - 0.2}] [expr {$xg + 0.2}] 6.2 0.4
+    switch_vwire metal4 $xga 6.0 $ybp 0.4
+    set xhd [expr {[lindex $chregion 0] + 0.4}]
+    switch_hwire metal4 $xhd $xh 2.1 0.4
+    switch_vwire metal4 $xhd 1.9 3.0 0.4
+
+    return [list $rail $plate $near $far $x0 $pitch]
+}
+
+proc switch_draw {} {
+    global P
+    set ::switch_cuts {}
+    set ::switch_sign 1
+    array set ::switch_y {p 13.2 n 9.6 top 14.3 bot 8.5 vn 10.9 tap 15.1 mida 10.75 midb 12.5}
+    set ::switch_y(mid) $::switch_y(mida)
+    array set ::switch_ring {x -21.0 y1 0.6 y2 16.4}
+    set ::switch_strap -4.3
+    set ::switch_pitch(share) [expr {$P(share_n.l) + 0.35}]
+    array set ::switch_in {x -14.0 y -12.0 z -10.0}
+
+    # side A, then side B as its mirror image
+    set info [switch_side]
+    set ::switch_y(mid) $::switch_y(midb)
+    set ::switch_sign -1
+    switch_side
+    set ::switch_sign 1
+    lassign $info rail plate near far x0 pitch
+
+    # joins of the two share halves across the axis
+    set ybp [expr {$::switch_y(p) - 0.335}]
+    set ybn [expr {$::switch_y(n) - 0.285}]
+    switch_hwire locali -0.7 0.7 $ybp 0.17
+    switch_hwire locali -3.765 3.765 $ybn 0.17
+
+    # crossing of the mid buses under a vss shield
+    set ya $::switch_y(mida)
+    set yb $::switch_y(midb)
+    set xk [expr {0.6 + $::switch_pitch(share)}]
+    switch_link $ya
+    set ::switch_sign -1
+    switch_link $yb
+    set ::switch_sign 1
+
+    # shield plate with a hole around each link's own via
+    switch_rect metal3 -3.6 [expr {$ya - 1.0}] 3.6 [expr {$yb + 1.05}]
+    foreach {x y} [list -$xk $ya $xk $yb] {
+        box [switch_snap [expr {$x - 0.65}]]um [switch_snap [expr {$y - 0.65}]]um [switch_snap [expr {$x + 0.65}]]um [switch_snap [expr {$y + 0.65}]]um
+        erase metal3
+        switch_center metal3 $x $y 0.5 0.5
+    }
+    # vss spine on the axis between the two plates' columns and buses
+    switch_vwire metal2 0 9.0 [expr {$::switch_y(top) + 0.25}] 0.3
+    switch_vwire metal1 0 [expr {$::switch_y(p) + 0.05}] [expr {$::switch_y(top) + 0.25}] 0.26
+    switch_stack 0 $::switch_y(top) 1 4
+    foreach y [list [expr {$ya - 0.65}] [expr {$yb + 0.7}]] {
+        switch_cut via2 -0.14 [expr {$y - 0.14}] 0.14 [expr {$y + 0.14}]
+    }
+
+    set ys [expr {($ya + $yb) / 2.0}]
+    switch_hwire metal4 -3.6 3.6 $ys 0.6
+    foreach x {-3.2 0 3.2} {
+        switch_cut via3 [expr {$x - 0.16}] [expr {$ys - 0.16}] [expr {$x + 0.16}] [expr {$ys + 0.16}]
+    }
+
+    # load dummy on top_a
+    set pl [expr {$P(load_n.l) + 0.35}]
+    set xl0 [expr {$x0 - 1.5 - $P(load_n.nf) * $pl}]
+    set yn $::switch_y(n)
+    set xs [switch_strip n $xl0 $yn $P(load_n.w) $P(load_n.l) $P(load_n.nf) $pl below]
+    foreach x $xs {
+        switch_column $x [expr {$yn + $P(load_n.w) / 2.0}] $::switch_y(vn) 1
+    }
+    switch_hwire locali [expr {$xl0 + 0.1}] [expr {[lindex $xs end] - 0.1}] $ybn 0.17
+    set xlg [expr {$xl0 + $pl / 2.0}]
+    switch_column $xlg $ybn $::switch_y(bot) 1
+    switch_hwire metal2 [expr {$xlg - 0.17}] [expr {$x0 + $pitch}] $::switch_y(bot) 0.34
+
+    # matching stub on out for the load dummy's gate wiring
+    set ::switch_sign -1
+    switch_vwire metal1 $xlg [expr {$::switch_y(bot) - 0.16}] [expr {$ybn + 0.16}] 0.23
+    switch_center metal1 $xlg $::switch_y(bot) 0.32 0.32
+    switch_cut via1 [expr {$xlg - 0.13}] [expr {$::switch_y(bot) - 0.13}] [expr {$xlg + 0.13}] [expr {$::switch_y(bot) + 0.13}]
+    switch_hwire metal2 [expr {$xlg - 0.17}] [expr {$x0 + $pitch}] $::switch_y(bot) 0.34
+    set ::switch_sign 1
+
+    # gs from the share gates down the axis to its shifter
+    switch_cut mcon -0.085 [expr {$ybp - 0.085}] 0.085 [expr {$ybp + 0.085}]
+    switch_vwire metal1 0 8.44 [expr {$ybp + 0.16}] 0.26
+    switch_stack 0 8.6 1 4
+    switch_vwire metal4 0 5.4 8.6 0.4
+
+    # sn into both ends of the share nfet bar, so that each plate crosses it once
+    foreach ::switch_sign {1 -1} {
+        switch_stack 3.6 $ybn 1 2
+        switch_cut mcon 3.515 [expr {$ybn - 0.085}] 3.685 [expr {$ybn + 0.085}]
+        switch_rect metal2 3.4 8.85 3.8 [expr {$ybn + 0.2}]
+        switch_stack 3.6 9.05 2 3
+        switch_vwire metal3 3.6 7.4 9.3 0.4
+    }
+    set ::switch_sign 1
+    switch_vwire metal3 2.0 0 1.0 0.4
+    switch_rect metal3 1.8 0.6 3.8 1.0
+    switch_vwire metal3 3.6 0.6 7.8 0.4
+    switch_hwire metal3 -3.8 3.8 7.6 0.4
+
+    # share shifter
+    set cg $P(cg_share.w)
+    set ch $P(ch.w)
+    set cgregion [switch_mim [expr {-$cg / 2.0}] 2.6 $cg $P(cg_share.l)]
+    set chregion [switch_mim [expr {-3.2 - $ch}] 2.6 $ch $P(ch.l)]
+    switch_vwire metal3 0 0 2.7 0.4
+    switch_vwire metal3 -2.0 0 1.0 0.4
+    switch_rect metal3 -4.4 0.6 -1.8 1.0
+    switch_vwire metal3 -4.2 0.6 2.7 0.4
+    lassign [switch_keeper 4.0 2.6] xg yg xh yh yt
+    switch_hwire metal4 [expr {[lindex $cgregion 2] - 0.2}] $xg $yg 0.4
+    switch_hwire metal4 -4.2 $xh 2.1 0.4
+    switch_vwire metal4 -4.2 1.9 3.0 0.4
+
+    # vref: keeper line, pad, riser and the n-well tap of the switch row
+    set ring 21.0
+    switch_hwire metal2 -9.7 20.2 $yt 0.34
+    switch_rect metal3 19.4 0 21.6 2.2
+    switch_cut via2 19.86 [expr {$yt - 0.14}] 20.14 [expr {$yt + 0.14}]
+    switch_vwire metal3 20.9 1.0 15.35 0.4
+    switch_stack 20.9 15.1 2 3
+    switch_hwire metal2 10.2 20.9 15.1 0.34
+    switch_cut via1 10.27 14.97 10.53 15.23
+    set yt 15.1
+    switch_rect nwell -10.95 12.55 10.95 15.7
+    switch_rect nsubdiff -10.4 [expr {$yt - 0.215}] 10.4 [expr {$yt + 0.215}]
+    switch_rect locali -10.4 [expr {$yt - 0.215}] 10.4 [expr {$yt + 0.215}]
+    switch_rect metal1 -10.6 [expr {$yt - 0.3}] 10.6 [expr {$yt + 0.3}]
+    switch_cut nsc -10.25 [expr {$yt - 0.085}] 10.25 [expr {$yt + 0.085}]
+    switch_cut mcon -10.25 [expr {$yt - 0.085}] 10.25 [expr {$yt + 0.085}]
+
+    # vss: ring, pad and the top shield
+    switch_ring -$ring 0.6 $ring 16.4
+    switch_rect metal3 -21.6 0 -19.4 2.2
+    switch_stack -21.0 1.5 1 3
+    switch_rect metal4 -0.4 14.05 0.4 17.0
+    switch_stack 0 16.4 1 4
+
+    # plate exits at the top edge
+    switch_stack -2.0 $::switch_y(top) 2 4
+    switch_stack 2.0 $::switch_y(top) 2 4
+    switch_rect metal4 -2.6 14.05 -1.4 17.0
+    switch_rect metal4 1.4 14.05 2.6 17.0
+
+    switch_flush
+
+    set ::switch_ports [dict create \
+        top_a {metal4 -2.6 16.6 -1.4 17.0} out {metal4 1.4 16.6 2.6 17.0} \
+        vss {metal3 -21.6 0 -19.4 2.2} vref {metal3 19.4 0 21.6 2.2} \
+        xa {metal3 -14.2 0 -13.8 0.4} ya {metal3 -12.2 0 -11.8 0.4} gz_a {metal3 -10.2 0 -9.8 0.4} \
+        ys {metal3 -2.2 0 -1.8 0.4} xs {metal3 -0.2 0 0.2 0.4} sn {metal3 1.8 0 2.2 0.4} \
+        gz_b {metal3 9.8 0 10.2 0.4} yb {metal3 11.8 0 12.2 0.4} xb {metal3 13.8 0 14.2 0.4}]
+    return $::switch_ports
+}

@@ -1,0 +1,2 @@
+{% set symbol = "shifter_share" %}{% set cg = cg_share %}
+{%- include "sky130/_shifter.j2" %}

@@ -1,0 +1,78 @@
+#!/usr/bin/env python3
+"""Input timing of madpas_dac2c on SKY130: where d and swap are taken against the rising clk edge."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from corners import CORNERS, VREF, header
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
+BUILD = ROOT / "build" / "study" / "sky130" / "inputs"
+NETLIST = ROOT / "build" / "sky130" / "madpas_dac2c.spice"
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset rndseed=1\n"
+EDGES = [-1.0, -0.5, -0.25, 0.0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.5, 1.0, 2.0, 5.0, 10.0]
+FIGURES = ("top_a", "out", "top_a_peak", "out_peak")
+HALF_LSB = VREF / 2048
+
+
+def run(corner, name, case):
+    folder = BUILD / corner / name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(HERE / "inputs.sp", folder / "inputs.sp")
+    shutil.copy(NETLIST, folder / "cell.spice")
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "header.spice").write_text(header(corner))
+    (folder / "case.spice").write_text("".join(f".param {key}={value}\n" for key, value in case.items()))
+    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
+    result = subprocess.run(["ngspice", "-b", "inputs.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=600)
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+    figures = {}
+    for name in FIGURES:
+        match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
+        if match is None:
+            raise RuntimeError(f"{corner} {folder.name}: {name} missing from the ngspice output")
+        figures[name] = float(match[1])
+    return figures
+
+
+def main():
+    if not NETLIST.is_file():
+        sys.exit(f"{NETLIST} not found: run make netlist first")
+    corners = sys.argv[1:] or list(CORNERS)
+    failed = 0
+    print(f"{'corner':8} {'input':6} {'edge ns':>8} {'top_a V':>8} {'out V':>8} {'peak out V':>10}  taken as")
+    for corner in corners:
+        vdd = CORNERS[corner]["vdd"]
+        for edge in EDGES:
+            for input_name in ("d", "swap"):
+                if input_name == "d":
+                    case = {"d_edge": f"{edge}n", "d_end": 0, "swap_edge": "0n", "swap_end": 0}
+                else:
+                    case = {"d_edge": "0n", "d_end": vdd, "swap_edge": f"{edge}n", "swap_end": vdd}
+                figures = run(corner, f"{input_name}_{edge:+.2f}", case)
+
+                # d = 1, swap = 0 charges top_a and holds out at 0; the new value empties top_a or charges out
+                old = abs(figures["top_a"] - VREF) < HALF_LSB and figures["out_peak"] < HALF_LSB
+                if input_name == "d":
+                    new = figures["top_a"] < HALF_LSB and figures["out_peak"] < HALF_LSB
+                else:
+                    new = figures["top_a"] < HALF_LSB and abs(figures["out"] - VREF) < HALF_LSB
+                verdict = "old" if old else "new" if new else "corrupt"
+                failed += verdict == "corrupt"
+                print(f"{corner:8} {input_name:6} {edge:8.2f} {figures['top_a']:8.4f} {figures['out']:8.4f} "
+                      f"{figures['out_peak']:10.4f}  {verdict}")
+    print(f"corrupt cases: {failed}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
