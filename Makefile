@@ -28,7 +28,9 @@ netlist: render
 
 layout: render
 	mkdir -p $(BUILD)
-	cd layout/$(KIT) && magic -dnull -noconsole -rcfile $(MAGIC_RC) madpas_dac2c.tcl < /dev/null 2>&1 | tee ../../$(BUILD)/layout.log
+	cd layout/$(KIT) && magic -dnull -noconsole -rcfile $(MAGIC_RC) madpas_dac2c.tcl < /dev/null > $(CURDIR)/$(BUILD)/layout.log 2>&1 \
+		|| { tail -n 30 $(CURDIR)/$(BUILD)/layout.log; exit 1; }
+	grep -E '^(SIZE|DRCCOUNT|DRC:|LAYOUT)' $(BUILD)/layout.log
 	grep -q '^LAYOUT DONE' $(BUILD)/layout.log
 	test -s $(BUILD)/madpas_dac2c.gds
 

@@ -7,6 +7,7 @@ source [file join $here params.tcl]
 source [file join $here logic.tcl]
 source [file join $here switch.tcl]
 source [file join $here array.tcl]
+source [file join $here drc.tcl]
 
 proc top_rect {layer x1 y1 x2 y2} {
     box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
@@ -20,7 +21,6 @@ proc top_label {net layer x1 y1 x2 y2} {
 
 proc fail {message} {
     puts "LAYOUT ERROR: $message"
-    quit -noprompt
     exit 1
 }
 
@@ -111,13 +111,7 @@ top_label top_a metal4 [expr {$axis + $x1}] $y_array [expr {$axis + $x2}] [expr 
 select top cell
 lassign [box values] bx1 by1 bx2 by2
 puts [format "SIZE %.3f x %.3f um" [expr {($bx2 - $bx1) / 200.0}] [expr {($by2 - $by1) / 200.0}]]
-drc on
-drc style drc(full)
-drc check
-drc catchup
-set count [drc list count total]
-puts "DRCCOUNT $count"
-foreach {message boxes} [drc listall why] {puts "DRC: $message ([llength $boxes]) [lrange $boxes 0 1]"}
+drc_full
 
 gds write [file join $build madpas_dac2c.gds]
 puts "LAYOUT DONE"

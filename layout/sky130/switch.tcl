@@ -1,10 +1,10 @@
 # switch block of madpas_dac2c: plate switches, share switch and gate shifters
 
-# paint in the current side; sign -1 mirrors about x = 0
 proc switch_snap {v} {
     return [format %.3f [expr {round($v / 0.005) * 0.005}]]
 }
 
+# paint on the current side; sign -1 mirrors about x = 0
 proc switch_rect {layer x1 y1 x2 y2} {
     set xa [expr {$::switch_sign * $x1}]
     set xb [expr {$::switch_sign * $x2}]
@@ -59,7 +59,7 @@ proc switch_vwire {layer x y1 y2 w} {
 }
 
 # one diffusion strip of nf gates; contacts at x0 + k * pitch, gate bar below or above
-proc switch_strip {type x0 y0 w l nf pitch side {places {}}} {
+proc switch_strip {type x0 y0 w l nf pitch side {places {}} {contacted 1}} {
     set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
     set dcon [expr {$type eq "n" ? "ndiffc" : "pdiffc"}]
     set dir [expr {$side eq "below" ? -1 : 1}]
@@ -82,7 +82,7 @@ proc switch_strip {type x0 y0 w l nf pitch side {places {}}} {
         switch_cut $dcon [expr {$x - 0.085}] $c1 [expr {$x + 0.085}] $c2
     }
 
-    # gates joined by a poly bar with a contact above each
+    # gates joined by a poly bar, with a contact above each unless the caller contacts the bar
     set hl [expr {$l / 2.0}]
     set far [expr {$side eq "below" ? $ytop + 0.13 : $y0 - 0.13}]
     # a p contact keeps 0.235 from the diffusion (licon.9 with psdm)
@@ -94,12 +94,16 @@ proc switch_strip {type x0 y0 w l nf pitch side {places {}}} {
     for {set k 0} {$k < $nf} {incr k} {
         set xg [expr {$x0 + ($k + 0.5) * $pitch}]
         switch_rect poly [expr {$xg - $hl}] $far [expr {$xg + $hl}] $bar1
-        switch_cut polycont [expr {$xg - 0.085}] $con1 [expr {$xg + 0.085}] $con2
+        if {$contacted} {
+            switch_cut polycont [expr {$xg - 0.085}] $con1 [expr {$xg + 0.085}] $con2
+        }
     }
     set xg0 [expr {$x0 + 0.5 * $pitch}]
     set xg1 [expr {$xend - 0.5 * $pitch}]
     switch_rect poly [expr {$xg0 - max($hl, 0.165)}] $bar1 [expr {$xg1 + max($hl, 0.165)}] $bar2
-    switch_rect locali [expr {$xg0 - 0.165}] $con1 [expr {$xg1 + 0.165}] $con2
+    if {$contacted} {
+        switch_rect locali [expr {$xg0 - 0.165}] $con1 [expr {$xg1 + 0.165}] $con2
+    }
     return $xs
 }
 
@@ -226,22 +230,27 @@ proc switch_share_half {ymid} {
         lappend pplaces [expr {$k % 2 ? "lo" : "hi"}]
         lappend nplaces [expr {$k % 2 ? "hi" : "lo"}]
     }
-    set xs [switch_strip p $x0 $yp $P(share_p.w) $P(share_p.l) $half $pitch below $pplaces]
-    switch_strip n $x0 $yn $P(share_n.w) $P(share_n.l) $half $pitch below $nplaces
-    lassign [switch_split $xs] near far
+    set xs [switch_strip p $x0 $yp $P(share_p.w) $P(share_p.l) $half $pitch below $pplaces 0]
+    switch_strip n $x0 $yn $P(share_n.w) $P(share_n.l) $half $pitch below $nplaces 0
 
-    # near contacts leave away from the axis row, far contacts join the other row
-    set phi [expr {$yp + $P(share_p.w) - 0.145}]
-    set plo [expr {$yp + 0.145}]
-    set nhi [expr {$yn + $P(share_n.w) - 0.145}]
-    set nlo [expr {$yn + 0.145}]
+    # every contact leaves its row on li, crossing the uncontacted gate bar where needed,
+    # so that no met1 runs beside a contact of the other plate
+    lassign [switch_split $xs] near far
+    set pup [expr {$yp + $P(share_p.w) + 0.33}]
+    set pdn [expr {$yp - 0.65}]
+    set nup [expr {$yn + $P(share_n.w) + 0.33}]
+    set ndn [expr {$yn - 0.6}]
     foreach x $near {
-        switch_column $x $phi $::switch_y(top) 1
-        switch_column $x $nlo $::switch_y(bot) 1
+        switch_rect locali [expr {$x - 0.085}] [expr {$yp + $P(share_p.w) - 0.1}] [expr {$x + 0.085}] [expr {$pup + 0.165}]
+        switch_column $x $pup $::switch_y(top) 1
+        switch_rect locali [expr {$x - 0.085}] [expr {$ndn - 0.165}] [expr {$x + 0.085}] [expr {$yn + 0.1}]
+        switch_column $x $ndn $::switch_y(bot) 1
     }
     foreach x $far {
-        switch_column $x $nhi $plo 0
-        switch_cut mcon [expr {$x - 0.085}] [expr {$plo - 0.085}] [expr {$x + 0.085}] [expr {$plo + 0.085}]
+        switch_rect locali [expr {$x - 0.085}] [expr {$yn + $P(share_n.w) - 0.1}] [expr {$x + 0.085}] [expr {$nup + 0.165}]
+        switch_rect locali [expr {$x - 0.085}] [expr {$pdn - 0.165}] [expr {$x + 0.085}] [expr {$yp + 0.1}]
+        switch_column $x $nup $pdn 0
+        switch_cut mcon [expr {$x - 0.085}] [expr {$pdn - 0.085}] [expr {$x + 0.085}] [expr {$pdn + 0.085}]
         switch_center metal1 $x $ymid 0.32 0.32
         switch_cut via1 [expr {$x - 0.13}] [expr {$ymid - 0.13}] [expr {$x + 0.13}] [expr {$ymid + 0.13}]
     }
@@ -291,8 +300,7 @@ proc switch_side {} {
     }
 
     # share switch half and plate buses
-    set share [switch_share_half $::switch_y(mid)]
-    lassign [switch_split $share] near far
+    lassign [switch_split [switch_share_half $::switch_y(mid)]] near far
     switch_bus [concat $plate $near] $top
     switch_bus [concat $plate $near] $bot
     switch_vwire metal2 $::switch_strap [expr {$bot - 0.17}] [expr {$top + 0.17}] 0.3
@@ -333,18 +341,42 @@ proc switch_side {} {
 
     # keeper pair and its gate wiring on met4
     lassign [switch_keeper [expr {$xz + 1.0}] 2.6] xg yg xh yh
-    switch_vwire metal4 $xg $yg 6.4 0.4
-    switch_hwire metal4 [expr {[lindex $cgregion 2] - 0.2}] [expr {$xg + 0.2}] 6.2 0.4
-    switch_vwire metal4 $xga 6.0 $ybp 0.4
+    set yga [expr {3.6 + $P(cg_vref.l) / 2.0}]
+    switch_vwire metal4 $xg $yg [expr {$yga + 0.2}] 0.4
+    switch_hwire metal4 [expr {[lindex $cgregion 2] - 0.2}] [expr {$xg + 0.2}] $yga 0.4
+    switch_vwire metal4 $xga [expr {$yga - 0.2}] $ybp 0.4
     set xhd [expr {[lindex $chregion 0] + 0.4}]
     switch_hwire metal4 $xhd $xh 2.1 0.4
     switch_vwire metal4 $xhd 1.9 3.0 0.4
 
-    return [list $rail $plate $near $far $x0 $pitch]
+    return [list $x0 $pitch]
+}
+
+# the floorplan is fixed, so refuse sizes that it has no room for
+proc switch_fit {} {
+    global P
+    set checks {
+        {$P(vref_p.w) <= 0.75 && $P(vss_n.w) <= 0.75 && $P(share_p.w) <= 0.75 && $P(share_n.w) <= 0.75}
+        {$P(vref_p.nf) == $P(vss_n.nf) && $P(vref_p.l) == $P(vss_n.l)}
+        {$P(vref_p.nf) * ($P(vref_p.l) + 0.35) <= 5.0}
+        {$P(share_p.nf) == $P(share_n.nf) && $P(share_p.l) == $P(share_n.l) && $P(share_n.nf) % 2 == 0}
+        {$P(share_n.nf) / 2 * ($P(share_n.l) + 0.35) <= 2.5}
+        {$P(load_n.w) <= 1.0 && $P(load_n.l) <= 0.5 && $P(load_n.nf) == 1}
+        {$P(keeper_p.w) <= 0.6 && $P(keeper_p.l) <= 0.15}
+        {$P(cg_vref.w) <= 4.2 && $P(cg_vref.l) <= 4.2 && $P(cg_vref.l) >= 1.5}
+        {$P(cg_share.w) <= 3.4 && $P(cg_share.l) <= 3.4 && $P(cg_share.l) >= 1.2}
+        {$P(ch.w) <= 2.4 && $P(ch.l) <= 2.4 && $P(ch.l) >= 1.0}
+    }
+    foreach check $checks {
+        if {![expr $check]} {
+            error "switch: sizes outside the floorplan: $check"
+        }
+    }
 }
 
 proc switch_draw {} {
     global P
+    switch_fit
     set ::switch_cuts {}
     set ::switch_sign 1
     array set ::switch_y {p 13.2 n 9.6 top 14.3 bot 8.5 vn 10.9 tap 15.1 mida 10.75 midb 12.5}
@@ -360,13 +392,19 @@ proc switch_draw {} {
     set ::switch_sign -1
     switch_side
     set ::switch_sign 1
-    lassign $info rail plate near far x0 pitch
+    lassign $info x0 pitch
 
-    # joins of the two share halves across the axis
-    set ybp [expr {$::switch_y(p) - 0.335}]
-    set ybn [expr {$::switch_y(n) - 0.285}]
-    switch_hwire locali -0.7 0.7 $ybp 0.17
-    switch_hwire locali -3.765 3.765 $ybn 0.17
+    # share gate bars: poly across the axis, contacted at the axis (gs) and at both ends (sn)
+    set yp $::switch_y(p)
+    set yn $::switch_y(n)
+    set ybp [expr {$yp - 0.335}]
+    set ybn [expr {$yn - 0.285}]
+    switch_rect poly -0.7 [expr {$yp - 0.47}] 0.7 [expr {$yp - 0.2}]
+    switch_rect poly -3.765 [expr {$yn - 0.42}] 3.765 [expr {$yn - 0.15}]
+    foreach {x y} [list 0 $ybp -3.6 $ybn 3.6 $ybn] {
+        switch_center locali $x $y 0.35 0.17
+        switch_cut polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    }
 
     # crossing of the mid buses under a vss shield
     set ya $::switch_y(mida)
@@ -401,7 +439,6 @@ proc switch_draw {} {
     # load dummy on top_a
     set pl [expr {$P(load_n.l) + 0.35}]
     set xl0 [expr {$x0 - 1.5 - $P(load_n.nf) * $pl}]
-    set yn $::switch_y(n)
     set xs [switch_strip n $xl0 $yn $P(load_n.w) $P(load_n.l) $P(load_n.nf) $pl below]
     foreach x $xs {
         switch_column $x [expr {$yn + $P(load_n.w) / 2.0}] $::switch_y(vn) 1

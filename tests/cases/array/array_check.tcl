@@ -1,9 +1,10 @@
 source ../../../layout/sky130/params.tcl
+source ../../../layout/sky130/drc.tcl
 source ../../../layout/sky130/array.tcl
 drc off
 cellname create dac2c_array
 load dac2c_array
-if {[catch {array_draw} err]} {puts "ERROR: $err\n$::errorInfo"; quit -noprompt}
+if {[catch {array_draw} err]} {puts "ERROR: $err\n$::errorInfo"; exit 1}
 puts "INFO $::array_info"
 
 # ports at the bottom edge
@@ -21,12 +22,7 @@ port make
 
 select top cell
 puts "BBOX [box values]"
-drc on
-drc style drc(full)
-drc check
-drc catchup
-set n [drc list count total]
-puts "DRCCOUNT $n"
-foreach {msg boxes} [drc listall why] {puts "DRC: $msg ([llength $boxes]) [lrange $boxes 0 1]"}
+drc_full
+file mkdir build
 gds write build/dac2c_array.gds
 quit -noprompt

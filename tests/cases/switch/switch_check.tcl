@@ -1,9 +1,10 @@
 source ../../../layout/sky130/params.tcl
+source ../../../layout/sky130/drc.tcl
 source ../../../layout/sky130/switch.tcl
 drc off
 cellname create dac2c_switch
 load dac2c_switch
-if {[catch {switch_draw} err]} {puts "ERROR: $err\n$::errorInfo"; quit -noprompt}
+if {[catch {switch_draw} err]} {puts "ERROR: $err\n$::errorInfo"; exit 1}
 select top cell
 puts "BBOX [box values]"
 
@@ -15,16 +16,8 @@ dict for {net spec} $::switch_ports {
     port make
 }
 
-drc style drc(full)
-drc on
-drc catchup
-select top cell
-drc check
-drc catchup
-set n [drc list count total]
-puts "DRCCOUNT $n"
-set why [drc listall why]
-foreach {msg boxes} $why {puts "DRC: $msg ([llength $boxes]) [lrange $boxes 0 1]"}
+drc_full
 
+file mkdir build
 gds write build/dac2c_switch.gds
 quit -noprompt

@@ -1,0 +1,66 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+CASES = REPOSITORY / "tests" / "cases"
+MAGIC_RC = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/magic/sky130A.magicrc")
+
+
+def magic(script, folder):
+    return subprocess.run(
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGIC_RC), script],
+        cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600,
+    )
+
+
+@pytest.mark.parametrize("block", ["logic", "switch", "array"])
+def test_block_is_clean_in_drc_and_lvs(block):
+    folder = CASES / block
+    result = magic(f"{block}_check.tcl", folder)
+    assert "DRCCOUNT 0\n" in result.stdout, result.stdout[-2000:]
+
+    signoff = subprocess.run(
+        ["signoff", "run", f"{block}.toml", "--only", "drc,lvs"],
+        cwd=folder, capture_output=True, text=True, timeout=900,
+    )
+    assert signoff.returncode == 0, signoff.stdout[-2000:]
+    assert "PASS  drc" in signoff.stdout and "PASS  lvs" in signoff.stdout, signoff.stdout[-2000:]
+
+
+def layout_copy(tmp_path, replace):
+    folder = tmp_path / "layout" / "sky130"
+    shutil.copytree(REPOSITORY / "layout" / "sky130", folder)
+    params = folder / "params.tcl"
+    text = params.read_text()
+    for old, new in replace.items():
+        assert old in text
+        text = text.replace(old, new)
+    params.write_text(text)
+    return folder
+
+
+def test_cell_script_writes_the_gds(tmp_path):
+    folder = layout_copy(tmp_path, {})
+    result = magic("madpas_dac2c.tcl", folder)
+    assert result.returncode == 0
+    assert "DRCCOUNT 0\n" in result.stdout and "LAYOUT DONE" in result.stdout
+    assert (tmp_path / "build" / "sky130" / "madpas_dac2c.gds").stat().st_size > 0
+
+
+def test_unit_count_off_the_pattern_stops_the_layout(tmp_path):
+    folder = layout_copy(tmp_path, {"set P(unit.count) 12\n": "set P(unit.count) 10\n"})
+    result = magic("madpas_dac2c.tcl", folder)
+    assert result.returncode != 0
+    assert "LAYOUT ERROR: array" in result.stdout
+    assert not (tmp_path / "build" / "sky130" / "madpas_dac2c.gds").exists()
+
+
+def test_switch_too_wide_for_its_row_stops_the_layout(tmp_path):
+    folder = layout_copy(tmp_path, {"set P(share_n.w) 0.43\n": "set P(share_n.w) 2.0\n"})
+    result = magic("madpas_dac2c.tcl", folder)
+    assert result.returncode != 0
+    assert "LAYOUT ERROR: switch block" in result.stdout
