@@ -416,6 +416,100 @@ The settled gate-oxide figure equals vdd (1.980 V at ff) on every NMOS driven to
 which no circuit of the cell avoids. Excursions above it last only for the inverter
 edges.
 
+Layout
+------
+
+The SKY130 cell is drawn by one Magic script, layout/sky130/madpas_dac2c.tcl, which
+reads the sizes from layout/sky130/params.tcl and draws three blocks on one vertical
+mirror axis: the logic at the bottom, the switch block above it and the capacitor array
+on top. Each block is drawn by its own procedures (logic.tcl, switch.tcl, array.tcl),
+and the script places them, joins them and flattens the result into one cell. The
+outputs of the logic leave its top edge on met3 right under the inputs of the switch
+block, so the nine control nets run straight up. vss of the three blocks is joined by a
+met3 spine on the left of the switch block.
+
+.. table:: Floorplan (``make``, layout log and signoff report)
+
+   ==============  ===========================  ==============================
+   Block           Size (um)                    Contents
+   ==============  ===========================  ==============================
+   Array           88.0 x 50.9                  24 units, 26 dummies, guard ring
+   Switch block    43.2 x 17.0                  six switches, load dummy, three shifters, guard ring
+   Logic           59.6 x 17.3                  clock generator, latches, steering, drivers
+   Cell            88.0 x 88.7, 7814 um2        area row: at most 10000 um2
+   ==============  ===========================  ==============================
+
+Every port is labelled on metal in the top cell, in the order of the symbol. out is the
+top plate of C12 (top_b) itself, so the label out marks that plate. top_a is labelled on
+its met4 route where it enters the array, so that benches can probe it after
+extraction. A second label top_b on the out net would rename the port net in the
+extraction, so there is none.
+
+Capacitor array
+~~~~~~~~~~~~~~~
+
+The 24 units of 7 x 7 um stand in three rows of eight, ABBAABBA, BAABBAAB, ABBAABBA,
+with A for C11 (top_a) and B for C12 (out), so both capacitors share one centroid. The
+top plates are wired on met4 in horizontal channels between the rows, one net per
+channel (out below row 0 and between rows 1 and 2, top_a between rows 0 and 1 and
+above row 2). Each unit reaches its channel with a short stub from a 1 um contact patch.
+The channels of top_a join a bus on the left, those of out a mirror bus on the right,
+both of full height, and the two buses turn along the bottom to leave the array next to
+the axis, with a grounded met4 line between them. All free met4 inside the ring is a
+grounded sheet, cut back 0.5 um from every unit plate and 1 um from every plate wire,
+so that no metal of top_a faces metal of out without ground between them. Nothing else
+is routed over the array.
+
+The bottom plates are met3 strips on vss, one per row, joined at the ends and tied to
+the guard ring. A ring of 26 dummy units of 3 x 3 um, both plates on vss, surrounds the
+24 units, and a closed p-tap guard ring on vss surrounds the dummies.
+
+Switch block
+~~~~~~~~~~~~
+
+The share switch sits on the axis as two mirrored halves of five fingers each, NMOS and
+PMOS, so each plate meets the same half. The devices of C11 (vref PMOS, vss NMOS,
+shifter and load dummy) are on the left and those of C12 are their mirror image on the
+right. The mirror forces one crossing of top_a and out. It is made on met4 over a
+grounded met3 plate with a grounded met4 line between the two links, and a grounded
+spine on the axis separates the two plate columns. The contacts of the share switch
+leave their row on li, so no met1 of one plate runs beside a contact of the other. The
+switch PMOS n-wells are tied to vref, and a closed p-tap guard ring on vss surrounds the
+block.
+
+Extracted plates
+~~~~~~~~~~~~~~~~
+
+The figures below are read off the netlist that signoff extracts in ``make``
+(build/signoff/dac2c_sky130/netlists/madpas_dac2c.spice, parasitics "c"), as the sum
+of the wiring capacitors on each net. Device capacitances are not in them.
+
+.. table:: Wiring capacitance after extraction (``make``)
+
+   ======================  ========  ==============================
+   Net or pair             fF        Note
+   ======================  ========  ==============================
+   top_a, all wiring       53.20     47.83 of it to vss
+   out, all wiring         52.83     47.41 of it to vss
+   top_a to out (Cc)       0.62      budget 0.25 (finding L1)
+   ga, gb                  6.24      each
+   gs                      5.76
+   ======================  ========  ==============================
+
+The two plates differ by 0.37 fF of wiring, about 0.015 % in delta. The coupling Cc is
+more than twice its budget. Cutting the share switch out of the block extraction leaves
+about 0.02 fF between the plate routes, and extracting the share switch's strips,
+contacts and li alone gives about 0.35 fF, so most of Cc sits at the switch itself.
+The plate wiring is also larger than the 20 fF that the switch study assumed, which
+slows tau by about 2.7 % at every corner. Both stay open until the benches of the
+extracted cell measure them (``madpas:check:delta_extracted_sky130``,
+``dac2c_sky130:spec:settle*``).
+
+The array alone gives no coupling in Magic's extraction, but Magic does not extract
+coupling between neighbouring MIM top plates, so the true value between adjacent A and B
+units is not known from this run. Antenna rules and the tap distance of the share
+transistors were not checked.
+
 Input timing
 ------------
 

@@ -36,7 +36,7 @@ Each row is a fault that was shown in the plan of ``madpas_dac2c`` before design
      - With Cc from top_a to top_b, both weights become (1 + Cc/C) / 2 whichever plate is charged. The delta bench then reads 0 and the loop reports about -92 dB, while the real in-band error at first-order shaping is -64 dB for 1 fF. A 24 / 48 um share gate alone extracts as 3 fF or more.
      - high
      - The delta bench measures a_plus and a_minus, and the loop uses them. Cc is budgeted at 0.25 fF, with grounded shields between the plate routes and between A and B units, and the independent check includes Cc. A T-switch with a grounded middle node was not taken, because that node rejoins the pair after a reset in every share and makes a radix error (about 4 LSB at the major carry for 5 fF).
-     - The shields are drawn in this issue. Later issue: the top_coupling fault (``madpas:fault:top_coupling_sky130``), delta and Cc from the extracted capacitances (``madpas:check:delta_extracted_sky130``), the delta bench (``dac2c_sky130:spec:delta*``) and a loop test with a known coupling (``madpas:model:reproduce_first_order``).
+     - The shields are drawn. The extracted wiring of the drawn cell gives Cc = 0.62 fF, over the budget, most of it at the share switch itself (doc/design.rst, section Layout). Later issue: the top_coupling fault (``madpas:fault:top_coupling_sky130``), delta and Cc from the extracted capacitances (``madpas:check:delta_extracted_sky130``), the delta bench (``dac2c_sky130:spec:delta*``) and a loop test with a known coupling (``madpas:model:reproduce_first_order``).
    * - L2 Second-order THD counted the linear error of equation 13
      - Equation 13 fixes t(n,N) = 1 for the halved words, so mismatch puts a time-invariant gain of (1 - delta) / 2 on them. At delta = 0.1 % the figure read -62.8 dB, about 26 dB worse than first order, with a spike at f_b / 5 that spoils the 40 dB per decade fit.
      - medium
@@ -61,7 +61,7 @@ Each row is a fault that was shown in the plan of ``madpas_dac2c`` before design
      - The port table asked for d and swap to be stable only around the rising clk edge, but plain steering gates use them for the whole of phi_a. A swap that changes 5 ns after the edge charges C11 and then ties C12 to the same rail, and the held charge of every earlier bit is lost.
      - high
      - Fixed in the cell. d, swap and rst are held in latches that are transparent only during phi_b and close at the falling edge of phi_b, which follows the rising clk edge by the delay of the non-overlap generator. The steering therefore sees stable values for all of phi_a.
-     - Later issue: a bench that switches the inputs at the setup and hold limits (``dac2c_sky130:spec:settle*``).
+     - The input timing study on the schematic netlist at the four locked corners (``make -C study/sky130 inputs``, doc/design.rst, section Input timing): every edge from 0.25 ns to 10 ns after the clock keeps the old word. Setup 0.5 ns and hold 1 ns are stated. Later issue: benches that switch the inputs at those limits (``dac2c_sky130:spec:settle*``).
    * - R2.2 Load on out
      - The load on out adds to C12 only, and no value was given for it or for the dummy on top_a. Since delta = (C11 - C12) / (C11 + C12), an imbalance of 5 fF on 2.4 pF is already 0.21 %, so a cell that meets the row with out open can fail once a buffer gate and a wire are connected.
      - high
