@@ -449,20 +449,23 @@ Capacitor array
 ~~~~~~~~~~~~~~~
 
 The 24 units of 7 x 7 um stand in three rows of eight, ABBAABBA, BAABBAAB, ABBAABBA,
-with A for C11 (top_a) and B for C12 (out), so both capacitors share one centroid. The
-top plates are wired on met4 in horizontal channels between the rows, one net per
-channel (out below row 0 and between rows 1 and 2, top_a between rows 0 and 1 and
-above row 2). Each unit reaches its channel with a short stub from a 1 um contact patch.
-The channels of top_a join a bus on the left, those of out a mirror bus on the right,
+with A for C11 (top_a) and B for C12 (out), so both capacitors share one centroid.
+Nothing is routed over the array except on met3, the layer of the grounded bottom
+plate. The top plates are wired on met3 tracks in horizontal channels between the rows,
+one net per channel (out below row 0 and between rows 1 and 2, top_a between rows 0 and
+1 and above row 2). Each unit reaches the track of its channel with a short met4 stub
+from a 1 um contact patch over its own plate, dropping by via3. The stubs of top_a sit
+1.5 um left of the unit centre and those of out 1.5 um right of it, mirrored, so that no
+stub faces met4 of the other plate within Magic's coupling halo. The channels of top_a
+join a met4 bus on the left outside the units, those of out a mirror bus on the right,
 both of full height, and the two buses turn along the bottom to leave the array next to
-the axis, with a grounded met4 line between them. All free met4 inside the ring is a
-grounded sheet, cut back 0.5 um from every unit plate and 1 um from every plate wire,
-so that no metal of top_a faces metal of out without ground between them. Nothing else
-is routed over the array.
+the axis, with a grounded met4 line between them.
 
-The bottom plates are met3 strips on vss, one per row, joined at the ends and tied to
-the guard ring. A ring of 26 dummy units of 3 x 3 um, both plates on vss, surrounds the
-24 units, and a closed p-tap guard ring on vss surrounds the dummies.
+The bottom plates are one met3 plane on vss, opened only along the tracks, so the plane
+itself is the grounded shield between the channels of the two plates and every row is
+tied to the guard ring on both sides. A ring of 26 dummy units of 3 x 3 um surrounds the
+24 units. Each dummy has its top plate tied to vss by its own patch and via3, and a
+closed p-tap guard ring on vss surrounds the dummies.
 
 Switch block
 ~~~~~~~~~~~~
@@ -489,57 +492,79 @@ of the wiring capacitors on each net. Device capacitances are not in them.
    ======================  ========  ==============================
    Net or pair             fF        Note
    ======================  ========  ==============================
-   top_a, all wiring       53.20     47.83 of it to vss
-   out, all wiring         52.83     47.41 of it to vss
-   top_a to out (Cc)       0.62      budget 0.25 (finding L1)
+   top_a, all wiring       50.20     44.77 of it to vss
+   out, all wiring         49.79     44.31 of it to vss
+   top_a to out (Cc)       0.63      budget 0.25 (finding L1)
    ga, gb                  6.24      each
    gs                      5.76
    ======================  ========  ==============================
 
-The two plates differ by 0.37 fF of wiring, about 0.015 % in delta. The coupling Cc is
-more than twice its budget. Cutting the share switch out of the block extraction leaves
-about 0.02 fF between the plate routes, and extracting the share switch's strips,
-contacts and li alone gives about 0.35 fF, so most of Cc sits at the switch itself.
-The plate wiring is also larger than the 20 fF that the switch study assumed, which
-slows tau by about 2.7 % at every corner. Both stay open until the benches of the
+The two plates differ by 0.41 fF of wiring, about 0.02 % in delta. The coupling Cc is
+more than twice its budget. The array alone extracts 0.012 fF between the plates.
+Cutting the share switch out of the extraction of the switch block leaves about
+0.02 fF between the plate routes, and extracting the share switch's strips, contacts
+and li alone gives about 0.35 fF, so most of Cc sits at the switch itself. The plate
+wiring is also larger than the 20 fF that the switch study assumed, which slows tau by
+about 2.4 % at every corner. Both stay open until the benches of the
 extracted cell measure them (``madpas:check:delta_extracted_sky130``,
 ``dac2c_sky130:spec:settle*``).
 
-The array alone gives no coupling in Magic's extraction, but Magic does not extract
-coupling between neighbouring MIM top plates, so the true value between adjacent A and B
-units is not known from this run. Antenna rules and the tap distance of the share
+Magic has no capacitance rules for the MIM top plate itself, so the coupling from a
+unit's plate to a neighbouring unit or to the other plate's track 1.9 um away is not in
+these figures, and the true Cc of the array is not known from this run. Antenna rules and the tap distance of the share
 transistors were not checked.
 
-Input timing
-------------
+Clock phases and input timing
+-----------------------------
+
+The non-overlap generator turns clk into phi_a (clk high) and phi_b (clk low). Each
+phase is the output of a NOR of clk and the delayed inverse of the other phase, so a
+phase can only rise after the other one has fallen and passed the delay inverter. The
+delay inverters are long-channel devices (0.42 / 2.2 um, delay_n and delay_p in the
+parameter file), which sets the dead time to about 1 ns at the slow corners.
 
 d, swap and rst pass through latches that are transparent while phi_b is high and
 close when phi_b falls, a few gate delays after the rising clk edge. The steering gates
-read only the latch outputs, so an input may change at any time outside a short
-window around the rising edge, and the charged plate is chosen for the whole of phi_a.
-The cell asks for d, swap and rst to be stable from 0.5 ns before to 1 ns after the
-rising clk edge (setup 0.5 ns, hold 1 ns).
+read only the latch outputs, so an input may change at any time outside a short window
+around the rising edge, and the charged plate is chosen for the whole of phi_a. The cell
+asks for d, swap and rst to be stable from 0.5 ns before to 1 ns after the rising clk
+edge (setup 0.5 ns, hold 1 ns).
 
-``make -C study/sky130 inputs`` checks this on the schematic netlist at the four
-locked corners. Word 1 resets both plates. In word 2 (clk rises at 75 ns) d = 1 and
-swap = 0 are applied, so C11 is charged and out is held at 0, and then one input moves
-once at a given time after the edge (d to 0, or swap to 1). At the end of phi_a the
-cell must show either the old word (top_a at vref, out held) or the new one, both
-within half an LSB. A plate between the two is a corrupt case.
+``make -C study/sky130 inputs`` checks both on the schematic netlist at the four locked
+corners at 20 MHz. The dead times are taken between the half-swing crossings of phi_a
+and phi_b. For the inputs, word 1 resets both plates. In word 2 (clk rises at 75 ns)
+d = 1 and swap = 0 are applied, so C11 is charged and out is held at 0, and then one
+input moves once at a given time after the edge (d to 0, or swap to 1). At the end of
+phi_a the cell must show either the old word (top_a at vref, out held) or the new one,
+both within half an LSB. A plate between the two is a corrupt case.
+
+.. table:: Clock phases at 20 MHz (``make -C study/sky130 inputs``)
+
+   =======  =======================  =======================  =============  =============
+   Corner   phi_b to phi_a (ns)      phi_a to phi_b (ns)      phi_a (ns)     phi_b (ns)
+   =======  =======================  =======================  =============  =============
+   tt       0.719                    0.699                    24.296         24.286
+   ss       1.045                    1.012                    23.968         23.976
+   ss_cold  1.007                    0.981                    24.025         23.987
+   ff       0.506                    0.494                    24.509         24.491
+   =======  =======================  =======================  =============  =============
 
 .. table:: Input edge against the rising clk edge (``make -C study/sky130 inputs``)
 
-   =======  ============================  ============================  =========================
+   =======  ============================  ============================  =============
    Corner   d taken as new / as old (ns)  swap taken as new / old (ns)  Corrupt cases
-   =======  ============================  ============================  =========================
-   tt       up to 0.05 / from 0.10        up to 0.10 / from 0.15        none
+   =======  ============================  ============================  =============
+   tt       up to 0.05 / from 0.10        up to 0.15 / from 0.20        none
    ss       up to 0.10 / from 0.15        up to 0.20 / from 0.25        none
-   ss_cold  up to 0.05 / from 0.10        up to 0.15 / from 0.25        swap at 0.20 ns
+   ss_cold  up to 0.05 / from 0.10        up to 0.20 / from 0.25        none
    ff       up to 0.05 / from 0.10        up to 0.10 / from 0.15        none
-   =======  ============================  ============================  =========================
+   =======  ============================  ============================  =============
 
 Every edge from 0.25 ns to 10 ns after the clock keeps the old word at every corner,
 including the swap edge 5 ns after the clock that corrupted the plan's plain steering.
-The one corrupt case, swap at 0.20 ns at ss_cold, charges top_a to 0.10 V and out to
-vref. It lies inside the capture window, which the 1 ns hold time covers with margin.
-rst uses the same latch and was not swept.
+The sweep steps by 0.05 ns near the edge, so a corrupt word inside the capture window
+can still be missed. A run of the same study with the delay inverters at L = 1 um found one, a
+swap edge 0.20 ns after the clock at ss_cold that left top_a at 0.10 V and out at vref.
+The 1 ns hold time covers the window with margin. rst uses the same latch and was not
+swept. The phases are about 1 ns shorter than the 25 ns half period, and the switch
+study assumed 23 ns.

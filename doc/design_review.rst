@@ -36,7 +36,7 @@ Each row is a fault that was shown in the plan of ``madpas_dac2c`` before design
      - With Cc from top_a to top_b, both weights become (1 + Cc/C) / 2 whichever plate is charged. The delta bench then reads 0 and the loop reports about -92 dB, while the real in-band error at first-order shaping is -64 dB for 1 fF. A 24 / 48 um share gate alone extracts as 3 fF or more.
      - high
      - The delta bench measures a_plus and a_minus, and the loop uses them. Cc is budgeted at 0.25 fF, with grounded shields between the plate routes and between A and B units, and the independent check includes Cc. A T-switch with a grounded middle node was not taken, because that node rejoins the pair after a reset in every share and makes a radix error (about 4 LSB at the major carry for 5 fF).
-     - The shields are drawn. The extracted wiring of the drawn cell gives Cc = 0.62 fF, over the budget, most of it at the share switch itself (doc/design.rst, section Layout). Later issue: the top_coupling fault (``madpas:fault:top_coupling_sky130``), delta and Cc from the extracted capacitances (``madpas:check:delta_extracted_sky130``), the delta bench (``dac2c_sky130:spec:delta*``) and a loop test with a known coupling (``madpas:model:reproduce_first_order``).
+     - The shields are drawn. The extracted wiring of the drawn cell gives Cc = 0.63 fF, over the budget, most of it at the share switch itself (doc/design.rst, section Layout). Later issue: the top_coupling fault (``madpas:fault:top_coupling_sky130``), delta and Cc from the extracted capacitances (``madpas:check:delta_extracted_sky130``), the delta bench (``dac2c_sky130:spec:delta*``) and a loop test with a known coupling (``madpas:model:reproduce_first_order``).
    * - L2 Second-order THD counted the linear error of equation 13
      - Equation 13 fixes t(n,N) = 1 for the halved words, so mismatch puts a time-invariant gain of (1 - delta) / 2 on them. At delta = 0.1 % the figure read -62.8 dB, about 26 dB worse than first order, with a spike at f_b / 5 that spoils the 40 dB per decade fit.
      - medium

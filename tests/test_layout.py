@@ -17,10 +17,19 @@ def magic(script, folder):
     )
 
 
+BUILT = {}
+
+
+def build_block(block):
+    if block not in BUILT:
+        BUILT[block] = magic(f"{block}_check.tcl", CASES / block)
+    return BUILT[block]
+
+
 @pytest.mark.parametrize("block", ["logic", "switch", "array"])
 def test_block_is_clean_in_drc_and_lvs(block):
     folder = CASES / block
-    result = magic(f"{block}_check.tcl", folder)
+    result = build_block(block)
     assert "DRCCOUNT 0\n" in result.stdout, result.stdout[-2000:]
 
     signoff = subprocess.run(
@@ -29,6 +38,27 @@ def test_block_is_clean_in_drc_and_lvs(block):
     )
     assert signoff.returncode == 0, signoff.stdout[-2000:]
     assert "PASS  drc" in signoff.stdout and "PASS  lvs" in signoff.stdout, signoff.stdout[-2000:]
+
+
+def test_only_the_bottom_plate_layer_runs_over_the_array():
+    import klayout.db as db
+
+    assert "DRCCOUNT" in build_block("array").stdout
+    layout = db.Layout()
+    layout.read(str(CASES / "array" / "build" / "dac2c_array.gds"))
+    top = layout.top_cell()
+
+    def region(layer, datatype):
+        return db.Region(top.begin_shapes_rec(layout.layer(layer, datatype)))
+
+    capm, met4, met5 = region(89, 44), region(71, 20), region(72, 20)
+    assert capm.count() == 2 * 12 + 26
+    area = db.Region(capm.bbox())
+
+    # over the plates, met4 only as each plate's own contact and stub
+    stray = (met4 & area).merged().not_interacting(capm)
+    assert stray.is_empty(), f"met4 over the array that is no plate contact: {stray}"
+    assert (met5 & area).is_empty()
 
 
 def layout_copy(tmp_path, replace):

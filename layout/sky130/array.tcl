@@ -1,4 +1,4 @@
-# capacitor array of madpas_dac2c: two common-centroid MIM plates inside a grounded met4 sheet
+# capacitor array of madpas_dac2c: two common-centroid MIM plates wired on met3 between the rows
 
 proc array_snap {v} {
     return [format %.3f [expr {round($v / 0.005) * 0.005}]]
@@ -33,12 +33,6 @@ proc array_overlap {a b} {
     lassign $a ax1 ay1 ax2 ay2
     lassign $b bx1 by1 bx2 by2
     return [expr {$ax1 < $bx2 && $bx1 < $ax2 && $ay1 < $by2 && $by1 < $ay2}]
-}
-
-proc array_inside {a b} {
-    lassign $a ax1 ay1 ax2 ay2
-    lassign $b bx1 by1 bx2 by2
-    return [expr {$ax1 >= $bx1 && $ay1 >= $by1 && $ax2 <= $bx2 && $ay2 <= $by2}]
 }
 
 # plate of the unit in a row and column (A is top_a, B is out)
@@ -82,20 +76,28 @@ proc array_draw {} {
     set gap 2.0
     set plate_inset 0.5
     set patch 1.0
+    set stagger 1.5
     set dummy_inset 0.3
-    set unit_clear 0.5
+    set m3_margin 0.5
+    set track_space 1.4
+    set end_space 1.5
     set wire_clear 1.0
-    set band 0.4
     set track 0.5
     set ring 1.0
     set ring_y 1.0
-    set m3_margin 0.5
+    set tie 0.4
     set exit_a {-2.6 -1.4}
     set shield {-0.4 0.4}
     set pads {{-20 -16} {16 20}}
 
-    # a channel holds one track with a grounded band on either side
-    set track_off [expr {$unit_clear + $band + $wire_clear}]
+    if {$W / 2.0 < $stagger + $patch / 2.0 + $plate_inset} {
+        error "array: unit.w = $W leaves no room for the staggered contact patch"
+    }
+
+    # a channel holds one met3 track between the vss met3 of the rows on
+    # either side; the track keeps more than the 1.34 um of capm.11 from
+    # every MIM edge
+    set track_off [expr {$m3_margin + $track_space}]
     set channel [expr {2 * $track_off + $track}]
     set pitch_x [expr {$W + $gap}]
     set pitch_y [expr {$L + $channel}]
@@ -115,10 +117,14 @@ proc array_draw {} {
     set ring_x [expr {$bus_x - $wire_clear - $ring}]
     set outer [list $ring_x $ring_y [expr {-$ring_x}] $ring_top]
 
-    # units, each with a contact patch on the side of its own channel
+    # units, each with a contact patch and a met4 stub down to the track of
+    # its own channel; top_a stubs sit left of the unit centre and out stubs
+    # right of it, so that no met4 of one plate faces met4 of the other
+    # within the 8 um side halo of the extraction
     set units {}
     set wires {}
     set patches {}
+    set drops {}
     set capms {}
     for {set r 0} {$r < $rows} {incr r} {
         for {set c 0} {$c < $cols} {incr c} {
@@ -129,40 +135,53 @@ proc array_draw {} {
             lappend units [list $net $capm]
             lappend capms $capm
             set up [expr {($net eq "top_a") == ($r % 2 == 0)}]
-            set xl [expr {$x + ($W - $patch) / 2.0}]
+            set side [expr {$net eq "top_a" ? -1 : 1}]
+            set xl [expr {$x + ($W - $patch) / 2.0 + $side * $stagger}]
             set xr [expr {$xl + $patch}]
             if {$up} {
                 set py [expr {$y + $L - $plate_inset - $patch}]
-                set stub [list $xl $py $xr [expr {$y + $L + $track_off + $track / 2.0}]]
+                set ty [expr {$y + $L + $track_off}]
+                set stub [list $xl $py $xr [expr {$ty + $track}]]
             } else {
                 set py [expr {$y + $plate_inset}]
-                set stub [list $xl [expr {$y - $track_off - $track / 2.0}] $xr [expr {$py + $patch}]]
+                set ty [expr {$y - $track_off - $track}]
+                set stub [list $xl $ty $xr [expr {$py + $patch}]]
             }
             lappend patches [list $xl $py $xr [expr {$py + $patch}]]
-            lappend wires [list $net $stub]
+            lappend wires [list $net metal4 $stub]
+            lappend drops [list [expr {$xl + 0.1}] [expr {$ty + 0.05}] [expr {$xr - 0.1}] [expr {$ty + $track - 0.05}]]
         }
     }
 
-    # channel tracks, each from its own bus to the far edge of the array
+    # channel tracks on met3, each from its own bus to the far edge of the
+    # array, with a via at the bus
     set xe [expr {-$x0}]
     set bus_top [expr {$top + $track_off + $track}]
+    set keepouts {}
     for {set k 0} {$k <= $rows} {incr k} {
         set ty [expr {$base + $k * $pitch_y - $channel + $track_off}]
         set rect [list $bus_x $ty $xe [expr {$ty + $track}]]
+        set keepout [list [expr {$ring_x + $ring}] [expr {$ty - $track_space}] \
+            [expr {$xe + $end_space}] [expr {$ty + $track + $track_space}]]
+        set drop [list [expr {$bus_x + 0.05}] [expr {$ty + 0.05}] [expr {$bus_x + $track - 0.05}] [expr {$ty + $track - 0.05}]]
         if {$k % 2} {
-            lappend wires [list top_a $rect]
+            lappend wires [list top_a metal3 $rect]
+            lappend keepouts $keepout
+            lappend drops $drop
         } else {
-            lappend wires [list out [array_mirror $rect]]
+            lappend wires [list out metal3 [array_mirror $rect]]
+            lappend keepouts [array_mirror $keepout]
+            lappend drops [array_mirror $drop]
         }
     }
 
-    # buses, bottom runs and exits, out mirrors top_a
+    # buses, bottom runs and exits on met4 outside the dummy ring, out mirrors top_a
     set bus [list $bus_x $run_y [expr {$bus_x + $track}] $bus_top]
     set run [list $bus_x $run_y [lindex $exit_a 1] [expr {$run_y + $track}]]
     set exit [list [lindex $exit_a 0] 0 [lindex $exit_a 1] [expr {$run_y + $track}]]
     foreach rect [list $bus $run $exit] {
-        lappend wires [list top_a $rect]
-        lappend wires [list out [array_mirror $rect]]
+        lappend wires [list top_a metal4 $rect]
+        lappend wires [list out metal4 [array_mirror $rect]]
     }
 
     # dummy ring
@@ -185,117 +204,106 @@ proc array_draw {} {
             lappend dummies [list $x $y [expr {$x + $Dw}] [expr {$y + $Dw}]]
         }
     }
-
-    # met3 for bottom plates: one strip per row and per dummy row, joined by
-    # straps under the dummy columns; no met3 under the channels and buses
-    set mx1 [expr {$dummy_x - $m3_margin}]
-    set mx2 [expr {-$mx1}]
-    set plates {}
-    for {set r 0} {$r < $rows} {incr r} {
-        set y [expr {$base + $r * $pitch_y}]
-        lappend plates [list $mx1 [expr {$y - $m3_margin}] $mx2 [expr {$y + $L + $m3_margin}]]
-    }
-    set strip_lo [list $mx1 [expr {$dummy_y - $m3_margin}] $mx2 [expr {$dummy_y + $Dw + $m3_margin}]]
-    set strip_hi [list $ring_x [expr {$dummy_top - $m3_margin}] [expr {-$ring_x}] [expr {$ring_top - $ring}]]
-    lappend plates $strip_lo $strip_hi
-    foreach x [list $dummy_x $dummy_xr] {
-        lappend plates [list [expr {$x - $m3_margin}] [lindex $strip_lo 1] [expr {$x + $Dw + $m3_margin}] [lindex $strip_hi 3]]
-    }
-    lassign $shield sx1 sx2
-    lappend plates [list [expr {$sx1 - 0.2}] $ring_y [expr {$sx2 + 0.2}] [lindex $strip_lo 1]]
-    lassign $outer ox1 oy1 ox2 oy2
-    lappend plates [list $ox1 $oy1 $ox2 [expr {$oy1 + $ring}]] [list $ox1 [expr {$oy2 - $ring}] $ox2 $oy2]
-    lappend plates [list $ox1 $oy1 [expr {$ox1 + $ring}] $oy2] [list [expr {$ox2 - $ring}] $oy1 $ox2 $oy2]
-    foreach pad $pads {
-        lassign $pad px1 px2
-        if {$px1 < $ox1 || $px2 > $ox2} {error "array: vss pad $pad lies outside the ring"}
-        lappend plates [list $px1 0 $px2 [expr {$ring_y + $ring}]]
-    }
-
-    # sheet keepouts
-    set keepouts {}
-    foreach unit $units {
-        lappend keepouts [array_grow [lindex $unit 1] $unit_clear]
-    }
-    foreach wire $wires {
-        lappend keepouts [array_grow [lindex $wire 1] $wire_clear]
-    }
     foreach dummy $dummies {
         foreach keepout $keepouts {
-            if {[array_overlap [array_grow $dummy 0.1] $keepout]} {
-                error "array: dummy $dummy meets a plate wire"
+            if {[array_overlap [array_grow $dummy 0.3] $keepout]} {
+                error "array: dummy $dummy meets a channel track"
             }
         }
     }
 
-    foreach plate $plates {
-        array_paint metal3 $plate
+    # dummy top plates tied to the met3 around them: a stub towards the
+    # axis in the dummy rows, one up and one down in the dummy columns so
+    # that every channel end sees the same ties
+    set ties {}
+    set half [expr {$patch / 2.0}]
+    foreach dummy $dummies {
+        lassign $dummy dx1 dy1 dx2 dy2
+        set cx [expr {($dx1 + $dx2) / 2.0}]
+        set cy [expr {($dy1 + $dy2) / 2.0}]
+        if {$dy1 == $dummy_y || $dy1 == $dummy_top} {
+            set side [expr {$cx < 0 ? 1 : -1}]
+            set edge [expr {$side > 0 ? $dx2 : $dx1}]
+            set near [expr {$edge + $side * $patch}]
+            set far [expr {$near + $side * $tie}]
+            set end [expr {$far + $side * 0.05}]
+            lappend ties \
+                [list [expr {min($cx, $end)}] [expr {$cy - $half}] [expr {max($cx, $end)}] [expr {$cy + $half}]] \
+                [list [expr {min($near, $far)}] [expr {$cy - $tie / 2.0}] [expr {max($near, $far)}] [expr {$cy + $tie / 2.0}]]
+        } else {
+            set near [expr {$dy2 + $patch}]
+            lappend ties \
+                [list [expr {$cx - $half}] $cy [expr {$cx + $half}] [expr {$near + $tie + 0.05}]] \
+                [list [expr {$cx - $tie / 2.0}] $near [expr {$cx + $tie / 2.0}] [expr {$near + $tie}]]
+            set near [expr {$dy1 - $patch}]
+            lappend ties \
+                [list [expr {$cx - $half}] [expr {$near - $tie - 0.05}] [expr {$cx + $half}] $cy] \
+                [list [expr {$cx - $tie / 2.0}] [expr {$near - $tie}] [expr {$cx + $tie / 2.0}] $near]
+        }
     }
+
+    # met3: one vss plane over the rows, dummies and bus columns, opened
+    # along each track; the bottom run keeps only the axis link and the pads
+    array_paint metal3 [list $ring_x [expr {$dummy_y - $m3_margin}] [expr {-$ring_x}] $ring_top]
+    foreach keepout $keepouts {
+        array_erase metal3 $keepout
+    }
+    lassign $outer ox1 oy1 ox2 oy2
+    set bands [list \
+        [list $ox1 $oy1 $ox2 [expr {$oy1 + $ring}]] [list $ox1 [expr {$oy2 - $ring}] $ox2 $oy2] \
+        [list $ox1 $oy1 [expr {$ox1 + $ring}] $oy2] [list [expr {$ox2 - $ring}] $oy1 $ox2 $oy2]]
+    foreach band $bands {
+        array_paint metal3 $band
+    }
+    lassign $shield sx1 sx2
+    array_paint metal3 [list [expr {$sx1 - 0.2}] $ring_y [expr {$sx2 + 0.2}] [expr {$dummy_y - $m3_margin}]]
+    foreach pad $pads {
+        lassign $pad px1 px2
+        if {$px1 < $ox1 || $px2 > $ox2} {error "array: vss pad $pad lies outside the ring"}
+        array_paint metal3 [list $px1 0 $px2 [expr {$ring_y + $ring}]]
+    }
+    foreach wire $wires {
+        lassign $wire net layer rect
+        if {$layer eq "metal3"} {array_paint metal3 $rect}
+    }
+
     foreach capm [concat $capms $dummies] {
         array_paint mimcap $capm
     }
 
-    # grounded met4 sheet, cleared round every plate wire
-    array_paint metal4 $outer
-    foreach keepout $keepouts {
-        array_erase metal4 $keepout
-    }
-
-    # axis shield between the exits, up past the bottom runs; the run keepouts
-    # overlap here, so it gets its own vias to the met3 link below it
+    # axis shield between the exits, up past the bottom runs, with its own
+    # vias to the met3 link below it
+    set vias 0
     set shield_top [expr {$run_y + $track + $wire_clear}]
     array_paint metal4 [list $sx1 0 $sx2 $shield_top]
     for {set y [expr {$ring_y + $ring / 2.0}]} {$y < $shield_top - 0.5} {set y [expr {$y + 1.0}]} {
         array_paint via3 [list -0.2 [expr {$y - 0.2}] 0.2 [expr {$y + 0.2}]]
+        incr vias
     }
 
-    # plate wires and contacts
+    # plate wires, contacts and drops to the tracks
     foreach wire $wires {
-        array_paint metal4 [lindex $wire 1]
+        lassign $wire net layer rect
+        if {$layer eq "metal4"} {array_paint metal4 $rect}
     }
     foreach patch_rect $patches {
         array_paint mimcc [array_grow $patch_rect -0.05]
     }
-    foreach dummy $dummies {
-        array_paint mimcc [array_grow $dummy -$dummy_inset]
+    foreach drop $drops {
+        array_paint via3 $drop
     }
 
-    # sheet to met3 vias: one in every column gap of a row, then a 2 um grid
-    set spots {}
-    for {set r 0} {$r < $rows} {incr r} {
-        set y [expr {$base + $r * $pitch_y + $L / 2.0}]
-        for {set k 0} {$k <= $cols} {incr k} {
-            lappend spots [list [expr {$x0 - $gap / 2.0 + $k * $pitch_x}] $y]
-        }
+    # dummy ties
+    foreach dummy $dummies {
+        array_paint metal4 [array_grow $dummy -0.2]
     }
-    set gx [expr {int(ceil($ring_x))}]
-    for {set i $gx} {$i <= -$gx} {incr i} {
-        for {set j [expr {int(ceil($ring_y))}]} {$j <= int($ring_top)} {incr j} {
-            if {($i + $j) % 2 == 0} {lappend spots [list $i $j]}
-        }
-    }
-    set plug 0.2
-    set inner [array_grow $outer -0.2]
-    set vias 0
-    foreach spot $spots {
-        lassign $spot i j
-        set via [list [expr {$i - $plug}] [expr {$j - $plug}] [expr {$i + $plug}] [expr {$j + $plug}]]
-        if {![array_inside [array_grow $via 0.15] $inner]} continue
-        set ok 0
-        foreach plate $plates {
-            if {[array_inside [array_grow $via 0.1] $plate]} {set ok 1; break}
-        }
-        foreach keepout $keepouts {
-            if {!$ok} break
-            if {[array_overlap [array_grow $via 0.15] $keepout]} {set ok 0}
-        }
-        foreach capm [concat $capms $dummies] {
-            if {!$ok} break
-            if {[array_overlap [array_grow $via 0.3] $capm]} {set ok 0}
-        }
-        if {!$ok} continue
+    foreach {stub via} $ties {
+        array_paint metal4 $stub
         array_paint via3 $via
         incr vias
+    }
+    foreach dummy $dummies {
+        array_paint mimcc [array_grow $dummy -$dummy_inset]
     }
 
     array_ring $outer $ring

@@ -35,6 +35,6 @@ set P(driver_n.l) 0.15
 set P(driver_p.w) 0.84
 set P(driver_p.l) 0.15
 set P(delay_n.w) 0.42
-set P(delay_n.l) 1.0
+set P(delay_n.l) 2.2
 set P(delay_p.w) 0.42
-set P(delay_p.l) 1.0
+set P(delay_p.l) 2.2

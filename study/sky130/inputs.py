@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Input timing of madpas_dac2c on SKY130: where d and swap are taken against the rising clk edge."""
+"""Clock phases and input timing of madpas_dac2c on SKY130, on the schematic netlist."""
 
 import os
 import re
@@ -20,23 +20,23 @@ FIGURES = ("top_a", "out", "top_a_peak", "out_peak")
 HALF_LSB = VREF / 2048
 
 
-def run(corner, name, case):
+def run(corner, name, case, deck="inputs.sp", figures_wanted=FIGURES):
     folder = BUILD / corner / name
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    shutil.copy(HERE / "inputs.sp", folder / "inputs.sp")
+    shutil.copy(HERE / deck, folder / deck)
     shutil.copy(NETLIST, folder / "cell.spice")
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "header.spice").write_text(header(corner))
     (folder / "case.spice").write_text("".join(f".param {key}={value}\n" for key, value in case.items()))
     environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
-    result = subprocess.run(["ngspice", "-b", "inputs.sp"], cwd=folder, env=environment,
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment,
                             capture_output=True, text=True, timeout=600)
     log = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(log)
     figures = {}
-    for name in FIGURES:
+    for name in figures_wanted:
         match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
         if match is None:
             raise RuntimeError(f"{corner} {folder.name}: {name} missing from the ngspice output")
@@ -48,6 +48,14 @@ def main():
     if not NETLIST.is_file():
         sys.exit(f"{NETLIST} not found: run make netlist first")
     corners = sys.argv[1:] or list(CORNERS)
+
+    print(f"{'corner':8} {'phi_b to phi_a ns':>18} {'phi_a to phi_b ns':>18} {'phi_a ns':>9} {'phi_b ns':>9}")
+    for corner in corners:
+        clock = run(corner, "clock", {}, "clock.sp", ("dead_ba", "dead_ab", "width_a", "width_b"))
+        print(f"{corner:8} {clock['dead_ba'] * 1e9:18.3f} {clock['dead_ab'] * 1e9:18.3f} "
+              f"{clock['width_a'] * 1e9:9.3f} {clock['width_b'] * 1e9:9.3f}")
+    print()
+
     failed = 0
     print(f"{'corner':8} {'input':6} {'edge ns':>8} {'top_a V':>8} {'out V':>8} {'peak out V':>10}  taken as")
     for corner in corners:

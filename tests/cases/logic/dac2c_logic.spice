@@ -10,8 +10,8 @@ XMN y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 XMP y a vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
 .ends
 .subckt dly a y vdd vss
-XMN y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.0 nf=1
-XMP y a vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1.0 nf=1
+XMN y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2.2 nf=1
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2.2 nf=1
 .ends
 .subckt nor2 a b y vdd vss
 XMNA y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
