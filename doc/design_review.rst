@@ -31,17 +31,17 @@ Each row is a fault that was shown in the plan of ``madpas_dac2c`` before design
      - At delta = 0.1 % without shaping the plan's figure read -62.6 dB, almost all of it the linear gain error in the fundamental bin, so a loop that modelled delta as a pure gain would also have passed. With the fundamental left out the figure is -70.6 dB.
      - medium
      - The reproduction uses the full-band harmonic THD of y (-65.6 dB at 0.1 %), and the THD row leaves DC and the fundamental out. A stuck swap then reads about -76.6 dB at delta_eval = 0.05 % and would pass the row, so the thd bench checks the first-order schedule on top_a and top_b.
-     - Later issue: the reproduction tests and a pure-gain loop that must fail them (``madpas:model:reproduce_unshaped``), the thd bench (``dac2c_sky130:spec:thd*``) and the swap_stuck fault (``madpas:fault:swap_stuck_sky130``).
+     - The reproduction tests and a pure-gain loop that fails them (tests/test_model_loop.py, figures in doc/model.rst). Later issue: the thd bench (``dac2c_sky130:spec:thd*``) and the swap_stuck fault (``madpas:fault:swap_stuck_sky130``).
    * - L1 Coupling between the top plates
      - With Cc from top_a to top_b, both weights become (1 + Cc/C) / 2 whichever plate is charged. The delta bench then reads 0 and the loop reports about -92 dB, while the real in-band error at first-order shaping is -64 dB for 1 fF. A 24 / 48 um share gate alone extracts as 3 fF or more.
      - high
      - The delta bench measures a_plus and a_minus, and the loop uses them. Cc is budgeted at 0.25 fF, with grounded shields between the plate routes and between A and B units, and the independent check includes Cc. A T-switch with a grounded middle node was not taken, because that node rejoins the pair after a reset in every share and makes a radix error (about 4 LSB at the major carry for 5 fF).
-     - The shields are drawn. The extracted wiring of the drawn cell gives Cc = 0.63 fF, over the budget, most of it at the share switch itself (doc/design.rst, section Layout). Later issue: the top_coupling fault (``madpas:fault:top_coupling_sky130``), delta and Cc from the extracted capacitances (``madpas:check:delta_extracted_sky130``), the delta bench (``dac2c_sky130:spec:delta*``) and a loop test with a known coupling (``madpas:model:reproduce_first_order``).
+     - The shields are drawn. The extracted wiring of the drawn cell gives Cc = 0.63 fF, over the budget, most of it at the share switch itself (doc/design.rst, section Layout). Later issue: the top_coupling fault (``madpas:fault:top_coupling_sky130``), delta and Cc from the extracted capacitances (``madpas:check:delta_extracted_sky130``), the delta bench (``dac2c_sky130:spec:delta*``) and the loop's coupling input, whose error is not shaped (tests/test_model_loop.py; 0.63 fF reads -75.5 dB at shaping 1 in doc/model.rst).
    * - L2 Second-order THD counted the linear error of equation 13
      - Equation 13 fixes t(n,N) = 1 for the halved words, so mismatch puts a time-invariant gain of (1 - delta) / 2 on them. At delta = 0.1 % the figure read -62.8 dB, about 26 dB worse than first order, with a spike at f_b / 5 that spoils the 40 dB per decade fit.
      - medium
      - For shaping 2, y_ideal applies the halving at the measured capacitor ratio. DC and the bins of the fundamental are left out of the THD figure and of the slope fit.
-     - Later issue: the second-order reproduction test (``madpas:model:second_order``) and the thd2 stretch row (``dac2c_sky130:spec:thd*``).
+     - The second-order slope test at delta = 0.001 % (tests/test_model_loop.py) and y_ideal with the halving at the given ratio (madpas/model/loop.py). Later issue: the thd2 stretch row (``dac2c_sky130:spec:thd*``).
    * - B1 share_tenth_width escaped the settle row
      - The switches were to be sized at ss and -40 C, a crossing that CI never ran, which gave a 36 / 72 um share gate on SG13G2. At ss and 125 C a tenth of it still has t/tau = 11 and settles to 0.008 LSB, so the fault passed at every locked corner.
      - high

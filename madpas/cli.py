@@ -62,6 +62,14 @@ def run_render(args):
     return 0 if status is None else int(status)
 
 
+def run_model(args):
+    try:
+        from madpas.model import command
+    except ImportError as error:
+        raise CommandError(f"model is not available ({error})") from None
+    return command.main(args)
+
+
 def build_parser():
     parser = argparse.ArgumentParser(prog="madpas")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -73,6 +81,18 @@ def build_parser():
     render = commands.add_parser("render", help="write the schematic and layout parameters of one kit")
     render.add_argument("--kit", required=True)
     render.set_defaults(handler=run_render)
+
+    model = commands.add_parser("model", help="run the behavioural loop of requantiser and DAC")
+    model.add_argument("--bits", help="DAC resolution N")
+    model.add_argument("--delta", help="capacitor mismatch as a fraction (0.001 is 0.1 %%)")
+    model.add_argument("--osr", help="oversampling ratio")
+    model.add_argument("--shaping", help="mismatch shaping order")
+    model.add_argument("--seed", help="seed of the swap schedule")
+    model.add_argument("--words", help="record length in words")
+    model.add_argument("--coupling", help="coupling between the top plates as Cc/C")
+    model.add_argument("--json", metavar="FILE", help="write the figures and arguments as JSON")
+    model.add_argument("--plot", metavar="FILE.png", help="write the output spectrum with the band edge")
+    model.set_defaults(handler=run_model)
 
     return parser
 

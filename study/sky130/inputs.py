@@ -16,7 +16,7 @@ BUILD = ROOT / "build" / "study" / "sky130" / "inputs"
 NETLIST = ROOT / "build" / "sky130" / "madpas_dac2c.spice"
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset rndseed=1\n"
 EDGES = [-1.0, -0.5, -0.25, 0.0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.5, 1.0, 2.0, 5.0, 10.0]
-FIGURES = ("top_a", "out", "top_a_peak", "out_peak")
+FIGURES = ("top_a_start", "out_start", "top_a", "out")
 HALF_LSB = VREF / 2048
 
 
@@ -35,13 +35,34 @@ def run(corner, name, case, deck="inputs.sp", figures_wanted=FIGURES):
                             capture_output=True, text=True, timeout=600)
     log = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(log)
+    return figures_from_log(log, figures_wanted, f"{corner} {folder.name}")
+
+
+def figures_from_log(log, names, where):
     figures = {}
-    for name in figures_wanted:
+    for name in names:
         match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
-        if match is None:
-            raise RuntimeError(f"{corner} {folder.name}: {name} missing from the ngspice output")
-        figures[name] = float(match[1])
+        try:
+            figures[name] = float(match[1])
+        except (TypeError, ValueError):
+            raise RuntimeError(f"{where}: {name} missing from the ngspice output or not a number") from None
     return figures
+
+
+def verdict(input_name, figures):
+    """Word seen at the end of phi_a: d = 1, swap = 0 charges top_a to vref and holds out."""
+    def near(value, target):
+        return abs(value - target) < HALF_LSB
+
+    top_a_held = near(figures["top_a"], figures["top_a_start"])
+    out_held = near(figures["out"], figures["out_start"])
+    if near(figures["top_a"], VREF) and out_held:
+        return "old"
+    if input_name == "d" and near(figures["top_a"], 0.0) and out_held:
+        return "new"
+    if input_name == "swap" and top_a_held and near(figures["out"], VREF):
+        return "new"
+    return "corrupt"
 
 
 def main():
@@ -57,7 +78,7 @@ def main():
     print()
 
     failed = 0
-    print(f"{'corner':8} {'input':6} {'edge ns':>8} {'top_a V':>8} {'out V':>8} {'peak out V':>10}  taken as")
+    print(f"{'corner':8} {'input':6} {'edge ns':>8} {'top_a V':>8} {'out V':>8} {'out moved mV':>12}  taken as")
     for corner in corners:
         vdd = CORNERS[corner]["vdd"]
         for edge in EDGES:
@@ -68,16 +89,10 @@ def main():
                     case = {"d_edge": "0n", "d_end": vdd, "swap_edge": f"{edge}n", "swap_end": vdd}
                 figures = run(corner, f"{input_name}_{edge:+.2f}", case)
 
-                # d = 1, swap = 0 charges top_a and holds out at 0; the new value empties top_a or charges out
-                old = abs(figures["top_a"] - VREF) < HALF_LSB and figures["out_peak"] < HALF_LSB
-                if input_name == "d":
-                    new = figures["top_a"] < HALF_LSB and figures["out_peak"] < HALF_LSB
-                else:
-                    new = figures["top_a"] < HALF_LSB and abs(figures["out"] - VREF) < HALF_LSB
-                verdict = "old" if old else "new" if new else "corrupt"
-                failed += verdict == "corrupt"
+                taken = verdict(input_name, figures)
+                failed += taken == "corrupt"
                 print(f"{corner:8} {input_name:6} {edge:8.2f} {figures['top_a']:8.4f} {figures['out']:8.4f} "
-                      f"{figures['out_peak']:10.4f}  {verdict}")
+                      f"{(figures['out'] - figures['out_start']) * 1e3:12.3f}  {taken}")
     print(f"corrupt cases: {failed}")
     return 1 if failed else 0
 

@@ -20,10 +20,10 @@ xcell vdd vss vref clk rst d swap out madpas_dac2c
 
 .control
 tran 20p 110n
+meas tran top_a_start find v(xcell.top_a) at=78n
+meas tran out_start find v(out) at=78n
 meas tran top_a find v(xcell.top_a) at=99n
 meas tran out find v(out) at=99n
-meas tran top_a_peak max v(xcell.top_a) from=75n to=100n
-meas tran out_peak max v(out) from=75n to=100n
 quit
 .endc
 .end

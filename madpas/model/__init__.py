@@ -1,0 +1,1 @@
+"""Behavioural model of the requantiser, the two-capacitor DAC and its swap schedules."""
