@@ -535,8 +535,9 @@ corners at 20 MHz. The dead times are taken between the half-swing crossings of 
 and phi_b. For the inputs, word 1 resets both plates. In word 2 (clk rises at 75 ns)
 d = 1 and swap = 0 are applied, so C11 is charged and out is held at 0, and then one
 input moves once at a given time after the edge (d to 0, or swap to 1). At the end of
-phi_a the cell must show either the old word (top_a at vref, out held) or the new one,
-both within half an LSB. A plate between the two is a corrupt case.
+phi_a the cell must show either the old word (top_a at vref, out where it was 3 ns after
+the edge, once the share switch is off) or the new one (top_a at 0 V, or out at vref with
+top_a unmoved), each plate within half an LSB. Anything else is a corrupt case.
 
 .. table:: Clock phases at 20 MHz (``make -C study/sky130 inputs``)
 
@@ -562,6 +563,8 @@ both within half an LSB. A plate between the two is a corrupt case.
 
 Every edge from 0.25 ns to 10 ns after the clock keeps the old word at every corner,
 including the swap edge 5 ns after the clock that corrupted the plan's plain steering.
+The held plate moves by at most 0.002 mV in phi_a, except at ss (125 C), where leakage
+moves it by 0.095 mV.
 The sweep steps by 0.05 ns near the edge, so a corrupt word inside the capture window
 can still be missed. A run of the same study with the delay inverters at L = 1 um found one, a
 swap edge 0.20 ns after the clock at ss_cold that left top_a at 0.10 V and out at vref.
