@@ -12,7 +12,11 @@ ifeq ($(filter $(KIT),$(KITS)),)
 $(error KIT=$(KIT) is not built yet (kits with a layout: $(KITS)))
 endif
 
-.PHONY: all render layout netlist signoff test study clean
+# testbenches with a code pattern from madpas/benches/NAME.py
+BENCHES :=
+PATTERNS :=
+
+.PHONY: all render layout netlist benches signoff test study clean
 
 all: signoff
 
@@ -34,7 +38,15 @@ layout: render
 	grep -q '^LAYOUT DONE' $(BUILD)/layout.log
 	test -s $(BUILD)/madpas_dac2c.gds
 
-signoff: layout netlist
+benches: render
+	mkdir -p build/benches $(HOME)/.xschem
+	for bench in $(BENCHES); do \
+		xschem -q -x -n -s --rcfile xschem/$(KIT)/xschemrc -o build/benches -N $$bench.sp xschem/benches/$$bench.sch || exit 1; \
+		grep -q '^\.end' build/benches/$$bench.sp || { echo "no netlist for bench $$bench"; exit 1; }; \
+	done
+	$(if $(PATTERNS),$(PYTHON) -m madpas.benches.patterns build/benches $(PATTERNS))
+
+signoff: layout netlist benches
 	$(PYTHON) -m madpas signoff --kit $(KIT) 2>&1 | tee build/signoff-$(KIT).txt
 
 test:

@@ -1,0 +1,1 @@
+"""Code patterns and post-processing of the cell's testbenches."""
