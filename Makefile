@@ -16,7 +16,7 @@ endif
 BENCHES :=
 PATTERNS :=
 
-.PHONY: all render layout netlist benches signoff test study clean
+.PHONY: all render layout netlist benches checks signoff test study clean
 
 all: signoff
 
@@ -46,7 +46,18 @@ benches: render
 	done
 	$(if $(PATTERNS),$(PYTHON) -m madpas.benches.patterns build/benches $(PATTERNS))
 
-signoff: layout netlist benches
+# own checks on the built cell; a failing extracted check is allowed only while its pending row stands
+PENDING_EXTRACTED := madpas:check:delta_extracted_$(KIT)
+checks: layout
+	$(PYTHON) layout/$(KIT)/guard_ring.py $(BUILD)/madpas_dac2c.gds madpas_dac2c
+	signoff extract signoff/dac2c_$(KIT).toml
+	status=0; $(PYTHON) -m madpas.benches.extracted build/extracted/madpas_dac2c.spice || status=$$?; \
+	listed=0; grep -q '^$(PENDING_EXTRACTED) ' signoff/pending && listed=1; \
+	if [ $$status -eq 1 ] && [ $$listed -eq 1 ]; then echo "open: $(PENDING_EXTRACTED) is pending"; \
+	elif [ $$status -eq 0 ] && [ $$listed -eq 1 ]; then echo "nothing fails under $(PENDING_EXTRACTED): remove the row"; exit 1; \
+	else exit $$status; fi
+
+signoff: layout netlist benches checks
 	$(PYTHON) -m madpas signoff --kit $(KIT) 2>&1 | tee build/signoff-$(KIT).txt
 
 test:

@@ -1,0 +1,17 @@
+* C11 = 1010 fF, C12 = 1000 fF, delta = +0.497512 %
+.subckt madpas_dac2c vdd vss vref out
+Xa1 top_a vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+Xa2 top_a vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+Xa3 top_a vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+Xa4 top_a vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+Xa5 top_a vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+Xb1 out vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+Xb2 out vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+Xb3 out vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+Xb4 out vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+Xb5 out vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+C1 top_a vss 8f
+C2 VDD TOP_A 0.002p
+C3 top_a ga 5fF
+XM1 top_a ga vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends madpas_dac2c

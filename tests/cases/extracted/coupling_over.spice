@@ -1,0 +1,15 @@
+* equal plates, Cc = 0.2 + 0.1 = 0.3 fF, over 0.25 fF
+.subckt madpas_dac2c vdd vss vref out
+Xa1 top_a vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+Xa2 top_a vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+Xa3 top_a vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+Xa4 top_a vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+Xa5 top_a vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+Xb1 out vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+Xb2 out vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+Xb3 out vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+Xb4 out vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+Xb5 out vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+Cc1 top_a out 0.2f
+Cc2 Out Top_A 100a
+.ends madpas_dac2c

@@ -1,0 +1,170 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from madpas.benches import extracted
+
+CASES = Path(__file__).resolve().parent / "cases" / "extracted"
+PDK = CASES / "pdk"
+
+
+def run(name, *extra):
+    netlist = CASES / name if isinstance(name, str) else name
+    return subprocess.run(
+        [sys.executable, "-m", "madpas.benches.extracted", str(netlist), "--pdk-root", str(PDK), *extra],
+        capture_output=True, text=True)
+
+
+def printed(result):
+    values = {}
+    for line in result.stdout.splitlines():
+        if " = " in line:
+            name, _, value = line.partition(" = ")
+            values[name] = float(value)
+    return values
+
+
+# kit model
+
+def test_case_kit_gives_two_ff_per_um2_and_150_nm_growth():
+    area, grow = extracted.mim_model(PDK)
+    assert area == pytest.approx(2e-15)
+    assert grow == pytest.approx(0.15)
+
+
+def test_installed_kit_typical_mim_coefficients():
+    area, grow = extracted.mim_model(os.environ.get("PDK_ROOT", ""))
+    assert area == pytest.approx(2e-15)
+    assert grow == pytest.approx(0.15)
+    # the kit's own test value for a 1 um x 1 um unit
+    assert area * (1 + grow) ** 2 == pytest.approx(2.645e-15)
+
+
+def test_missing_kit_fails(tmp_path):
+    result = run("c11_larger.spice", "--pdk-root", str(tmp_path))
+    assert result.returncode == 2
+    assert "cannot read the sky130 models" in result.stderr
+
+
+# values
+
+@pytest.mark.parametrize("text, value", [
+    ("8f", 8e-15), ("0.002p", 2e-15), ("5fF", 5e-15), ("30000a", 30e-15), ("1e-15", 1e-15),
+    ("2.2n", 2.2e-9), ("3u", 3e-6), ("4m", 4e-3), ("1meg", 1e6), ("1.5E-3P", 1.5e-15),
+])
+def test_numbers_with_suffixes(text, value):
+    assert extracted.number(text, "here") == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["1.2x3f", "f", "", "1..2", "{cw}"])
+def test_garbled_numbers_fail(text):
+    with pytest.raises(extracted.NetlistError):
+        extracted.number(text, "here")
+
+
+# both orders
+
+def test_c11_larger():
+    result = run("c11_larger.spice")
+    assert result.returncode == 1, result.stderr
+    values = printed(result)
+    assert values["c11_ff"] == pytest.approx(1010, abs=1e-3)
+    assert values["c12_ff"] == pytest.approx(1000, abs=1e-3)
+    assert values["delta_pct"] == pytest.approx(100 * 10 / 2010, abs=1e-5)
+    assert values["delta_abs_pct"] == pytest.approx(100 * 10 / 2010, abs=1e-5)
+    assert values["cc_ff"] == 0
+    assert values["c11_other_ff"] == pytest.approx(5, abs=1e-4)
+    assert result.stdout.splitlines()[-1].startswith("EXTRACTED FAIL delta_abs_pct")
+
+
+def test_c12_larger():
+    result = run("c12_larger.spice")
+    assert result.returncode == 1, result.stderr
+    values = printed(result)
+    assert values["c11_ff"] == pytest.approx(1000, abs=1e-3)
+    assert values["c12_ff"] == pytest.approx(1030, abs=1e-3)
+    assert values["delta_pct"] == pytest.approx(-100 * 30 / 2030, abs=1e-5)
+    assert values["delta_abs_pct"] == pytest.approx(100 * 30 / 2030, abs=1e-5)
+    assert values["c12_other_ff"] == pytest.approx(1, abs=1e-4)
+
+
+# limits
+
+@pytest.mark.parametrize("name, sign", [("limit_over_c11", 1), ("limit_over_c12", -1)])
+def test_delta_just_over_the_limit_fails(name, sign):
+    result = run(f"{name}.spice")
+    assert result.returncode == 1
+    values = printed(result)
+    assert values["delta_pct"] == pytest.approx(sign * 100 * 4.02 / 2004.02, abs=1e-6)
+    assert values["delta_abs_pct"] > 0.2
+    assert result.stdout.splitlines()[-1].startswith("EXTRACTED FAIL delta_abs_pct 0.200597")
+
+
+@pytest.mark.parametrize("name, sign", [("limit_under_c11", 1), ("limit_under_c12", -1)])
+def test_delta_just_under_the_limit_passes(name, sign):
+    result = run(f"{name}.spice")
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = printed(result)
+    assert values["delta_pct"] == pytest.approx(sign * 100 * 4 / 2004, abs=1e-6)
+    assert result.stdout.splitlines()[-1] == "EXTRACTED PASS"
+
+
+def test_coupling_over_budget_fails():
+    result = run("coupling_over.spice")
+    assert result.returncode == 1
+    values = printed(result)
+    assert values["cc_ff"] == pytest.approx(0.3, abs=1e-4)
+    assert values["delta_pct"] == 0
+    assert values["c11_ff"] == pytest.approx(1000, abs=1e-3)
+    assert result.stdout.splitlines()[-1] == "EXTRACTED FAIL cc_ff 0.3000 over 0.25 fF"
+
+
+def test_coupling_under_budget_passes():
+    result = run("coupling_under.spice")
+    assert result.returncode == 0
+    assert printed(result)["cc_ff"] == pytest.approx(0.24, abs=1e-4)
+
+
+def test_extra_ground_net_is_counted():
+    values = printed(run("c11_larger.spice", "--ground", "GA"))
+    assert values["c11_ff"] == pytest.approx(1015, abs=1e-3)
+    assert values["c11_other_ff"] == 0
+
+
+def test_quoted_expressions_and_multipliers():
+    result = run("flat_expressions.spice")
+    assert result.returncode == 0, result.stderr
+    values = printed(result)
+    assert values["c11_ff"] == pytest.approx(1000, abs=1e-3)
+    assert values["c12_ff"] == pytest.approx(1000, abs=1e-3)
+
+
+# inputs that must fail
+
+@pytest.mark.parametrize("name, message", [
+    ("missing.spice", "no such file"),
+    ("garbled_value.spice", "'1.2x3f' is not a number"),
+    ("garbled_short.spice", "needs two nodes"),
+    ("garbled_ends.spice", "has no .ends"),
+    ("garbled_units.spice", "is not a size in um"),
+    ("garbled_binary.spice", "not a text netlist"),
+    ("garbled_quote.spice", "unbalanced quote or brace"),
+    ("garbled_negative.spice", "is negative"),
+    ("not_flat.spice", "not flat"),
+    ("no_top_a.spice", "no capacitor on plate top_a"),
+])
+def test_bad_input_fails_with_one_line(name, message):
+    result = run(name)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert message in result.stderr
+    assert len(result.stderr.strip().splitlines()) == 1
+
+
+def test_folder_instead_of_netlist_fails():
+    result = run(CASES)
+    assert result.returncode == 2
+    assert len(result.stderr.strip().splitlines()) == 1

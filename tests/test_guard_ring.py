@@ -1,0 +1,357 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "layout" / "sky130" / "guard_ring.py"
+sys.path.insert(0, str(SCRIPT.parent))
+import guard_ring  # noqa: E402
+
+NSDM = (93, 44)
+LABEL = {"li": (67, 5), "met1": (68, 5), "met4": (71, 5)}
+
+ARRAY_RING = (5, 5, 37, 25)
+SWITCH_RING = (48, 5, 60, 17)
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell("madpas_dac2c")
+
+    def box(self, pair, x1, y1, x2, y2):
+        self.cell.shapes(self.layout.layer(*pair)).insert(db.DBox(x1, y1, x2, y2))
+
+    def region(self, pair, region):
+        self.cell.shapes(self.layout.layer(*pair)).insert(region)
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.layout.layer(*LABEL[layer])).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+    def ring(self, outer, tap=guard_ring.TAP, implant=guard_ring.PSDM, cut=None, contacts=True):
+        x1, y1, x2, y2 = outer
+        sides = [(x1, y1, x2, y1 + 1), (x1, y2 - 1, x2, y2), (x1, y1, x1 + 1, y2), (x2 - 1, y1, x2, y2)]
+        dbu = self.layout.dbu
+        drawn = db.Region()
+        for side in sides:
+            drawn += db.Region(db.DBox(*side).to_itype(dbu))
+        if cut:
+            drawn -= db.Region(db.DBox(*cut).to_itype(dbu))
+        self.region(tap, drawn)
+        for side in sides:
+            sx1, sy1, sx2, sy2 = side
+            self.box(implant, sx1 - 0.125, sy1 - 0.125, sx2 + 0.125, sy2 + 0.125)
+            self.box(guard_ring.LI, *side)
+            self.box(guard_ring.MET1, *side)
+            cx, cy = (sx1 + sx2) / 2, (sy1 + sy2) / 2
+            if contacts:
+                self.box(guard_ring.LICON, cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+            self.box(guard_ring.MCON, cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+
+    def unit(self, net, x1, x2):
+        self.box(guard_ring.MET3, x1 - 1, 9, x2 + 1, 21)
+        self.box(guard_ring.CAPM, x1, 10, x2, 20)
+        cx = (x1 + x2) / 2
+        self.box(guard_ring.VIA3, cx - 0.1, 14.9, cx + 0.1, 15.1)
+        self.box(guard_ring.MET4, cx - 1, 14, cx + 1, 16)
+        self.label("met4", net, cx, 15)
+
+    def array(self, out_right=32):
+        self.unit("top_a", 10, 20)
+        self.unit("out", 22, out_right)
+
+    def switch(self):
+        self.box(guard_ring.DIFF, 51, 10, 57, 12)
+        self.box(NSDM, 50.875, 9.875, 57.125, 12.125)
+        self.box(guard_ring.POLY, 53.9, 9, 54.1, 13)
+        self.box(guard_ring.LICON, 52.415, 10.915, 52.585, 11.085)
+        self.box(guard_ring.LI, 51.5, 10.5, 53.5, 11.5)
+        self.label("li", "top_a", 52.5, 11)
+
+    def strap(self, right=48.5, name="vss"):
+        self.box(guard_ring.MET1, 36.5, 14, right, 15)
+        self.label("met1", name, 42, 14.5)
+
+    def write(self, path):
+        self.layout.write(str(path))
+        return path
+
+
+def complete(**array_ring):
+    drawing = Drawing()
+    drawing.array()
+    drawing.switch()
+    drawing.ring(ARRAY_RING, **array_ring)
+    drawing.ring(SWITCH_RING)
+    drawing.strap()
+    return drawing
+
+
+def verdicts(drawing, tmp_path):
+    layout, top = guard_ring.load(drawing.write(tmp_path / "cell.gds"))
+    return {name: (passed, reason) for name, passed, reason in guard_ring.check(layout, top)}
+
+
+def run(path, *extra):
+    return subprocess.run([sys.executable, str(SCRIPT), str(path), *extra], capture_output=True, text=True)
+
+
+# passing cell
+
+def test_closed_rings_tied_to_vss_pass(tmp_path):
+    result = run(complete().write(tmp_path / "cell.gds"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = result.stdout.splitlines()
+    assert lines == [
+        "array ring PASS closed p-tap ring (5,5;37,25) around 2 MIM units, tied to vss",
+        "switch ring PASS closed p-tap ring (48,5;60,17) around 1 plate switch gates, tied to vss",
+    ]
+
+
+def test_rings_drawn_in_a_placed_child_cell_pass(tmp_path):
+    drawing = complete()
+    parent = drawing.layout.create_cell("wrapper")
+    parent.insert(db.DCellInstArray(drawing.cell.cell_index(), db.DTrans(db.DVector(100, 0))))
+    result = run(drawing.write(tmp_path / "cell.gds"))
+    assert result.returncode == 0, result.stdout
+    assert "closed p-tap ring (105,5;137,25)" in result.stdout
+
+
+def test_named_cell(tmp_path):
+    result = run(complete().write(tmp_path / "cell.gds"), "madpas_dac2c")
+    assert result.returncode == 0
+    result = run(tmp_path / "cell.gds", "other")
+    assert result.returncode == 2
+    assert "has no cell other" in result.stdout
+
+
+def test_other_mim_inside_the_switch_ring_passes(tmp_path):
+    drawing = complete()
+    drawing.box(guard_ring.CAPM, 51, 13, 53, 15)
+    passed, reason = verdicts(drawing, tmp_path)["switch"]
+    assert passed is True
+    assert "1 plate switch gates and 1 other MIMs" in reason
+
+
+def test_other_mim_outside_both_rings_fails(tmp_path):
+    drawing = complete()
+    drawing.box(guard_ring.CAPM, 40, 20, 42, 22)
+    result = verdicts(drawing, tmp_path)
+    assert result["array"][0] is True
+    assert result["switch"][0] is False
+    assert result["switch"][1].endswith("1 of its shapes at (40,20;42,22) lie outside the closed ring (48,5;60,17)")
+
+
+# closure
+
+def test_ring_with_one_gap_fails(tmp_path):
+    result = verdicts(complete(cut=(21, 24, 21.001, 25)), tmp_path)
+    assert result["array"][0] is False
+    assert "open (a gap)" in result["array"][1]
+    assert result["switch"][0] is True
+
+
+def test_switch_ring_with_one_gap_fails(tmp_path):
+    drawing = Drawing()
+    drawing.array()
+    drawing.switch()
+    drawing.ring(ARRAY_RING)
+    drawing.ring(SWITCH_RING, cut=(54, 16, 55, 17))
+    drawing.strap()
+    result = verdicts(drawing, tmp_path)
+    assert result["array"][0] is True
+    assert result["switch"][0] is False
+    assert "open (a gap)" in result["switch"][1]
+
+
+def test_ring_closed_only_at_a_corner_fails(tmp_path):
+    passed, reason = verdicts(complete(cut=(36, 5, 37, 6)), tmp_path)["array"]
+    assert passed is False
+    assert "open (a gap)" in reason
+
+
+def test_missing_ring_fails(tmp_path):
+    drawing = Drawing()
+    drawing.array()
+    drawing.switch()
+    drawing.ring(SWITCH_RING)
+    drawing.strap()
+    result = verdicts(drawing, tmp_path)
+    assert result["array"] == (False, "2 MIM units at (10,10;32,20): no p-tap ring around it")
+    assert result["switch"][0] is True
+
+
+def test_region_up_to_the_inner_edge_passes(tmp_path):
+    drawing = Drawing()
+    drawing.array(out_right=36)
+    drawing.switch()
+    drawing.ring(ARRAY_RING)
+    drawing.ring(SWITCH_RING)
+    drawing.strap()
+    assert verdicts(drawing, tmp_path)["array"][0] is True
+
+
+def test_region_one_grid_step_into_the_ring_fails(tmp_path):
+    drawing = Drawing()
+    drawing.array(out_right=36.005)
+    drawing.switch()
+    drawing.ring(ARRAY_RING)
+    drawing.ring(SWITCH_RING)
+    drawing.strap()
+    passed, reason = verdicts(drawing, tmp_path)["array"]
+    assert passed is False
+    assert reason.endswith("it overlaps the p-tap at (36,10;36.005,20)")
+
+
+def test_one_ring_around_both_fails(tmp_path):
+    drawing = Drawing()
+    drawing.array()
+    drawing.switch()
+    drawing.ring((3, 3, 62, 27))
+    drawing.box(guard_ring.MET1, 40, 3, 41, 14.5)
+    drawing.label("met1", "vss", 40.5, 10)
+    result = verdicts(drawing, tmp_path)
+    for name in ("array", "switch"):
+        assert result[name][0] is False
+        assert "one ring holds both" in result[name][1]
+
+
+# layers
+
+def test_ring_on_diff_without_tap_fails(tmp_path):
+    passed, reason = verdicts(complete(tap=guard_ring.DIFF), tmp_path)["array"]
+    assert passed is False
+    assert "on diff 65/20, not on tap 65/44" in reason
+
+
+def test_n_tap_ring_fails(tmp_path):
+    passed, reason = verdicts(complete(implant=NSDM), tmp_path)["array"]
+    assert passed is False
+    assert "not p+ tap" in reason
+
+
+def test_ring_inside_nwell_fails(tmp_path):
+    drawing = complete()
+    drawing.box(guard_ring.NWELL, 4, 4, 38, 26)
+    passed, reason = verdicts(drawing, tmp_path)["array"]
+    assert passed is False
+    assert "not p+ tap" in reason
+
+
+# ties
+
+def test_ring_without_contacts_is_not_tied(tmp_path):
+    passed, reason = verdicts(complete(contacts=False), tmp_path)["array"]
+    assert passed is False
+    assert "is not tied to vss (its net carries no label)" in reason
+
+
+def test_switch_ring_cut_from_the_strap_is_not_tied(tmp_path):
+    drawing = Drawing()
+    drawing.array()
+    drawing.switch()
+    drawing.ring(ARRAY_RING)
+    drawing.ring(SWITCH_RING)
+    drawing.strap(right=47.9)
+    result = verdicts(drawing, tmp_path)
+    assert result["array"][0] is True
+    assert result["switch"][0] is False
+    assert "not tied to vss" in result["switch"][1]
+
+
+def test_ring_tied_to_vdd_fails(tmp_path):
+    drawing = Drawing()
+    drawing.array()
+    drawing.switch()
+    drawing.ring(ARRAY_RING)
+    drawing.ring(SWITCH_RING)
+    drawing.strap(name="vdd")
+    result = verdicts(drawing, tmp_path)
+    for name in ("array", "switch"):
+        assert result[name][0] is False
+        assert "not tied to vss (its net carries vdd)" in result[name][1]
+
+
+def test_ring_shorting_vss_to_vdd_fails(tmp_path):
+    drawing = complete()
+    drawing.label("met1", "vdd", 5.5, 15)
+    passed, reason = verdicts(drawing, tmp_path)["array"]
+    assert passed is False
+    assert "shorts vss to vdd" in reason
+
+
+# nested rings: the innermost one is judged, whichever is drawn first
+
+@pytest.mark.parametrize("inner_first", [True, False])
+def test_inner_ring_not_tied_fails_under_a_tied_outer_ring(tmp_path, inner_first):
+    drawing = Drawing()
+    drawing.array()
+    drawing.switch()
+    rings = [dict(outer=(7, 7, 35, 23), contacts=False), dict(outer=ARRAY_RING)]
+    for ring in rings if inner_first else rings[::-1]:
+        drawing.ring(**ring)
+    drawing.ring(SWITCH_RING)
+    drawing.strap()
+    passed, reason = verdicts(drawing, tmp_path)["array"]
+    assert passed is False
+    assert reason.startswith("ring (7,7;35,23)")
+
+
+@pytest.mark.parametrize("inner_first", [True, False])
+def test_tied_inner_ring_passes_inside_an_untied_outer_ring(tmp_path, inner_first):
+    drawing = Drawing()
+    drawing.array()
+    drawing.switch()
+    rings = [dict(outer=ARRAY_RING), dict(outer=(2, 2, 40, 28), contacts=False)]
+    for ring in rings if inner_first else rings[::-1]:
+        drawing.ring(**ring)
+    drawing.ring(SWITCH_RING)
+    drawing.strap()
+    passed, reason = verdicts(drawing, tmp_path)["array"]
+    assert passed is True
+    assert "ring (5,5;37,25)" in reason
+
+
+# labels and files
+
+def test_no_plate_labels_fails(tmp_path):
+    drawing = Drawing()
+    drawing.ring(ARRAY_RING)
+    drawing.ring(SWITCH_RING)
+    drawing.strap()
+    drawing.box(guard_ring.CAPM, 10, 10, 20, 20)
+    result = run(drawing.write(tmp_path / "cell.gds"))
+    assert result.returncode == 1
+    assert result.stdout.count("FAIL") == 2
+    assert "no top_a or out label" in result.stdout
+
+
+def test_no_vss_label_fails(tmp_path):
+    drawing = Drawing()
+    drawing.array()
+    drawing.switch()
+    drawing.ring(ARRAY_RING)
+    drawing.ring(SWITCH_RING)
+    drawing.box(guard_ring.MET1, 36.5, 14, 48.5, 15)
+    result = run(drawing.write(tmp_path / "cell.gds"))
+    assert result.returncode == 1
+    assert result.stdout.count("FAIL") == 2
+
+
+def test_missing_file_fails(tmp_path):
+    result = run(tmp_path / "none.gds")
+    assert result.returncode == 2
+    assert result.stdout.startswith("guard ring ERROR cannot read")
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "cell.gds"
+    path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + bytes(range(256)) * 4)
+    result = run(path)
+    assert result.returncode == 2
+    assert "ERROR" in result.stdout
+    assert len(result.stdout.splitlines()) == 1
