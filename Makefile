@@ -13,8 +13,8 @@ $(error KIT=$(KIT) is not built yet (kits with a layout: $(KITS)))
 endif
 
 # testbenches with a code pattern from madpas/benches/NAME.py
-BENCHES :=
-PATTERNS :=
+BENCHES := delta settle noise power
+PATTERNS := delta settle power
 
 .PHONY: all render layout netlist benches checks signoff test study clean
 
@@ -41,8 +41,8 @@ layout: render
 benches: render
 	mkdir -p build/benches $(HOME)/.xschem
 	for bench in $(BENCHES); do \
-		xschem -q -x -n -s --rcfile xschem/$(KIT)/xschemrc -o build/benches -N $$bench.sp xschem/benches/$$bench.sch || exit 1; \
-		grep -q '^\.end' build/benches/$$bench.sp || { echo "no netlist for bench $$bench"; exit 1; }; \
+		xschem -q -x -n -s --rcfile xschem/$(KIT)/xschemrc --tcl 'set top_is_subckt 0' -o build/benches -N $$bench.sp xschem/benches/$$bench.sch || exit 1; \
+		grep -q '^\.end$$' build/benches/$$bench.sp || { echo "no netlist for bench $$bench"; exit 1; }; \
 	done
 	$(if $(PATTERNS),$(PYTHON) -m madpas.benches.patterns build/benches $(PATTERNS))
 

@@ -509,6 +509,18 @@ about 2.4 % at every corner. Both stay open until the benches of the
 extracted cell measure them (``madpas:check:delta_extracted_sky130``,
 ``dac2c_sky130:spec:settle*``).
 
+``make checks`` runs two checks of our own on the built cell. The first,
+``python3 -m madpas.benches.extracted``, reads the netlist of ``signoff extract`` and
+adds on each plate the units (from W and L with the typical coefficients of the kit's
+cap_mim_m3_1 model, 1226.94 fF per plate) and the wiring to AC grounds (vss, vdd,
+vref). It gives C11 = 1274.63 fF, C12 = 1274.14 fF, delta = +0.019 % and Cc = 0.63 fF,
+so it fails on Cc, and the failure stands as the pending row
+``madpas:check:delta_extracted_sky130``. Device capacitances such as the dummy gate on
+top_a are not in these sums. The second, layout/sky130/guard_ring.py, finds in the GDS
+a closed p-tap ring around all MIM units and dummies and another around the plate
+switches and shifter capacitors, each tied to the vss label by its own contacts. Both
+pass.
+
 Magic has no capacitance rules for the MIM top plate itself, so the coupling from a
 unit's plate to a neighbouring unit or to the other plate's track 1.9 um away is not in
 these figures, and the true Cc of the array is not known from this run. Antenna rules and the tap distance of the share

@@ -216,13 +216,23 @@ proc switch_split {xs} {
     return [list $even $odd]
 }
 
+# fingers of the share switch on the current side; an odd count leaves the extra one on side A
+proc switch_share_fingers {} {
+    global P
+    set nf $P(share_n.nf)
+    return [expr {$::switch_sign > 0 ? ($nf + 1) / 2 : $nf / 2}]
+}
+
 # one half of the share switch; the second net meets the other row on a mid bus at ymid
 proc switch_share_half {ymid} {
     global P
     set yp $::switch_y(p)
     set yn $::switch_y(n)
-    set half [expr {$P(share_n.nf) / 2}]
+    set half [switch_share_fingers]
     set pitch [expr {$P(share_n.l) + 0.35}]
+    if {$half == 0} {
+        return {}
+    }
     set x0 [expr {-0.6 - $half * $pitch}]
     set pplaces {}
     set nplaces {}
@@ -254,7 +264,8 @@ proc switch_share_half {ymid} {
         switch_center metal1 $x $ymid 0.32 0.32
         switch_cut via1 [expr {$x - 0.13}] [expr {$ymid - 0.13}] [expr {$x + 0.13}] [expr {$ymid + 0.13}]
     }
-    switch_bus $far $ymid
+    # the bus always reaches the link's via, which a single far contact would not
+    switch_bus [concat $far [expr {-0.6 - $pitch}]] $ymid
     return $xs
 }
 
@@ -299,10 +310,11 @@ proc switch_side {} {
         switch_column $x $cn $bot 1
     }
 
-    # share switch half and plate buses
+    # share switch half and plate buses; the buses reach the plate exit at x = -2
+    # even when this side has no share fingers
     lassign [switch_split [switch_share_half $::switch_y(mid)]] near far
-    switch_bus [concat $plate $near] $top
-    switch_bus [concat $plate $near] $bot
+    switch_bus [concat $plate $near -2.0] $top
+    switch_bus [concat $plate $near -2.0] $bot
     switch_vwire metal2 $::switch_strap [expr {$bot - 0.17}] [expr {$top + 0.17}] 0.3
     switch_hwire metal2 [expr {$::switch_ring(x) - 0.2}] [expr {[lindex $rail end] + 0.17}] $vn 0.34
     switch_cut via1 [expr {$::switch_ring(x) - 0.13}] [expr {$vn - 0.13}] [expr {$::switch_ring(x) + 0.13}] [expr {$vn + 0.13}]
@@ -359,8 +371,8 @@ proc switch_fit {} {
         {$P(vref_p.w) <= 0.75 && $P(vss_n.w) <= 0.75 && $P(share_p.w) <= 0.75 && $P(share_n.w) <= 0.75}
         {$P(vref_p.nf) == $P(vss_n.nf) && $P(vref_p.l) == $P(vss_n.l)}
         {$P(vref_p.nf) * ($P(vref_p.l) + 0.35) <= 5.0}
-        {$P(share_p.nf) == $P(share_n.nf) && $P(share_p.l) == $P(share_n.l) && $P(share_n.nf) % 2 == 0}
-        {$P(share_n.nf) / 2 * ($P(share_n.l) + 0.35) <= 2.5}
+        {$P(share_p.nf) == $P(share_n.nf) && $P(share_p.l) == $P(share_n.l) && $P(share_n.nf) >= 1}
+        {($P(share_n.nf) + 1) / 2 * ($P(share_n.l) + 0.35) <= 2.5}
         {$P(load_n.w) <= 1.0 && $P(load_n.l) <= 0.5 && $P(load_n.nf) == 1}
         {$P(keeper_p.w) <= 0.6 && $P(keeper_p.l) <= 0.15}
         {$P(cg_vref.w) <= 4.2 && $P(cg_vref.l) <= 4.2 && $P(cg_vref.l) >= 1.5}
@@ -410,14 +422,18 @@ proc switch_draw {} {
     set ya $::switch_y(mida)
     set yb $::switch_y(midb)
     set xk [expr {0.6 + $::switch_pitch(share)}]
+    set holes [list -$xk $ya]
     switch_link $ya
-    set ::switch_sign -1
-    switch_link $yb
-    set ::switch_sign 1
+    if {$P(share_n.nf) > 1} {
+        set ::switch_sign -1
+        switch_link $yb
+        set ::switch_sign 1
+        lappend holes $xk $yb
+    }
 
     # shield plate with a hole around each link's own via
     switch_rect metal3 -3.6 [expr {$ya - 1.0}] 3.6 [expr {$yb + 1.05}]
-    foreach {x y} [list -$xk $ya $xk $yb] {
+    foreach {x y} $holes {
         box [switch_snap [expr {$x - 0.65}]]um [switch_snap [expr {$y - 0.65}]]um [switch_snap [expr {$x + 0.65}]]um [switch_snap [expr {$y + 0.65}]]um
         erase metal3
         switch_center metal3 $x $y 0.5 0.5

@@ -1,0 +1,207 @@
+"""Average power of madpas_dac2c per source over random words at f_a, with its hand estimate."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from madpas.model.sequencer import pwl_sources
+from madpas.benches import BenchError, print_figures
+
+SEED = 20
+WORDS = 16
+LEAD_WORDS = 1
+BITS = 10
+FA = 20e6
+VREF = 1.0
+PATTERN = "power_pattern.sp"
+ENERGY = "power_energy.txt"
+
+# order of the energies that the deck writes
+SOURCES = ("vdd", "vref", "clk", "rst", "d", "swap")
+
+# One 7 um cap_mim_m3_1 unit by passive corner, and the switch and wiring load of one
+# plate after extraction (doc/design.rst, Plate load).
+UNIT_FARAD = {"typ": 102.25e-15, "high": 117.05e-15, "low": 88.60e-15}
+UNITS = 12
+PLATE_LOAD = 75e-15
+
+# Gate capacitance per um2 of thin oxide and per um of width for both overlaps.
+GATE_AREA_FARAD = 8.3e-15
+GATE_EDGE_FARAD = 0.5e-15
+MIM_FARAD = 2.0e-15
+
+# Gate area and width (um2, um) on nets that toggle in every clock: the clock generator,
+# the latch enables, the switch drivers and the share NMOS. A minimum inverter input is
+# 0.42 and 0.84 um at L = 0.15 um, and the two delay cells have 0.42 / 2.2 um devices.
+CLOCK_GATE_AREA = 24 * 0.189 + 2 * 1.848 + 0.645
+CLOCK_GATE_WIDTH = 24 * 1.26 + 2 * 0.84 + 4.3
+# coupling capacitors driven in every clock (share Cg, three Ch)
+CLOCK_MIM_AREA = 3.25 ** 2 + 3 * 2.0 ** 2
+# per plate and charge of that plate: vref shifter Cg, vss NMOS gate
+DATA_MIM_AREA = 4.2 ** 2
+DATA_GATE_AREA = 0.645
+DATA_GATE_WIDTH = 4.3
+
+# Nets that make one rise and one fall in every clock, and data nets, which make one
+# pair in about four clocks of random bits.
+CLOCK_NETS = frozenset("clk_n a0 a1 phi_a phi_a_n fb_a b0 b1 phi_b phi_b_n fb_b xs ys ya yb sn".split())
+DATA_NETS = frozenset(
+    "dl dl_n sl sl_n rl rl_n ca cb t_a t_b za_n zb_n gz_a gz_b xa xb xld_s xls_s xlr_s".split())
+DATA_ACTIVITY = 0.25
+
+HAND_LOW = 0.6
+HAND_HIGH = 1.6
+
+
+def pattern_words(seed=SEED, words=WORDS + LEAD_WORDS, bits=BITS):
+    rng = np.random.default_rng(seed)
+    codes = rng.integers(0, 2, size=(words, bits), dtype=np.int8)
+    swaps = rng.choice(np.array([1, -1], dtype=np.int8), size=(words, bits))
+    return codes, swaps
+
+
+def write_pattern(folder):
+    codes, swaps = pattern_words()
+    path = Path(folder) / PATTERN
+    path.write_text("* power bench inputs\n" + pwl_sources(codes, swaps, FA))
+    return [path]
+
+
+def window_seconds(words=WORDS, bits=BITS, fa=FA):
+    return words * (bits + 1) / fa
+
+
+def read_energies(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path.name} was not written")
+    fields = path.read_text().split()
+    if len(fields) != len(SOURCES):
+        raise BenchError(f"{path.name} holds {len(fields)} values, not {len(SOURCES)}")
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise BenchError(f"{path.name} holds a value that is not a number: {' '.join(fields)}") from None
+    if not all(np.isfinite(values)):
+        raise BenchError(f"{path.name} holds a value that is not finite")
+    return dict(zip(SOURCES, values))
+
+
+def powers_uw(energies, seconds):
+    powers = {f"power_{name}_uw": 1e6 * energy / seconds for name, energy in energies.items()}
+    total = sum(powers.values())
+    if total <= 0:
+        raise BenchError(f"the sources deliver {total:g} uW in all")
+    powers["power_uw"] = total
+    return powers
+
+
+def plate_farad(cap_corner):
+    if cap_corner not in UNIT_FARAD:
+        raise BenchError(f"no unit capacitance for passive corner {cap_corner!r}")
+    return UNITS * UNIT_FARAD[cap_corner] + PLATE_LOAD
+
+
+def vref_energy(codes, capacitance, vref=VREF):
+    """Charge that vref puts on the charged plate, from the held level after the last share."""
+    energy = 0.0
+    for word in np.asarray(codes):
+        level = 0.0
+        for bit in word:
+            if bit:
+                energy += vref * capacitance * (vref - level)
+                level = (vref + level) / 2
+            else:
+                level = level / 2
+    return energy
+
+
+def vdd_energy(codes, vdd):
+    """Gate and coupling charge from vdd, every node counted as C vdd^2 per toggle pair."""
+    codes = np.asarray(codes)
+    clock = (GATE_AREA_FARAD * CLOCK_GATE_AREA + GATE_EDGE_FARAD * CLOCK_GATE_WIDTH
+             + MIM_FARAD * CLOCK_MIM_AREA)
+    clocks = codes.shape[0] * (codes.shape[1] + 1)
+
+    # one plate is charged per bit, to vref through its shifter or to vss through its NMOS
+    ones = int(np.count_nonzero(codes))
+    zeros = codes.size - ones
+    shifter = MIM_FARAD * DATA_MIM_AREA
+    nmos = GATE_AREA_FARAD * DATA_GATE_AREA + GATE_EDGE_FARAD * DATA_GATE_WIDTH
+    resets = 2 * codes.shape[0]
+    return vdd ** 2 * (clock * clocks + shifter * ones + nmos * (zeros + resets))
+
+
+def read_wiring(path):
+    """Capacitors of the cell's netlist as (net, net, farad); an unextracted one has none."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no cell netlist at {path}")
+    wiring = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) < 4 or not fields[0][0] in "cC":
+            continue
+        try:
+            farad = float(fields[3])
+        except ValueError:
+            raise BenchError(f"capacitor {fields[0]} has the value {fields[3]!r}") from None
+        wiring.append((fields[1], fields[2], farad))
+    return wiring
+
+
+def wiring_farad(wiring, nets):
+    return sum(farad for first, second, farad in wiring if first in nets or second in nets)
+
+
+def wiring_energy(wiring, codes, vdd):
+    clocks = np.asarray(codes).size + np.asarray(codes).shape[0]
+    clock = wiring_farad(wiring, CLOCK_NETS)
+    data = wiring_farad(wiring, DATA_NETS - CLOCK_NETS)
+    return vdd ** 2 * clocks * (clock + DATA_ACTIVITY * data)
+
+
+def hand_uw(codes, vdd, cap_corner, seconds, wiring=()):
+    energy = (vref_energy(codes, plate_farad(cap_corner)) + vdd_energy(codes, vdd)
+              + wiring_energy(wiring, codes, vdd))
+    return 1e6 * energy / seconds
+
+
+def check_hand(simulated, hand, low=HAND_LOW, high=HAND_HIGH):
+    ratio = simulated / hand
+    if not low <= ratio <= high:
+        raise BenchError(f"power_uw = {simulated:.3f} is {ratio:.3f} times the hand estimate {hand:.3f} uW")
+    return ratio
+
+
+def figures(folder, vdd, cap_corner, netlist):
+    seconds = window_seconds()
+    values = powers_uw(read_energies(Path(folder) / ENERGY), seconds)
+    codes, _ = pattern_words()
+    hand = hand_uw(codes[LEAD_WORDS:], vdd, cap_corner, seconds, read_wiring(netlist))
+    values["hand_uw"] = hand
+    values["hand_ratio"] = check_hand(values["power_uw"], hand)
+    return values
+
+
+def main():
+    def compute():
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise BenchError("SIGNOFF_DIR is not set")
+        text = os.environ.get("SIGNOFF_VDD", "")
+        try:
+            vdd = float(text)
+        except ValueError:
+            raise BenchError(f"SIGNOFF_VDD is {text!r}, not a number") from None
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        if not netlist:
+            raise BenchError("SIGNOFF_NETLIST is not set")
+        return figures(folder, vdd, os.environ.get("SIGNOFF_CAP", ""), netlist)
+
+    return print_figures("power", compute)
+
+if __name__ == "__main__":
+    sys.exit(main())

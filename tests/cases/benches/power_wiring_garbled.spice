@@ -1,0 +1,2 @@
+* garbled wiring
+Cw0 phi_a vss 2fF

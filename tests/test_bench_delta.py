@@ -1,0 +1,231 @@
+import importlib
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from madpas.benches import delta
+from madpas.model import dac
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "benches"
+IDEAL_CELL = CASES / "delta_ideal_cell.sp"
+
+
+def plate_steps(words, a_plus, a_minus, vref=1.0, held=None):
+    """Both plates at the end of every phase of the words, from the exact recursion.
+
+    held replaces the level of the held plate during the charge of one (word, bit).
+    """
+    bits, t = delta.pattern(words)
+    times, top_a, out = [0.0], [0.0], [0.0]
+    level = 0.0
+    for word in range(bits.shape[0]):
+        for bit in range(delta.BITS + 1):
+            if bit == 0:
+                a_plate, b_plate = 0.0, 0.0
+            else:
+                x = bits[word, bit - 1] * vref
+                if t[word, bit - 1] > 0:
+                    a_plate, b_plate = x, level
+                else:
+                    a_plate, b_plate = level, x
+            if held and held[0] == (word, bit):
+                if t[word, bit - 1] > 0:
+                    b_plate = held[1]
+                else:
+                    a_plate = held[1]
+            end = delta.charge_end(word, bit)
+            times += [end - 24e-9, end - 1e-12]
+            top_a += [a_plate] * 2
+            out += [b_plate] * 2
+            if bit == 0:
+                level = 0.0
+            else:
+                a = a_plus if t[word, bit - 1] > 0 else a_minus
+                level = a * x + (1 - a) * level
+            finish = delta.share_end(word, bit)
+            times += [finish - 24e-9, finish - 1e-12]
+            top_a += [level] * 2
+            out += [level] * 2
+    return np.array(times), np.array(top_a), np.array(out)
+
+
+def wave(light=(0.5005, 0.4995), heavy=(0.5005, 0.4995), held=None):
+    found = {}
+    for load, (a_plus, a_minus) in (("light", light), ("heavy", heavy)):
+        time, top_a, out = plate_steps(delta.WORDS, a_plus, a_minus, held=held)
+        found[f"top_a_{load}"], found[f"out_{load}"] = top_a, out
+    found["time"] = time
+    found["vref"] = np.ones_like(time)
+    return found
+
+
+def write_wave(path, columns):
+    names = ["time", *delta.names()]
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# pattern
+def test_pattern_has_the_three_words_and_a_closing_word(tmp_path):
+    bits, t = delta.pattern(delta.WORDS)
+    assert list(dac.from_bits(bits)) == [512, 512, 511, 0]
+    assert np.all(t[0] == 1) and np.all(t[1] == -1) and np.all(t[2] == 1)
+    [path] = delta.write_pattern(tmp_path)
+    text = path.read_text()
+    assert [line.split()[0] for line in text.splitlines() if not line.startswith("+")] == ["vclk", "vrst", "vd", "vswap"]
+
+
+def test_pattern_covers_the_control_block_run():
+    control = (ROOT / "xschem" / "benches" / "delta.sch").read_text()
+    stop = float(re.search(r"tran \S+ (\d+)n", control).group(1)) * 1e-9
+    assert delta.share_end(len(delta.WORDS) - 1, delta.BITS) < stop < delta.share_end(len(delta.WORDS) - 1, delta.BITS) + 2e-9
+
+
+# figures
+def test_weights_and_delta_from_ideal_plates():
+    values = delta.figures(wave())
+    assert values["a_plus"] == pytest.approx(0.5005, abs=1e-9)
+    assert values["a_minus"] == pytest.approx(0.4995, abs=1e-9)
+    assert values["delta_pct"] == pytest.approx(0.1, abs=1e-6)
+    assert values["carry_lsb"] == pytest.approx(values["carry_model_lsb"], abs=1e-6)
+
+
+def test_equal_weights_give_a_unit_carry_step():
+    values = delta.figures(wave(light=(0.5, 0.5), heavy=(0.5, 0.5)))
+    assert values["delta_abs_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert values["carry_lsb"] == pytest.approx(1.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("light, heavy", [((0.5005, 0.4995), (0.499, 0.501)), ((0.499, 0.501), (0.5005, 0.4995))])
+def test_abs_delta_is_the_worse_load_in_both_orders(light, heavy):
+    values = delta.figures(wave(light=light, heavy=heavy))
+    assert values["delta_abs_pct"] == pytest.approx(0.2, abs=1e-6)
+    assert values["delta_pct"] == pytest.approx(100 * (heavy[0] - heavy[1]), abs=1e-6)
+    assert values["delta_light_pct"] == pytest.approx(100 * (light[0] - light[1]), abs=1e-6)
+
+
+def test_delta_just_past_the_row_reads_past_it():
+    values = delta.figures(wave(heavy=(0.50101, 0.49899)))
+    assert values["delta_abs_pct"] == pytest.approx(0.202, abs=1e-6)
+
+
+@pytest.mark.parametrize("level, fails", [(0.0999, False), (0.1001, True)])
+def test_held_plate_just_past_its_limit_fails(level, fails):
+    columns = wave(held=((1, delta.BITS), level))
+    if fails:
+        with pytest.raises(delta.BenchError, match="swap did not move"):
+            delta.figures(columns)
+    else:
+        delta.figures(columns)
+
+
+@pytest.mark.parametrize("top_a, out, charged, fails", [
+    (0.9001, 0.0, "C11", False), (0.8999, 0.0, "C11", True),
+    (0.0, 0.9001, "C12", False), (0.0, 0.8999, "C12", True),
+    (1.0, 1.0, "C12", True), (1.0, 0.0, "C12", True),
+])
+def test_swap_check_limits(top_a, out, charged, fails):
+    if fails:
+        with pytest.raises(delta.BenchError):
+            delta.check_swap(top_a, out, 1.0, charged)
+    else:
+        delta.check_swap(top_a, out, 1.0, charged)
+
+
+def test_stuck_swap_fails():
+    columns = wave()
+    stuck = wave()
+    # word 1 as if C11 were charged again
+    span = (columns["time"] > delta.charge_end(1, 0)) & (columns["time"] < delta.charge_end(1, delta.BITS) + 0.5e-9)
+    for load in delta.LOADS:
+        stuck[f"top_a_{load}"][span], stuck[f"out_{load}"][span] = columns[f"out_{load}"][span], columns[f"top_a_{load}"][span]
+    with pytest.raises(delta.BenchError, match="swap did not move"):
+        delta.figures(stuck)
+
+
+# input files
+def test_main_prints_every_figure(tmp_path, capsys):
+    write_wave(tmp_path / delta.WAVE, wave())
+    assert delta.main([str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) >= {"delta_pct", "delta_abs_pct", "a_plus", "a_minus", "carry_lsb"}
+    assert float(printed["delta_pct"]) == pytest.approx(0.1, abs=1e-5)
+
+
+@pytest.mark.parametrize("case", ["delta_garbled_wave.txt", "delta_missing_column_wave.txt"])
+def test_garbled_or_short_file_fails(tmp_path, case, capsys):
+    shutil.copy(CASES / case, tmp_path / delta.WAVE)
+    assert delta.main([str(tmp_path)]) == 1
+    assert "delta bench:" in capsys.readouterr().err
+
+
+def test_missing_file_fails(tmp_path):
+    assert delta.main([str(tmp_path)]) == 1
+
+
+def test_missing_folder_fails(tmp_path):
+    assert delta.main([str(tmp_path / "absent")]) == 2
+
+
+def test_run_cut_short_fails(tmp_path):
+    columns = wave()
+    keep = columns["time"] < delta.share_end(2, delta.BITS) - 1e-9
+    write_wave(tmp_path / delta.WAVE, {name: values[keep] for name, values in columns.items()})
+    assert delta.main([str(tmp_path)]) == 1
+
+
+# hand check on ideal capacitors and switches
+def control_block(bench):
+    text = (ROOT / "xschem" / "benches" / f"{bench}.sch").read_text()
+    return re.search(r'C \{code_shown\.sym\}.*?value="(.*?)"\}', text, re.S).group(1)
+
+
+def run_ideal(folder, instances, bench="delta"):
+    importlib.import_module(f"madpas.benches.{bench}").write_pattern(folder)
+    deck = "\n".join([
+        f"{bench} bench on ideal capacitors and switches",
+        f".include {IDEAL_CELL}",
+        ".param vdd=1.8",
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        "vref vref 0 1.0",
+        *instances,
+        control_block(bench),
+        ".end",
+    ])
+    (folder / "deck.sp").write_text(deck + "\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)), check=False)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+
+
+@pytest.mark.parametrize("c11, c12", [(1.2024e-12, 1.2e-12), (1.2e-12, 1.2024e-12)])
+def test_hand_check_delta_of_known_capacitors(tmp_path, c11, c12):
+    run_ideal(tmp_path, [
+        f"xlight vdd vss vref clk rst d swap out_light madpas_dac2c c11={c11} c12={c12}",
+        f"xheavy vdd vss vref clk rst d swap out_heavy madpas_dac2c c11={c11} c12={c12}",
+    ])
+    values = delta.figures(delta.read_wave(tmp_path / delta.WAVE, delta.names()))
+    expected = 100 * (c11 - c12) / (c11 + c12)
+    assert values["delta_pct"] == pytest.approx(expected, rel=0.01)
+    assert values["delta_abs_pct"] == pytest.approx(abs(expected), rel=0.01)
+    assert values["a_plus"] == pytest.approx(c11 / (c11 + c12), rel=1e-4)
+    assert values["a_minus"] == pytest.approx(c12 / (c11 + c12), rel=1e-4)
+    assert values["carry_lsb"] == pytest.approx(values["carry_model_lsb"], abs=0.02)
+
+
+def test_hand_check_stuck_swap_voids_the_run(tmp_path):
+    run_ideal(tmp_path, [
+        "xlight vdd vss vref clk rst d swap out_light madpas_dac2c stuck=1",
+        "xheavy vdd vss vref clk rst d swap out_heavy madpas_dac2c stuck=1",
+    ])
+    assert delta.main([str(tmp_path)]) == 1

@@ -1,0 +1,41 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {madpas_dac2c.sym} 0 0 0 0 {name=xdut}
+C {lab_pin.sym} -40 -110 0 0 {name=l_vdd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 40 -110 0 1 {name=l_vref sig_type=std_logic lab=vref}
+C {lab_pin.sym} 0 110 0 0 {name=l_vss sig_type=std_logic lab=0}
+C {lab_pin.sym} -100 -40 0 0 {name=l_clk sig_type=std_logic lab=clk}
+C {lab_pin.sym} -100 -20 0 0 {name=l_rst sig_type=std_logic lab=rst}
+C {lab_pin.sym} -100 0 0 0 {name=l_d sig_type=std_logic lab=d}
+C {lab_pin.sym} -100 20 0 0 {name=l_swap sig_type=std_logic lab=swap}
+C {lab_pin.sym} 100 0 0 1 {name=l_out sig_type=std_logic lab=out}
+C {vsource.sym} -400 -200 0 0 {name=vvdd value="dc \{vdd\}" savecurrent=false}
+C {lab_pin.sym} -400 -230 0 0 {name=l_vvdd_p sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -400 -170 0 0 {name=l_vvdd_m sig_type=std_logic lab=0}
+C {vsource.sym} -300 -200 0 0 {name=vvref value="dc 1.0" savecurrent=false}
+C {lab_pin.sym} -300 -230 0 0 {name=l_vvref_p sig_type=std_logic lab=vref}
+C {lab_pin.sym} -300 -170 0 0 {name=l_vvref_m sig_type=std_logic lab=0}
+C {code_shown.sym} -400 100 0 0 {name=control only_toplevel=true value="
+.include $ROOT/build/benches/power_pattern.sp
+.control
+* one lead-in word, then 16 measured words
+tran 0.1n 9.35u
+let power_vdd = -v(vdd) * i(vvdd)
+let power_vref = -v(vref) * i(vvref)
+let power_clk = -v(clk) * i(vclk)
+let power_rst = -v(rst) * i(vrst)
+let power_d = -v(d) * i(vd)
+let power_swap = -v(swap) * i(vswap)
+meas tran energy_vdd integ power_vdd from=550n to=9.35u
+meas tran energy_vref integ power_vref from=550n to=9.35u
+meas tran energy_clk integ power_clk from=550n to=9.35u
+meas tran energy_rst integ power_rst from=550n to=9.35u
+meas tran energy_d integ power_d from=550n to=9.35u
+meas tran energy_swap integ power_swap from=550n to=9.35u
+echo $&energy_vdd $&energy_vref $&energy_clk $&energy_rst $&energy_d $&energy_swap > power_energy.txt
+.endc
+"}
