@@ -471,7 +471,9 @@ Switch block
 ~~~~~~~~~~~~
 
 The share switch sits on the axis as two mirrored halves of five fingers each, NMOS and
-PMOS, so each plate meets the same half. The devices of C11 (vref PMOS, vss NMOS,
+PMOS, so each plate meets the same half. An odd finger count, such as the single
+finger of the share_tenth_width fault, puts the extra finger in the left half (top_a
+side), and a half with no finger is left out. The devices of C11 (vref PMOS, vss NMOS,
 shifter and load dummy) are on the left and those of C12 are their mirror image on the
 right. The mirror forces one crossing of top_a and out. It is made on met4 over a
 grounded met3 plate with a grounded met4 line between the two links, and a grounded

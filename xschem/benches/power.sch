@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {xschem sees clk, rst, d and swap driven only through the 0 A sources. The PWL sources are in the included pattern.} -600 680 0 0 0.3 0.3 {}
 C {madpas_dac2c.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} -40 -110 0 0 {name=l_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 40 -110 0 1 {name=l_vref sig_type=std_logic lab=vref}
@@ -19,6 +20,18 @@ C {lab_pin.sym} -400 -170 0 0 {name=l_vvdd_m sig_type=std_logic lab=0}
 C {vsource.sym} -300 -200 0 0 {name=vvref value="dc 1.0" savecurrent=false}
 C {lab_pin.sym} -300 -230 0 0 {name=l_vvref_p sig_type=std_logic lab=vref}
 C {lab_pin.sym} -300 -170 0 0 {name=l_vvref_m sig_type=std_logic lab=0}
+C {isource.sym} -300 600 0 0 {name=iclk value="0"}
+C {lab_pin.sym} -300 570 0 0 {name=l_iclk_p sig_type=std_logic lab=clk}
+C {lab_pin.sym} -300 630 0 0 {name=l_iclk_m sig_type=std_logic lab=0}
+C {isource.sym} -200 600 0 0 {name=irst value="0"}
+C {lab_pin.sym} -200 570 0 0 {name=l_irst_p sig_type=std_logic lab=rst}
+C {lab_pin.sym} -200 630 0 0 {name=l_irst_m sig_type=std_logic lab=0}
+C {isource.sym} -100 600 0 0 {name=id value="0"}
+C {lab_pin.sym} -100 570 0 0 {name=l_id_p sig_type=std_logic lab=d}
+C {lab_pin.sym} -100 630 0 0 {name=l_id_m sig_type=std_logic lab=0}
+C {isource.sym} 0 600 0 0 {name=iswap value="0"}
+C {lab_pin.sym} 0 570 0 0 {name=l_iswap_p sig_type=std_logic lab=swap}
+C {lab_pin.sym} 0 630 0 0 {name=l_iswap_m sig_type=std_logic lab=0}
 C {code_shown.sym} -400 100 0 0 {name=control only_toplevel=true value="
 .include $ROOT/build/benches/power_pattern.sp
 .control
