@@ -528,6 +528,92 @@ unit's plate to a neighbouring unit or to the other plate's track 1.9 um away is
 these figures, and the true Cc of the array is not known from this run. Antenna rules and the tap distance of the share
 transistors were not checked.
 
+Benches after extraction
+------------------------
+
+signoff runs four testbenches (xschem/benches/, netlisted by ``make benches``) on the
+extracted cell at the four locked corners. Each takes its code pattern from the
+sequencer of ``madpas model`` and prints its figures through a post script in
+madpas/benches/.
+
+===========  ===================================================================
+Bench        What it does
+===========  ===================================================================
+delta        words 512 (t = 1), 512 (t = -1) and 511; v_plus and v_minus after the MSB share, a_plus and a_minus corrected for the level the plates held; a check on top_a and out that swap moved the charge, else the run is void; two cells, with the buffer gate alone and with the gate plus 1 fF on out, and delta_abs_pct is the worse
+settle       codes 512, 511, 768, 1023, 682 and 585 with both t; every share residual (half of top_a - out) and charge residual (plate against its rail) 0.1 ns before the clock edge, weighted by 2^-(N-k), summed per word; settle_ns of the largest share step to 0.25 LSB
+noise        .noise of (top_a - out) / 2 in the share state with a noiseless 10 MOhm resistor at 0.5 V, and of the noisier plate in the charge state, combined by the recursion into sampled_uv
+power        17 words of seed-20 random codes and swaps, the first a lead-in; energy of every source over 16 words
+===========  ===================================================================
+
+.. table:: Figures per corner, from the fresh-clone CI run of commit 8008462 (``CI=true HOME=$(mktemp -d) bash .ci/run``, 470 s)
+
+   ========================  ===========  ===========  ===========  ===========  ==========
+   Figure                    tt           ss           ss_cold      ff           Row
+   ========================  ===========  ===========  ===========  ===========  ==========
+   delta_abs_pct (%)         0.0216       0.0196       0.0192       0.0265       at most 0.2
+   a_plus                    0.50192      0.50131      0.50047      0.50264
+   a_minus                   0.50214      0.50151      0.50061      0.50290
+   error_lsb (LSB)           0.00096      0.165        16.13        0.00026      at most 0.25
+   settle_ns (ns)            4.50         9.01         8.95         2.72
+   sampled_uv (uV)           52.64        57.39        43.21        48.57        at most 90
+   share_uv / charge_uv      37.4 / 52.0  40.6 / 57.3  30.7 / 42.9  34.8 / 47.3
+   noise against kT/C        0.929        0.938        0.923        0.908
+   power_uw (uW)             28.74        25.84        25.17        32.66        at most 250
+   power against hand        1.079        1.081        1.053        1.094
+   ========================  ===========  ===========  ===========  ===========  ==========
+
+The Monte Carlo stretch row reads 0.017 % (3 sigma of 20 samples at tt), and the area
+row 7814 um2. Delta, noise and power meet their rows at every corner. Settling misses
+at ss_cold by a factor of 65. There the last share of code 768, which ends near 0.75 V,
+still leaves 15 LSB at the end of phi_b, because the share switch conducts only 3 to
+4 ns after the clock edge and then closes slowly. The vref charge of the MSB also ends
+2.7 LSB short. The schematic meets the row at ss_cold (0.049 LSB), so the extracted
+gate wiring of the shifters (ga, gb and gs, 5.8 to 6.2 fF each) and the plate wiring
+(50 fF against the 20 fF that the switch study assumed) are the likely cause. This is
+not traced yet, and at ss (0.165 LSB) the margin is small too.
+
+Each bench's post script checks its figure against a hand calculation. sampled_uv is
+held within 15 % of sqrt(kT/C) with the plate capacitance of an AC run at the corner's
+temperature. It reads 7 to 9 % low at every corner, because the switch's channel noise
+in the kit's models comes out below 4kT/R_on. power_uw is held within 0.6 to 1.6 times
+the vref charge of the actual codes through the recursion plus the gate, coupling
+capacitor and extracted wiring charge of the nets that toggle every clock. Extraction
+triples the vdd power (7.1 uW on the schematic at tt, 20.9 uW extracted). Note that
+C vref^2 f_a / 4 alone is 1.2 times too low for this pattern, because every word
+starts from a reset. The delta and settle arithmetic are checked on an ideal cell in
+tests/cases/benches/delta_ideal_cell.sp: delta of 1.2024 against 1.2 pF reads
+0.099900 % in both orders, settle_ns of a 3 ns share reads 22.96 ns against
+tau ln(2048) = 22.95 ns (tau ln(4096) = 24.95 ns), and the residual sum agrees with
+e^(-t/tau) within 0.3 %.
+
+The delta bench shows that a single pair of weights does not describe the cell.
+a_plus + a_minus is 1.004 at tt, where the extracted Cc of 0.63 fF would give about
+1.0005, and the carry step 512 - 511 reads 0.35 to 1.26 LSB where the recursion with
+the measured a_plus predicts 1.95 to 6.3 LSB. The held plate drops by about 3 mV when
+the share switch opens, and a share after a charge to vref lands about 1 mV high, so a
+level-dependent charge injection is at work. Delta itself is not affected to first
+order, but the THD bench must not feed a_plus and a_minus into the loop unchecked.
+
+Faults
+~~~~~~
+
+The faults are patches in tests/faults/ that signoff applies to copies.
+
+==================  ==========================  =====================================
+Fault               Must fail                   Result in the same CI run
+==================  ==========================  =====================================
+share_open          lvs                         caught
+c12_short           spec:delta                  caught, 0.475 to 0.485 % at every corner
+c12_short           lvs                         not caught: 7 x 6.93 um against 7 x 7 um is exactly 1 %, inside the LVS size tolerance
+share_tenth_width   spec:settle, every corner   not caught: the clean cell already misses settle at ss_cold, and at ff the single finger still settles
+==================  ==========================  =====================================
+
+Our own checks (``make checks``) and the trnoise check are described in section
+Layout above and in madpas/benches/trnoise.py. The trnoise check sizes a source from the
+.noise spectrum of a known RC and finds its transient variance 0.96 to 0.99 of .noise,
+but ngspice 45 did not repeat trnoise with a fixed seed, so the ratio moves by a few
+percent between runs, and the check has not been run on the cell.
+
 Clock phases and input timing
 -----------------------------
 

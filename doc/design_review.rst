@@ -21,12 +21,12 @@ Each row is a fault that was shown in the plan of ``madpas_dac2c`` before design
      - The DC point of the floating pair is set by leakage, with a pole near 1 Hz. Single-ended .noise on top_b at ss and 125 C reads 62 to 72 uV instead of 47.9 uV, depending on where the integral starts, and the recursion then gives 82 to 92 uV for a cell whose real figure is about 64 to 68 uV.
      - high
      - The share term is taken from .noise of (top_a - top_b) / 2 and the charge term on the plate tied to vref. The DC point of the share state is set with a noiseless resistor.
-     - Later issue, with the noise bench: a test that the share term does not move when the integral starts at 1 mHz, 1 Hz or 1 kHz, and the agreement with sqrt(kT/C) (``dac2c_sky130:spec:noise*``, ``madpas:agree:noise_sky130``).
+     - The noise bench (xschem/benches/noise.sch, madpas/benches/noise.py) takes .noise of (top_a - out) / 2 with a noiseless 10 MOhm resistor, and its post fails when the total moves by more than 1 % between integrals from 1 mHz, 1 Hz and 1 kHz, or when sampled_uv is more than 15 % off sqrt(kT/C) (tests/test_bench_noise.py). The charge term is taken on the vss NMOS, because the vref PMOS cannot be held on in a DC state. Later issue: ``madpas:agree:noise_sky130``.
    * - O3, L4, L5 and B3 Settling budget
      - 23 ns over 2.5 ns is 9.2, below the plan's own 9.5, and leaving the 170 fF of switch and wiring load out of tau brings the real ratio to about 8.3, right at 0.25 LSB. The plan's slow reference, with phases ten times longer, also drifted with leakage (0.27 LSB at the ff and 125 C crossing), and the SKY130 high capacitance corner of a 7 um unit is +14.5 %, not +11.5 %.
      - medium
      - tau is held at 2.42 ns or less with the plate load included, for about 0.08 LSB. The settle bench measures the residual of every phase directly on top_a and top_b, and the capacitance corners take both the area and the edge term.
-     - Later issue: the settle bench (``dac2c_sky130:spec:settle*``), a hand-calculation test of the residual sum against e^(-t/tau) at a known tau, and the settling agreement (``madpas:agree:settle_sky130``). The switch sizes of this issue are checked at the locked corners under ``madpas:study:switches_sky130``.
+     - The settle bench (xschem/benches/settle.sch, madpas/benches/settle.py) reads every residual directly, with no slow reference run, and its hand checks of the residual sum against e^(-t/tau) and of settle_ns against tau ln(4096) on a known R and C run in tests/test_bench_settle.py. The extracted cell misses the row at ss_cold (16.1 LSB, ``dac2c_sky130:spec:settle*``). Later issue: ``madpas:agree:settle_sky130``.
    * - O4 Unshaped reproduction counted the gain error
      - At delta = 0.1 % without shaping the plan's figure read -62.6 dB, almost all of it the linear gain error in the fundamental bin, so a loop that modelled delta as a pure gain would also have passed. With the fundamental left out the figure is -70.6 dB.
      - medium
@@ -46,17 +46,17 @@ Each row is a fault that was shown in the plan of ``madpas_dac2c`` before design
      - The switches were to be sized at ss and -40 C, a crossing that CI never ran, which gave a 36 / 72 um share gate on SG13G2. At ss and 125 C a tenth of it still has t/tau = 11 and settles to 0.008 LSB, so the fault passed at every locked corner.
      - high
      - ss_cold (ss, vmin, -40 C, high passives) is a locked corner on both kits. The switches are sized there to t/tau between 9.5 and 12 with their own load, and every switch has at least ten fingers, so a tenth-width copy is a legal device.
-     - ss_cold is in the locked limits that signoff runs from this issue on. Later issue: the share_tenth_width fault at every locked corner (``madpas:fault:share_tenth_width_sky130``).
+     - ss_cold is in the locked limits that signoff runs. The share_tenth_width fault (tests/faults/share_tenth_width.patch) is not caught: the clean cell already misses settle at ss_cold, and at ff the tenth-width switch still settles (``madpas:fault:share_tenth_width_sky130``).
    * - B2 Dead zone of the SKY130 transmission gate
      - At ss, -40 C and 1.62 V a 1 / 2 um gate reaches 1.03 MOhm at 0.87 V. Meeting the budget with it needs about 800 / 1600 um for the share switch, which adds 2.3 pF to each plate and about 300 uW of drive. The extra load also dilutes a 1 % short C12 to a delta of 0.15 to 0.18 %, which passes the row.
      - high
      - On SKY130 the vref and share switches are driven beyond the rails, the vref switch boosted from vref and the share switch by a drive that touches neither plate, with every gate-oxide voltage within 1.98 V. A bootstrapped share switch was not taken, because a bootstrap network that touches a floating plate loses charge in every share.
-     - The switch study of this issue, listed until its figures meet the rows at every locked corner (``madpas:study:switches_sky130``). Later issue: the power row (``dac2c_sky130:spec:power*``) and the c12_short fault on the delta row (``madpas:fault:c12_short_delta_sky130``).
+     - The switch study, listed until its figures meet the rows at every locked corner (``madpas:study:switches_sky130``). After extraction the power row is met at every corner (at most 32.7 uW) and the c12_short fault is caught by the delta row, but the settle row misses at ss_cold (16.1 LSB), so the hard corner is not closed (doc/design.rst, section Benches after extraction).
    * - B4 Planned noise figure
      - At 125 C and the low capacitance corner, 1.2 pF drops to 1.04 pF on SKY130 and 1.08 pF on SG13G2. sqrt(kT/C) is then 72.7 uV and 71.3 uV, not the 77 uV of the plan.
      - medium
      - The planned values are corrected, and sizing takes the corner from both model terms and from the extracted plate parasitic.
-     - Later issue: the noise agreement against sqrt(kT/C) at each corner (``madpas:agree:noise_sky130``, ``dac2c_sky130:spec:noise*``).
+     - The noise bench's post holds sampled_uv against sqrt(kT/C) with the plate capacitance from an AC run at each corner's temperature. The simulated figure reads 7 to 9 % below it at every corner, which the 15 % bound lets pass. Later issue: ``madpas:agree:noise_sky130``.
    * - R2.1 Inputs used through phi_a
      - The port table asked for d and swap to be stable only around the rising clk edge, but plain steering gates use them for the whole of phi_a. A swap that changes 5 ns after the edge charges C11 and then ties C12 to the same rail, and the held charge of every earlier bit is lost.
      - high
@@ -66,4 +66,4 @@ Each row is a fault that was shown in the plan of ``madpas_dac2c`` before design
      - The load on out adds to C12 only, and no value was given for it or for the dummy on top_a. Since delta = (C11 - C12) / (C11 + C12), an imbalance of 5 fF on 2.4 pF is already 0.21 %, so a cell that meets the row with out open can fail once a buffer gate and a wire are connected.
      - high
      - The out load is specified as one nfet_01v8 gate of W = 1 um, L = 0.5 um (the input of the later buffer) plus at most 1 fF of wire. top_a carries an identical gate as a dummy.
-     - Later issue: benches at both load limits (``dac2c_sky130:spec:delta*``).
+     - The delta bench (xschem/benches/delta.sch) carries two cells, one with the buffer gate alone on out and one with the gate plus 1 fF, and delta_abs_pct is the worse of the two, so the row holds at both load limits.
