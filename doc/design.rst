@@ -502,10 +502,12 @@ of the wiring capacitors on each net. Device capacitances are not in them.
    ======================  ========  ==============================
 
 The two plates differ by 0.41 fF of wiring, about 0.02 % in delta. The coupling Cc is
-more than twice its budget. The array alone extracts 0.012 fF between the plates.
-Cutting the share switch out of the extraction of the switch block leaves about
-0.02 fF between the plate routes, and extracting the share switch's strips, contacts
-and li alone gives about 0.35 fF, so most of Cc sits at the switch itself. The plate
+more than twice its budget. The array alone extracts 0.012 fF between the plates
+(``signoff extract array.toml`` in tests/cases/array). Two one-off extractions of
+edited copies of the switch block, which are not in the repository, gave about
+0.02 fF between the plate routes with the share switch cut out, and about 0.35 fF for
+the share switch's strips, contacts and li alone, so most of Cc sits at the switch
+itself. The plate
 wiring is also larger than the 20 fF that the switch study assumed, which slows tau by
 about 2.4 % at every corner. Both stay open until the benches of the
 extracted cell measure them (``madpas:check:delta_extracted_sky130``,
@@ -567,7 +569,7 @@ row 7814 um2. Delta, noise and power meet their rows at every corner. Settling m
 at ss_cold by a factor of 65. There the last share of code 768, which ends near 0.75 V,
 still leaves 15 LSB at the end of phi_b, because the share switch conducts only 3 to
 4 ns after the clock edge and then closes slowly. The vref charge of the MSB also ends
-2.7 LSB short. The schematic meets the row at ss_cold (0.049 LSB), so the extracted
+2.7 LSB short. The schematic meets the row at ss_cold (0.049 LSB in ``signoff sim signoff/dac2c_sky130.toml settle --schematic``), so the extracted
 gate wiring of the shifters (ga, gb and gs, 5.8 to 6.2 fF each) and the plate wiring
 (50 fF against the 20 fF that the switch study assumed) are the likely cause. This is
 not traced yet, and at ss (0.165 LSB) the margin is small too.
@@ -578,7 +580,7 @@ temperature. It reads 7 to 9 % low at every corner, because the switch's channel
 in the kit's models comes out below 4kT/R_on. power_uw is held within 0.6 to 1.6 times
 the vref charge of the actual codes through the recursion plus the gate, coupling
 capacitor and extracted wiring charge of the nets that toggle every clock. Extraction
-triples the vdd power (7.1 uW on the schematic at tt, 20.9 uW extracted). Note that
+triples the vdd power (7.1 uW in ``signoff sim ... power --schematic`` at tt, 20.9 uW extracted). Note that
 C vref^2 f_a / 4 alone is 1.2 times too low for this pattern, because every word
 starts from a reset. The delta and settle arithmetic are checked on an ideal cell in
 tests/cases/benches/delta_ideal_cell.sp: delta of 1.2024 against 1.2 pF reads
@@ -589,8 +591,9 @@ e^(-t/tau) within 0.3 %.
 The delta bench shows that a single pair of weights does not describe the cell.
 a_plus + a_minus is 1.004 at tt, where the extracted Cc of 0.63 fF would give about
 1.0005, and the carry step 512 - 511 reads 0.35 to 1.26 LSB where the recursion with
-the measured a_plus predicts 1.95 to 6.3 LSB. The held plate drops by about 3 mV when
-the share switch opens, and a share after a charge to vref lands about 1 mV high, so a
+the measured a_plus predicts 1.95 to 6.3 LSB (same CI run). In ``signoff sim ... delta
+--schematic`` at tt the held plate drops by about 3 mV when the share switch opens,
+and a share after a charge to vref lands about 1 mV high, so a
 level-dependent charge injection is at work. Delta itself is not affected to first
 order, but the THD bench must not feed a_plus and a_minus into the loop unchecked.
 

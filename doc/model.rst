@@ -92,10 +92,10 @@ and the tests in tests/test_model_loop.py hold them.
    2         0.1 %     17.26 dB/decade
    ========  ========  ================  ========
 
-A loop that models delta as a pure gain error reads -81.4 dB at every delta, off the
-line by more than 6 dB, so it fails the first reproduction (finding O4). A stuck swap
-with the hold of shaping 1 reads -70.1 dB against -88.2 dB with first-order shaping.
-Both are cases in tests/test_model_loop.py.
+In the same report, a loop that models delta as a pure gain error reads -81.4 dB at
+every delta, off the line by more than 6 dB, so it fails the first reproduction
+(finding O4). A stuck swap with the hold of shaping 1 reads -70.1 dB against -88.2 dB
+with first-order shaping. Both are also cases in tests/test_model_loop.py.
 
 At delta = 0.1 % the second-order slope flattens to 17 dB/decade, because the terms in
 delta squared are not shaped and lie above the shaped error below about f_b / 5. The

@@ -259,3 +259,8 @@ def test_an_unsettled_share_still_reports_its_error():
     text = settle.report({"error_lsb": 12.5, "worst_code": 768, "worst_swap": -1, "step_v": 1.0, "share_settled": 0.0})
     assert "error_lsb = 12.5" in text and "share_settled = 0" in text
     assert "settle_ns" not in text
+
+
+def test_post_without_a_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert settle.main([]) == 2

@@ -1,7 +1,5 @@
 """Code pattern and figures of the delta bench of madpas_dac2c."""
 
-import math
-import os
 import sys
 from pathlib import Path
 
@@ -9,7 +7,7 @@ import numpy as np
 
 from madpas.model import dac
 from madpas.model.sequencer import pwl_sources
-from madpas.benches import BenchError
+from madpas.benches import BenchError, run_post
 
 BITS = 10
 FA = 20e6
@@ -173,21 +171,7 @@ def report(values):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", ""))
-    if not str(folder) or not folder.is_dir():
-        print("usage: python3 -m madpas.benches.delta FOLDER (or SIGNOFF_DIR set)", file=sys.stderr)
-        return 2
-    try:
-        values = figures(read_wave(folder / WAVE, names()))
-    except BenchError as error:
-        print(f"delta bench: {error}", file=sys.stderr)
-        return 1
-    if not all(math.isfinite(value) for value in values.values()):
-        print("delta bench: a figure is not finite", file=sys.stderr)
-        return 1
-    print(report(values))
-    return 0
-
+    return run_post("delta", argv, lambda folder: figures(read_wave(folder / WAVE, names())), report)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -1,12 +1,12 @@
 """Code pattern and figures of the settle bench of madpas_dac2c."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from madpas.benches import run_post
 from madpas.benches.delta import (BITS, EARLY, LSB_CODES, BenchError, charge_end, read_wave, sample, share_end,
                                   write_sources)
 
@@ -141,18 +141,7 @@ def report(values):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", ""))
-    if not str(folder) or not folder.is_dir():
-        print("usage: python3 -m madpas.benches.settle FOLDER (or SIGNOFF_DIR set)", file=sys.stderr)
-        return 2
-    try:
-        values = figures(read_wave(folder / WAVE, NAMES))
-    except BenchError as error:
-        print(f"settle bench: {error}", file=sys.stderr)
-        return 1
-    print(report(values))
-    return 0
-
+    return run_post("settle", argv, lambda folder: figures(read_wave(folder / WAVE, NAMES)), report)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -2,8 +2,10 @@
 
 import math
 
-from madpas.model import spectrum
-from madpas.model.loop import run
+import numpy as np
+
+from madpas.model import dac, spectrum
+from madpas.model.loop import HARMONICS, run
 
 UNIT_C = 1.2e-12
 
@@ -19,6 +21,17 @@ def main():
         figure = run(shaping=0, delta=delta).figures["harmonic_thd_db"][0]
         line = -5.0 + 20.0 * math.log10(delta)
         print(f"  delta {100 * delta:5.2f} %   {figure:8.2f} dB   line {line:8.2f} dB   off {figure - line:+6.2f} dB")
+
+    print("a loop with delta as a pure gain error, same measurement")
+    for delta in (0.0005, 0.001, 0.01):
+        result = run(shaping=0, delta=delta)
+        figure = spectrum.harmonic_thd_db((1.0 + delta) * result.y_ideal, result.fs, result.f0, HARMONICS)
+        print(f"  delta {100 * delta:5.2f} %   {figure:8.2f} dB")
+
+    first_order = run(shaping=1)
+    stuck = dac.convert(first_order.bits, np.ones_like(first_order.t), *dac.weights(0.001))
+    figure = spectrum.in_band_error_db(stuck, first_order.y_ideal, first_order.fs, first_order.fb, first_order.f0)
+    print(f"stuck swap with the hold of shaping 1, delta 0.1 %   thd_db {figure:8.2f} dB")
 
     print("slope of the in-band error spectrum")
     print(f"  shaping 1, delta 0.1 %     {slope(1, 0.001):6.2f} dB/decade (20 expected)")
