@@ -16,12 +16,21 @@ endif
 BENCHES := delta settle noise power
 PATTERNS := delta settle power
 
-.PHONY: all render layout netlist benches checks signoff test study clean
+.PHONY: all setup render layout netlist benches checks extracted-check signoff test study clean
 
 all: signoff
 
+# Install the package on first use, and again when the installed one belongs to
+# another checkout. The import runs from / so that this folder is not on the path.
+setup:
+	@cd / && $(PYTHON) -c 'import os, sys, madpas, numpy, scipy, jinja2, spicelib, matplotlib, pytest, klayout.db; \
+		sys.exit(os.path.realpath(os.path.dirname(madpas.__file__)) != os.path.realpath(sys.argv[1]))' \
+		$(CURDIR)/madpas 2>/dev/null \
+		|| $(PYTHON) -m pip install -e $(CURDIR)
+	mkdir -p $(HOME)/.xschem
+
 # schematics and layout parameters from params/$(KIT).toml
-render:
+render: setup
 	$(PYTHON) -m madpas render --kit $(KIT)
 
 # xschem needs $(HOME)/.xschem, or some runs exit 1 and write no netlist
@@ -46,21 +55,33 @@ benches: render
 	done
 	$(if $(PATTERNS),$(PYTHON) -m madpas.benches.patterns build/benches $(PATTERNS))
 
-# own checks on the built cell; a failing extracted check is allowed only while its pending row stands
+# own checks on the built cell
+EXTRACTED := build/extracted/madpas_dac2c.spice
+PENDING := signoff/pending
 PENDING_EXTRACTED := madpas:check:delta_extracted_$(KIT)
 checks: layout
 	$(PYTHON) layout/$(KIT)/guard_ring.py $(BUILD)/madpas_dac2c.gds madpas_dac2c
 	signoff extract signoff/dac2c_$(KIT).toml
-	status=0; $(PYTHON) -m madpas.benches.extracted build/extracted/madpas_dac2c.spice || status=$$?; \
-	listed=0; grep -q '^$(PENDING_EXTRACTED) ' signoff/pending && listed=1; \
-	if [ $$status -eq 1 ] && [ $$listed -eq 1 ]; then echo "open: $(PENDING_EXTRACTED) is pending"; \
-	elif [ $$status -eq 0 ] && [ $$listed -eq 1 ]; then echo "nothing fails under $(PENDING_EXTRACTED): remove the row"; exit 1; \
-	else exit $$status; fi
+	$(MAKE) --no-print-directory extracted-check
+
+# The pending row stands for Cc alone (exit 3 of extracted.py). A delta over
+# its limit (exit 1) or a netlist that cannot be read fails, listed or not.
+extracted-check:
+	test -r $(PENDING) || { echo "cannot read $(PENDING)"; exit 1; }
+	listed=0; grep -q '^$(PENDING_EXTRACTED)[[:space:]]' $(PENDING) && listed=1; \
+	status=0; $(PYTHON) -m madpas.benches.extracted $(EXTRACTED) || status=$$?; \
+	case $$status,$$listed in \
+	0,0) ;; \
+	0,1) echo "nothing fails under $(PENDING_EXTRACTED): remove the row"; exit 1 ;; \
+	3,1) echo "open: Cc over its budget, $(PENDING_EXTRACTED) is pending" ;; \
+	3,0) echo "Cc over its budget and $(PENDING_EXTRACTED) is not pending"; exit 1 ;; \
+	*) echo "extracted check failed (exit $$status)"; exit 1 ;; \
+	esac
 
 signoff: layout netlist benches checks
 	$(PYTHON) -m madpas signoff --kit $(KIT) 2>&1 | tee build/signoff-$(KIT).txt
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 study:

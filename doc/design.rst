@@ -91,7 +91,7 @@ How the figures were made
 Every figure in this section comes from ``make -C study/sky130``. It runs the decks in
 study/sky130 at the four locked corners, one ngspice thread per run and each run in
 its own folder under build/study/sky130 with seed 1, and writes every table to
-build/study/sky130/tables.md. A full run takes under a minute on three cores.
+build/study/sky130/tables.rst. A full run takes under a minute on three cores.
 
 The models are those of libs.tech/combined/sky130.lib.spice. The transistors come
 from section tt, ss or ff. That library pairs its passive corners with typical
@@ -261,8 +261,12 @@ phase, so the gate drive of Mg is vref minus that level.
 
 The run records ``|Vgs|``, ``|Vgd|`` and ``|Vgb|`` of all 30 transistors from 100 ns on. The
 settled figure takes the samples from 2 ns after each phase edge to 1 ns before the
-next one and is judged at 1 mV. It equals vdd at every corner and is reached by the
-inverters and by the NMOS switches, whose gates swing the full vdd. Mg, Mh and the
+next one. It is reached by the inverters and by the NMOS switches, whose gates swing
+the full vdd. The table's figures are rounded to 1 mV, but the limit is held on the
+unrounded figure. A single run of cell.sp at ff (seed 1) reads 1.9804 V on the share
+NMOS (xshare.xn), 0.4 mV over 1.98 V, which the earlier check rounded to 1.980 V and
+passed. The study now stops on it, and the row stays listed in
+``madpas:study:switches_sky130``. Mg, Mh and the
 switch PMOS devices, which see the negative level, stay at 1.79 V or below. The figure
 at any time includes the overshoot of the inverter outputs at the edges of the ideal
 input sources, which briefly reaches 2.023 V at ff.
@@ -412,9 +416,10 @@ ss will show whether this matters.
    vref, drift in 23 ns (LSB)  < 0.001  0.075  < 0.001  < 0.001
    ==========================  =======  =====  =======  =======
 
-The settled gate-oxide figure equals vdd (1.980 V at ff) on every NMOS driven to vdd,
-which no circuit of the cell avoids. Excursions above it last only for the inverter
-edges.
+The settled gate-oxide figure is close to vdd on every NMOS driven to vdd, which no
+circuit of the cell avoids, and at ff the share NMOS settles 0.4 mV above it
+(1.9804 V), over the 1.98 V limit. Excursions further above it last only for the
+inverter edges.
 
 Layout
 ------
@@ -518,8 +523,13 @@ extracted cell measure them (``madpas:check:delta_extracted_sky130``,
 adds on each plate the units (from W and L with the typical coefficients of the kit's
 cap_mim_m3_1 model, 1226.94 fF per plate) and the wiring to AC grounds (vss, vdd,
 vref). It gives C11 = 1274.63 fF, C12 = 1274.14 fF, delta = +0.019 % and Cc = 0.63 fF,
-so it fails on Cc, and the failure stands as the pending row
-``madpas:check:delta_extracted_sky130``. Device capacitances such as the dummy gate on
+so it fails on Cc. The check gives delta and Cc separate verdicts: it exits 1 when
+delta is over 0.2 %, 3 when Cc alone is over 0.25 fF and 2 when the netlist cannot be
+read. ``make checks`` (through ``make extracted-check``) lets only the Cc failure pass,
+and only while the pending row ``madpas:check:delta_extracted_sky130`` stands. A delta
+failure or an unread netlist fails it whether the row stands or not, and so does a
+listed row under which nothing fails. A unit with ``mult`` or ``mf`` other than 1 is
+refused, because the kit model uses ``mult`` only in its mismatch term. Device capacitances such as the dummy gate on
 top_a are not in these sums. The second, layout/sky130/guard_ring.py, finds in the GDS
 a closed p-tap ring around all MIM units and dummies and another around the plate
 switches and shifter capacitors, each tied to the vss label by its own contacts. Both

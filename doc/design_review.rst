@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a fault that was shown in the plan of ``madpas_dac2c`` before design work, with the fix that the architecture now carries and the test or run that covers it. Rows R2.1 and R2.2 come from the second review of the plan.
+Each row is a fault that was shown in the plan of ``madpas_dac2c`` before design work, with the fix that the architecture now carries and the test or run that covers it. Rows R2.1 and R2.2 come from the second review of the plan, and row M3 from the second round, held after the first SKY130 cell was measured.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,8 @@ Each row is a fault that was shown in the plan of ``madpas_dac2c`` before design
      - high
      - The out load is specified as one nfet_01v8 gate of W = 1 um, L = 0.5 um (the input of the later buffer) plus at most 1 fF of wire. top_a carries an identical gate as a dummy.
      - The delta bench (xschem/benches/delta.sch) carries two cells, one with the buffer gate alone on out and one with the gate plus 1 fF, and delta_abs_pct is the worse of the two, so the row holds at both load limits.
+   * - M3 Monte Carlo row could not fail on the negative side
+     - The stretch row mc_delta held the signed delta of each sample against max = 0.3 alone. Twenty samples spread from -0.063 % to +0.017 % about their mean and the row printed "met: 0.017 %", so a sample at -0.5 % would have been met as well.
+     - medium
+     - The locked mc_delta row now has min = -0.3 beside max = 0.3 on both kits, and the project's copies of the limits follow the lock unchanged.
+     - signoff/dac2c_sky130.limits.toml and signoff/dac2c_ihp.limits.toml, held against the lock by ``signoff lock``. mc_delta is a stretch row, so it is printed and gates nothing. With the new row, ``make`` (``signoff run signoff/dac2c_sky130.toml``) prints "met: -0.06318054 %" for the 20 samples from -0.063 % to +0.017 %, so a sample below -0.3 % now misses the row.

@@ -4,30 +4,10 @@ import argparse
 import shutil
 import subprocess
 import sys
-from pathlib import Path
 
-SIGNOFF_CONFIGS = {
-    "sky130": "signoff/dac2c_sky130.toml",
-    "ihp-sg13g2": "signoff/dac2c_ihp.toml",
-}
-
-
-class CommandError(Exception):
-    pass
-
-
-def check_kit(kit):
-    if kit not in SIGNOFF_CONFIGS:
-        known = ", ".join(SIGNOFF_CONFIGS)
-        raise CommandError(f"unknown kit {kit} (known kits: {known})")
-
-
-def project_root(start=None):
-    folder = Path(start or Path.cwd()).resolve()
-    for candidate in (folder, *folder.parents):
-        if (candidate / "pyproject.toml").is_file():
-            return candidate
-    raise CommandError(f"no pyproject.toml in {folder} or any folder above it")
+from madpas import render
+from madpas.model import command
+from madpas.project import SIGNOFF_CONFIGS, CommandError, check_kit, project_root
 
 
 def run_signoff(args):
@@ -54,19 +34,11 @@ def run_signoff(args):
 
 def run_render(args):
     check_kit(args.kit)
-    try:
-        from madpas import render
-    except ImportError as error:
-        raise CommandError(f"render is not available ({error})") from None
     status = render.main(args.kit)
     return 0 if status is None else int(status)
 
 
 def run_model(args):
-    try:
-        from madpas.model import command
-    except ImportError as error:
-        raise CommandError(f"model is not available ({error})") from None
     return command.main(args)
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import jinja2
 
-from madpas.cli import CommandError, project_root
+from madpas.project import CommandError, project_root
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 

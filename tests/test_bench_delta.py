@@ -56,13 +56,15 @@ def plate_steps(words, a_plus, a_minus, vref=1.0, held=None):
 
 
 def wave(light=(0.5005, 0.4995), heavy=(0.5005, 0.4995), held=None):
+    """Columns of the bench, cut where the deck stops."""
     found = {}
     for load, (a_plus, a_minus) in (("light", light), ("heavy", heavy)):
         time, top_a, out = plate_steps(delta.WORDS, a_plus, a_minus, held=held)
         found[f"top_a_{load}"], found[f"out_{load}"] = top_a, out
     found["time"] = time
     found["vref"] = np.ones_like(time)
-    return found
+    keep = time <= delta.run_end(delta.WORDS)
+    return {name: values[keep] for name, values in found.items()}
 
 
 def write_wave(path, columns):
@@ -86,7 +88,7 @@ def test_pattern_has_the_three_words_and_a_closing_word(tmp_path):
 def test_pattern_covers_the_control_block_run():
     control = (ROOT / "xschem" / "benches" / "delta.sch").read_text()
     stop = float(re.search(r"tran \S+ (\d+)n", control).group(1)) * 1e-9
-    assert delta.share_end(len(delta.WORDS) - 1, delta.BITS) < stop < delta.share_end(len(delta.WORDS) - 1, delta.BITS) + 2e-9
+    assert delta.share_end(len(delta.WORDS) - 1, delta.BITS) < stop < delta.run_end(delta.WORDS)
 
 
 # figures
@@ -149,6 +151,24 @@ def test_stuck_swap_fails():
         stuck[f"top_a_{load}"][span], stuck[f"out_{load}"][span] = columns[f"out_{load}"][span], columns[f"top_a_{load}"][span]
     with pytest.raises(delta.BenchError, match="swap did not move"):
         delta.figures(stuck)
+
+
+@pytest.mark.parametrize("load", delta.LOADS)
+@pytest.mark.parametrize("weight", ["a_plus", "a_minus"])
+@pytest.mark.parametrize("value, passes", [
+    (-1e-6, False), (0.0, False), (1e-6, True), (1 - 1e-6, True), (1.0, False), (1 + 1e-6, False),
+])
+def test_weight_just_outside_0_to_1_fails(load, weight, value, passes):
+    weights = {"a_plus": 0.5005, "a_minus": 0.4995, weight: value}
+    loads = {name: (0.5005, 0.4995) for name in delta.LOADS}
+    loads[load] = (weights["a_plus"], weights["a_minus"])
+    columns = wave(**loads)
+    if passes:
+        delta.figures(columns)
+        assert delta.measure(columns, load)[weight] == pytest.approx(value, abs=1e-12)
+    else:
+        with pytest.raises(delta.BenchError, match="outside 0 to 1"):
+            delta.figures(columns)
 
 
 # input files
@@ -214,7 +234,7 @@ def test_hand_check_delta_of_known_capacitors(tmp_path, c11, c12):
         f"xlight vdd vss vref clk rst d swap out_light madpas_dac2c c11={c11} c12={c12}",
         f"xheavy vdd vss vref clk rst d swap out_heavy madpas_dac2c c11={c11} c12={c12}",
     ])
-    values = delta.figures(delta.read_wave(tmp_path / delta.WAVE, delta.names()))
+    values = delta.figures(delta.read_wave(tmp_path / delta.WAVE, delta.names(), delta.run_end(delta.WORDS)))
     expected = 100 * (c11 - c12) / (c11 + c12)
     assert values["delta_pct"] == pytest.approx(expected, rel=0.01)
     assert values["delta_abs_pct"] == pytest.approx(abs(expected), rel=0.01)
@@ -229,3 +249,33 @@ def test_hand_check_stuck_swap_voids_the_run(tmp_path):
         "xheavy vdd vss vref clk rst d swap out_heavy madpas_dac2c stuck=1",
     ])
     assert delta.main([str(tmp_path)]) == 1
+
+
+def write_last_time(path, text):
+    """The wave file with the time of its last row replaced by text."""
+    lines = path.read_text().splitlines()
+    lines[-1] = " ".join([text, *lines[-1].split()[1:]])
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("time, message", [
+    ("1.6760000000e-0", "'1.6760000000e-0' is not a number, or its exponent is cut short"),
+    ("1.6760000000e+00", "time runs from 0 to 1.676 s, outside the run"),
+    ("2.2000000000e-06", "time runs from 0 to 2.2e-06 s, outside the run"),
+])
+def test_time_column_outside_the_run_fails(tmp_path, capsys, time, message):
+    write_wave(tmp_path / delta.WAVE, wave())
+    assert delta.main([str(tmp_path)]) == 0
+    capsys.readouterr()
+    write_last_time(tmp_path / delta.WAVE, time)
+    assert delta.main([str(tmp_path)]) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_time_before_the_run_fails(tmp_path, capsys):
+    path = write_wave(tmp_path / delta.WAVE, wave())
+    lines = path.read_text().splitlines()
+    lines[1] = " ".join(["-1.0000000000e-12", *lines[1].split()[1:]])
+    path.write_text("\n".join(lines) + "\n")
+    assert delta.main([str(tmp_path)]) == 1
+    assert "time runs from -1e-12 to" in capsys.readouterr().err

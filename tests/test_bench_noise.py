@@ -35,7 +35,7 @@ def bench_folder(folder, share=None, charge_a=None, charge_b=None, total=None):
     if total is None:
         total = math.sqrt(noise.integrate(FREQUENCY, share))
     (folder / noise.SHARE_TOTAL).write_text(f"0 {total:.10e}\n")
-    (folder / noise.SHARE_AC).write_text(f"1e6 {1 / (2 * math.pi * 1e6 * 2 * PLATE):.10e}\n")
+    (folder / noise.SHARE_AC).write_text(f"1.0e+06 {1 / (2 * math.pi * 1e6 * 2 * PLATE):.10e}\n")
     shutil.copy(CASES / "noise_share_op.txt", folder / noise.SHARE_OP)
     shutil.copy(CASES / "noise_charge_op.txt", folder / noise.CHARGE_OP)
     return folder
@@ -223,3 +223,111 @@ def test_share_plates_must_sit_at_mid(tmp_path, level, passes):
     else:
         with pytest.raises(noise.BenchError, match="sits at"):
             noise.figures(folder, TEMP, 1.8)
+
+
+def write_op(folder, case, target, levels):
+    fields = (CASES / case).read_text().split()
+    for name, level in levels.items():
+        fields[2 * noise.OP_NAMES.index(name) + 1] = f"{level:.6e}"
+    (folder / target).write_text(" ".join(fields) + "\n")
+
+
+# At vdd = 1.8 V a switch is on above 1.62 V and off below 0.18 V.
+@pytest.mark.parametrize("case, target, name, level, passes", [
+    ("noise_share_op.txt", noise.SHARE_OP, "sn", 1.619, False),
+    ("noise_share_op.txt", noise.SHARE_OP, "sn", 1.621, True),
+    ("noise_share_op.txt", noise.SHARE_OP, "gz_a", 0.181, False),
+    ("noise_share_op.txt", noise.SHARE_OP, "gz_a", 0.179, True),
+    ("noise_share_op.txt", noise.SHARE_OP, "gz_b", 0.181, False),
+    ("noise_share_op.txt", noise.SHARE_OP, "gz_b", 0.179, True),
+    ("noise_charge_op.txt", noise.CHARGE_OP, "gz_a", 1.619, False),
+    ("noise_charge_op.txt", noise.CHARGE_OP, "gz_a", 1.621, True),
+    ("noise_charge_op.txt", noise.CHARGE_OP, "gz_b", 1.619, False),
+    ("noise_charge_op.txt", noise.CHARGE_OP, "gz_b", 1.621, True),
+    ("noise_charge_op.txt", noise.CHARGE_OP, "sn", 0.181, False),
+    ("noise_charge_op.txt", noise.CHARGE_OP, "sn", 0.179, True),
+])
+def test_switch_just_past_its_limit_fails(tmp_path, case, target, name, level, passes):
+    folder = bench_folder(tmp_path)
+    write_op(folder, case, target, {name: level})
+    if passes:
+        noise.figures(folder, TEMP, 1.8)
+    else:
+        with pytest.raises(noise.BenchError, match=f"{name} is at {level:.3f} V"):
+            noise.figures(folder, TEMP, 1.8)
+
+
+@pytest.mark.parametrize("ratio, passes", [(0.979, False), (0.981, True), (1.019, True), (1.021, False)])
+def test_total_spread_limits(tmp_path, ratio, passes):
+    share = lorentzian(RON, PLATE / 2)
+    total = math.sqrt(noise.integrate(FREQUENCY, share) / ratio)
+    folder = bench_folder(tmp_path, total=total)
+    if passes:
+        noise.figures(folder, TEMP, 1.8)
+    else:
+        with pytest.raises(noise.BenchError, match="ngspice gives"):
+            noise.figures(folder, TEMP, 1.8)
+
+
+@pytest.mark.parametrize("points, passes", [(49, False), (50, True)])
+def test_fewest_points(tmp_path, points, passes):
+    frequency = np.logspace(-3, 12, points)
+    path = tmp_path / "spectrum.txt"
+    write_spectrum(path, lorentzian(RON, PLATE, frequency), frequency)
+    if passes:
+        noise.band_variance(path)
+    else:
+        with pytest.raises(noise.BenchError, match="fewer than 50"):
+            noise.band_variance(path)
+
+
+@pytest.mark.parametrize("start, passes", [(0.999e-3, True), (1.001e-3, False)])
+def test_band_must_start_by_1_mhz(tmp_path, start, passes):
+    frequency = np.logspace(math.log10(start), 12, 301)
+    path = tmp_path / "spectrum.txt"
+    write_spectrum(path, lorentzian(RON, PLATE, frequency), frequency)
+    if passes:
+        noise.band_variance(path)
+    else:
+        with pytest.raises(noise.BenchError, match="starts above"):
+            noise.band_variance(path)
+
+
+@pytest.mark.parametrize("name", [noise.SHARE_OP, noise.CHARGE_OP, noise.SHARE_TOTAL, noise.SHARE_AC])
+def test_missing_op_or_total_file_fails(tmp_path, name):
+    folder = bench_folder(tmp_path)
+    (folder / name).unlink()
+    with pytest.raises(noise.BenchError, match=f"{name} was not written"):
+        noise.figures(folder, TEMP, 1.8)
+
+
+def test_cut_exponent_in_op_file_fails(tmp_path):
+    # 1.7999999920e+0 still reads as 1.8 V
+    folder = bench_folder(tmp_path)
+    shutil.copy(CASES / "noise_share_op_cut_exponent.txt", folder / noise.SHARE_OP)
+    with pytest.raises(noise.BenchError, match="cut short"):
+        noise.figures(folder, TEMP, 1.8)
+
+
+@pytest.mark.parametrize("name, text", [
+    ("SIGNOFF_TEMP", "hot"), ("SIGNOFF_TEMP", ""), ("SIGNOFF_TEMP", "nan"), ("SIGNOFF_TEMP", "inf"),
+    ("SIGNOFF_TEMP", "2_7"), ("SIGNOFF_VDD", "1.8V"), ("SIGNOFF_VDD", ""), ("SIGNOFF_VDD", "nan"),
+    ("SIGNOFF_VDD", "-inf"), ("SIGNOFF_VDD", "1_8"), ("SIGNOFF_VDD", "0"), ("SIGNOFF_VDD", "-1.8"),
+])
+def test_main_refuses_a_bad_temperature_or_supply(tmp_path, monkeypatch, capsys, name, text):
+    monkeypatch.setenv("SIGNOFF_DIR", str(bench_folder(tmp_path)))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv(name, text)
+    assert noise.main() == 1
+    assert f"noise: {name}" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_TEMP", "SIGNOFF_VDD"])
+def test_main_without_temperature_or_supply_fails(tmp_path, monkeypatch, capsys, name):
+    monkeypatch.setenv("SIGNOFF_DIR", str(bench_folder(tmp_path)))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.delenv(name)
+    assert noise.main() == 1
+    assert f"noise: {name} is not set" in capsys.readouterr().err

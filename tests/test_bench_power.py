@@ -51,6 +51,11 @@ def test_not_finite_energy_fails(tmp_path):
         power.read_energies(path)
 
 
+def test_cut_exponent_in_energy_file_fails():
+    with pytest.raises(power.BenchError, match="'6.21813E-1' is not a number, or its exponent is cut short"):
+        power.read_energies(CASES / "power_energy_cut_exponent.txt")
+
+
 @pytest.mark.parametrize("ratio, passes", [(0.59, False), (0.61, True), (1.59, True), (1.61, False)])
 def test_hand_check_limits(ratio, passes):
     if passes:
@@ -124,3 +129,14 @@ def test_main_prints_every_source(tmp_path, monkeypatch, capsys):
     for source in power.SOURCES:
         assert f"power_{source}_uw = " in output
     assert "\npower_uw = " in output
+
+
+@pytest.mark.parametrize("text", ["1.8V", "", "nan", "inf", "1_8", "1.8e+0", "0", "-1.8"])
+def test_main_refuses_a_bad_supply(tmp_path, monkeypatch, capsys, text):
+    (tmp_path / power.ENERGY).write_text((CASES / "power_energy.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", text)
+    monkeypatch.setenv("SIGNOFF_CAP", "typ")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "power_wiring.spice"))
+    assert power.main() == 1
+    assert "power: SIGNOFF_VDD" in capsys.readouterr().err

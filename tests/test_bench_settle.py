@@ -181,28 +181,61 @@ def test_control_block_runs_past_the_last_share():
     text = (ROOT / "xschem" / "benches" / "settle.sch").read_text()
     stop = float(re.search(r"tran \S+ (\d+)n", text).group(1)) * 1e-9
     last = delta.share_end(len(settle.WORDS) - 1, N)
-    assert last < stop < last + 2e-9
+    assert last < stop < delta.run_end(settle.WORDS)
 
 
 # input files
-@pytest.mark.parametrize("case", ["settle_time_backwards_wave.txt", "settle_short_row_wave.txt"])
-def test_garbled_file_fails(tmp_path, case, capsys):
+@pytest.mark.parametrize("case, message", [
+    ("settle_time_backwards_wave.txt", "time does not rise"),
+    ("settle_short_row_wave.txt", "line 3: 3 values, not 4"),
+])
+def test_garbled_file_fails(tmp_path, case, message, capsys):
     shutil.copy(CASES / case, tmp_path / settle.WAVE)
     assert settle.main([str(tmp_path)]) == 1
-    assert "settle bench:" in capsys.readouterr().err
+    error = capsys.readouterr().err
+    assert error.startswith("settle bench:") and message in error
 
 
 def test_missing_file_fails(tmp_path):
     assert settle.main([str(tmp_path)]) == 1
 
 
-def test_run_cut_short_fails(tmp_path):
-    columns = ideal_wave(settle.WORDS)
-    keep = columns["time"] < delta.share_end(len(settle.WORDS) - 1, N) - 1e-9
+def write_wave(path, columns, stop, last=None):
+    """Wave file of the columns up to stop, and a last row at the time text last if given."""
     names = ["time", *settle.NAMES]
+    keep = columns["time"] <= stop
     rows = np.column_stack([columns[name][keep] for name in names])
-    (tmp_path / settle.WAVE).write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.10e}" for v in row) for row in rows) + "\n")
+    lines = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
+    if last:
+        lines.append(" ".join([last, *lines[-1].split()[1:]]))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_run_cut_short_fails(tmp_path):
+    write_wave(tmp_path / settle.WAVE, ideal_wave(settle.WORDS), delta.share_end(len(settle.WORDS) - 1, N) - 1e-9)
     assert settle.main([str(tmp_path)]) == 1
+
+
+def slow_share_wave():
+    return ideal_wave(settle.WORDS, share_tau=25e-9 / 9.0, largest=((0, N), 2e-9))
+
+
+def test_whole_run_passes(tmp_path, capsys):
+    write_wave(tmp_path / settle.WAVE, slow_share_wave(), delta.run_end(settle.WORDS))
+    assert settle.main([str(tmp_path)]) == 0
+    assert "error_lsb = " in capsys.readouterr().out
+
+
+# A time that lost its last exponent digit (5.96e-0) reads as 5.96 s with float(), which
+# stretches the run over the words that are missing.
+@pytest.mark.parametrize("last, message", [
+    ("5.96e-0", "'5.96e-0' is not a number, or its exponent is cut short"),
+    ("5.96e+00", "time runs from 0 to 5.96 s, outside the run"),
+])
+def test_time_outside_the_run_fails(tmp_path, capsys, last, message):
+    write_wave(tmp_path / settle.WAVE, slow_share_wave(), 5.96e-6, last)
+    assert settle.main([str(tmp_path)]) == 1
+    assert message in capsys.readouterr().err
 
 
 # hand checks on an ideal cell with a resistor as switch
@@ -227,7 +260,7 @@ def run_ideal(folder, rshare, rcharge, capacitance=1.2e-12):
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)), check=False)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    return settle.figures(delta.read_wave(folder / settle.WAVE, settle.NAMES))
+    return settle.figures(delta.read_wave(folder / settle.WAVE, settle.NAMES, delta.run_end(settle.WORDS)))
 
 
 def test_hand_check_share_settling(tmp_path):

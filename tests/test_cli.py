@@ -97,3 +97,22 @@ def test_signoff_passes_through(tmp_path, status):
     assert result.returncode == status
     assert result.stdout == f"fake signoff run signoff/dac2c_sky130.toml in {project.resolve()}\n"
     assert result.stderr == "fake warning\n"
+
+
+# layering of the package
+
+def test_no_module_imports_the_command_line():
+    importers = []
+    for path in sorted((REPOSITORY / "madpas").rglob("*.py")):
+        if path.name in ("cli.py", "__main__.py"):
+            continue
+        if "madpas.cli" in path.read_text() or "from madpas import cli" in path.read_text():
+            importers.append(str(path.relative_to(REPOSITORY)))
+    assert importers == []
+
+
+@pytest.mark.parametrize("module", ["madpas.render", "madpas.model.command", "madpas.project"])
+def test_commands_load_without_the_command_line(module):
+    probe = f"import sys, {module}; sys.exit(1 if 'madpas.cli' in sys.modules else 0)"
+    result = subprocess.run([sys.executable, "-c", probe], cwd=REPOSITORY, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from madpas.cli import CommandError
+from madpas.project import CommandError
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 NAMES = ["thd_db", "harmonic_thd_db", "sndr_db", "sqnr_db", "delta_pct", "words"]

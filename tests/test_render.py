@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from madpas import render
-from madpas.cli import CommandError
+from madpas.project import CommandError
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 

@@ -51,3 +51,32 @@ def test_log_figures_are_read():
 def test_missing_or_garbled_figure_fails(log, name):
     with pytest.raises(RuntimeError, match=f"case: {name} missing"):
         inputs.figures_from_log(log, ("top_a", "out"), "case")
+
+
+def test_garbled_number_fails():
+    with pytest.raises(RuntimeError, match="case: out missing"):
+        inputs.figures_from_log("top_a = 1.0\nout = nan\n", ("top_a", "out"), "case")
+
+
+# ngspice run with a stand-in netlist and no models
+
+CASES = Path(__file__).resolve().parent / "cases" / "study"
+
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    monkeypatch.setattr(inputs, "HERE", CASES)
+    monkeypatch.setattr(inputs, "NETLIST", CASES / "cell_stub.spice")
+    monkeypatch.setattr(inputs, "BUILD", tmp_path)
+    monkeypatch.setattr(inputs, "header", lambda corner: "* no models\n")
+
+
+def test_clean_run_gives_its_figures(stand_in):
+    figures = inputs.run("tt", "d_+0.00", {"d_edge": "0n"}, "inputs_passing.sp")
+    assert figures == {"top_a_start": 0.0, "out_start": -3.4 * MV, "top_a": 1.0, "out": -3.4 * MV}
+
+
+@pytest.mark.parametrize("deck", ["inputs_error_line.sp", "inputs_exit_code.sp"])
+def test_failed_run_fails_despite_its_figures(stand_in, deck):
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        inputs.run("tt", "d_+0.00", {"d_edge": "0n"}, deck)

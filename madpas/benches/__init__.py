@@ -2,12 +2,65 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
+
+import numpy as np
 
 
 class BenchError(ValueError):
     pass
+
+
+# ngspice writes numbers with C's %e or %g, whose exponent always holds a sign and two or
+# more digits. A shorter one ("5.96e-0") was cut off, and float() would still take it.
+NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]\d{2,3})?")
+NOT_FINITE = re.compile(r"[+-]?(?:nan|inf|infinity)", re.IGNORECASE)
+
+
+def number(text, where):
+    if NUMBER.fullmatch(text):
+        return float(text)
+    if NOT_FINITE.fullmatch(text):
+        raise BenchError(f"{where}: a value is {text}, not finite")
+    raise BenchError(f"{where}: {text!r} is not a number, or its exponent is cut short")
+
+
+def parse_rows(text, where, first=1):
+    """Table of the rows of numbers in text, all of one length; first is the number of the text's first line."""
+    body = text.lstrip()
+    if not body:
+        raise BenchError(f"{where} holds no numbers")
+    first += text[: len(text) - len(body)].count("\n")
+    width = len(body.split("\n", 1)[0].split())
+
+    # One pattern over the whole text, because a word-by-word loop takes seconds on a long transient.
+    row = rf"[ \t]*{NUMBER.pattern}(?:[ \t]+{NUMBER.pattern}){{{width - 1}}}[ \t]*(?:\n\s*|\Z)"
+    end = re.compile(rf"(?:{row})*+").match(body).end()
+    if end < len(body):
+        index = first + body.count("\n", 0, end)
+        words = body[end:].split("\n", 1)[0].split()
+        if len(words) != width:
+            raise BenchError(f"{where} line {index}: {len(words)} values, not {width} as in the first row")
+        for word in words:
+            number(word, f"{where} line {index}")
+        raise BenchError(f"{where} line {index} is not a row of numbers")
+    return np.array(body.split(), dtype=float).reshape(-1, width)
+
+
+def read_rows(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path.name} was not written")
+    return parse_rows(path.read_text(errors="replace"), path.name)
+
+
+def environment_number(name):
+    text = os.environ.get(name, "")
+    if not text:
+        raise BenchError(f"{name} is not set")
+    return number(text.strip(), name)
 
 
 def print_figures(bench, compute):

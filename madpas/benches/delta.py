@@ -7,7 +7,7 @@ import numpy as np
 
 from madpas.model import dac
 from madpas.model.sequencer import pwl_sources
-from madpas.benches import BenchError, run_post
+from madpas.benches import BenchError, parse_rows, run_post
 
 BITS = 10
 FA = 20e6
@@ -23,6 +23,9 @@ WAVE = "delta_wave.txt"
 
 # Read a little before each clk edge, so that no point of the edge itself enters the interpolation.
 EARLY = 0.1e-9
+
+# A wave may run this far past the last share of its last word.
+RUN_MARGIN = 2e-9
 
 # charged plate above, held plate below these fractions of vref
 CHARGED = 0.9
@@ -59,31 +62,36 @@ def share_end(word, bit):
     return (word * CLOCKS + bit + 1.5) * PERIOD
 
 
+def run_end(words):
+    """Latest time of a run of the words. The decks stop 1 ns after the last share of the last word."""
+    return share_end(len(words) - 1, BITS) + RUN_MARGIN
+
+
 # wrdata files
-def read_wave(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wave(path, names, end):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, for a run from 0 to end."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise BenchError(f"{path}: fewer than two rows of data")
-    header = lines[0]
-    if header[0] != "time":
-        raise BenchError(f"{path}: the first column is {header[0]!r}, not time")
+    header, _, rows = path.read_text(errors="replace").partition("\n")
+    header = header.split()
+    if not header or header[0] != "time":
+        raise BenchError(f"{path}: the first line does not start with the time column")
     missing = [name for name in names if name not in header]
     if missing:
         raise BenchError(f"{path}: no column {', '.join(missing)}")
-    try:
-        table = np.array([[float(word) for word in row] for row in lines[1:]])
-    except ValueError as error:
-        raise BenchError(f"{path}: {error}") from None
-    if table.ndim != 2 or table.shape[1] != len(header):
-        raise BenchError(f"{path}: rows of unequal length")
-    if not np.all(np.isfinite(table)):
-        raise BenchError(f"{path}: a value is not finite")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise BenchError(f"{path}: time does not rise")
+    table = parse_rows(rows, str(path), first=2)
+    if table.shape[1] != len(header):
+        raise BenchError(f"{path}: {table.shape[1]} values in a row under {len(header)} names")
+    if table.shape[0] < 2:
+        raise BenchError(f"{path}: fewer than two rows of data")
+
+    time = table[:, 0]
+    falls = np.nonzero(np.diff(time) <= 0)[0]
+    if falls.size:
+        raise BenchError(f"{path}: time does not rise after {time[falls[0]]:.6g} s")
+    if time[0] < 0 or time[-1] > end:
+        raise BenchError(f"{path}: time runs from {time[0]:.6g} to {time[-1]:.6g} s, outside the run (0 to {end:.6g} s)")
     return {name: table[:, header.index(name)] for name in ["time", *names]}
 
 
@@ -171,7 +179,7 @@ def report(values):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    return run_post("delta", argv, lambda folder: figures(read_wave(folder / WAVE, names())), report)
+    return run_post("delta", argv, lambda folder: figures(read_wave(folder / WAVE, names(), run_end(WORDS))), report)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -1,6 +1,7 @@
 """Delta and top-plate coupling of madpas_dac2c from its extracted capacitances."""
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -12,6 +13,11 @@ CELL = "madpas_dac2c"
 DELTA_MAX_PCT = 0.2
 CC_MAX_FF = 0.25
 FF = 1e-15
+
+# exit status
+DELTA_FAILS = 1
+CANNOT_RUN = 2
+CC_ALONE_FAILS = 3
 
 # Nets that do not move between phi_a and phi_b. Node 0 and gnd are the
 # simulator's ground, so a testbench that ties vss there still counts.
@@ -43,6 +49,8 @@ def number(text, where):
     value = float(match.group(1))
     if match.group(2):
         value *= SCALE[match.group(2)]
+    if not math.isfinite(value):
+        raise NetlistError(f"{where}: '{text}' is not a finite number")
     return value
 
 
@@ -224,7 +232,15 @@ def capacitors(path, mim, cell=CELL):
                 raise NetlistError(f"{where}: {MIM} {words[0]} w={width:g} l={length:g} is not a size in um")
             if number(parameters.get("mf", "1"), where) != 1:
                 raise NetlistError(f"{where}: {MIM} {words[0]} has mf other than 1, which the kit model ignores")
-            count = number(parameters.get("m", "1"), where) * number(parameters.get("mult", "1"), where)
+
+            # The kit model takes mult into its mismatch term only, so ngspice
+            # gives one unit for mult=5. We refuse it rather than guess what was meant.
+            if number(parameters.get("mult", "1"), where) != 1:
+                raise NetlistError(f"{where}: {MIM} {words[0]} has mult other than 1, "
+                                   "which the kit model does not count as units")
+            count = number(parameters.get("m", "1"), where)
+            if count < 1 or count != int(count):
+                raise NetlistError(f"{where}: {MIM} {words[0]} has m={count:g}, not a whole number of units")
             found.append((positional[0], positional[1], area * (width + grow) * (length + grow) * count))
 
         elif kind == "x" and positional and "cap" in positional[-1]:
@@ -275,18 +291,27 @@ def figures(elements, plates=PLATES, grounds=GROUNDS):
 
 
 def verdict(result, delta_max_pct=DELTA_MAX_PCT, cc_max_ff=CC_MAX_FF):
-    over = []
-    if result["delta_abs_pct"] > delta_max_pct:
-        over.append(f"delta_abs_pct {result['delta_abs_pct']:.6f} over {delta_max_pct:g} %")
-    if result["cc_ff"] > cc_max_ff:
-        over.append(f"cc_ff {result['cc_ff']:.4f} over {cc_max_ff:g} fF")
+    """Figures over their limits, as {"delta" or "cc": text}."""
+    over = {}
+    if not result["delta_abs_pct"] <= delta_max_pct:
+        over["delta"] = f"delta_abs_pct {result['delta_abs_pct']:.6f} over {delta_max_pct:g} %"
+    if not result["cc_ff"] <= cc_max_ff:
+        over["cc"] = f"cc_ff {result['cc_ff']:.4f} over {cc_max_ff:g} fF"
     return over
+
+
+def exit_status(over):
+    if "delta" in over:
+        return DELTA_FAILS
+    return CC_ALONE_FAILS if over else 0
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m madpas.benches.extracted",
-        description="C11, C12, delta and the coupling Cc between the plates of an extracted netlist.")
+        description="C11, C12, delta and the coupling Cc between the plates of an extracted netlist.",
+        epilog=f"exit status: 0 both within limits, {DELTA_FAILS} delta over its limit (whatever Cc), "
+               f"{CC_ALONE_FAILS} Cc alone over its budget, {CANNOT_RUN} the netlist or the kit cannot be read")
     parser.add_argument("netlist")
     parser.add_argument("--cell", default=CELL)
     parser.add_argument("--ground", action="append", default=[], metavar="NET",
@@ -303,14 +328,14 @@ def main(argv=None):
         result = figures(elements, grounds=grounds)
     except NetlistError as error:
         print(f"extracted: error: {error}", file=sys.stderr)
-        return 2
+        return CANNOT_RUN
 
     for name in ("c11_ff", "c12_ff", "delta_pct", "delta_abs_pct", "cc_ff", "c11_other_ff", "c12_other_ff"):
         digits = 6 if name.endswith("pct") else 4
         print(f"{name} = {result[name]:.{digits}f}")
     over = verdict(result, args.delta_max_pct, args.cc_max_ff)
-    print("EXTRACTED FAIL " + ", ".join(over) if over else "EXTRACTED PASS")
-    return 1 if over else 0
+    print("EXTRACTED FAIL " + ", ".join(over.values()) if over else "EXTRACTED PASS")
+    return exit_status(over)
 
 
 if __name__ == "__main__":

@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from madpas.benches import BenchError, print_figures
+from madpas.benches import BenchError, environment_number, print_figures, read_rows
 
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
@@ -51,17 +51,9 @@ MID_TOLERANCE = 0.05
 
 
 def read_table(path, columns):
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path.name} was not written")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path.name} is not a table of numbers ({error})") from None
-    if data.size == 0 or data.shape[1] < columns:
-        raise BenchError(f"{path.name} holds fewer than {columns} columns")
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{path.name} holds a value that is not finite")
+    data = read_rows(path)
+    if data.shape[1] < columns:
+        raise BenchError(f"{Path(path).name} holds fewer than {columns} columns")
     return data
 
 
@@ -192,20 +184,15 @@ def figures(folder, temp_celsius, vdd):
     }
 
 
-def environment_number(name):
-    text = os.environ.get(name, "")
-    try:
-        return float(text)
-    except ValueError:
-        raise BenchError(f"{name} is {text!r}, not a number") from None
-
-
 def main():
     def compute():
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise BenchError("SIGNOFF_DIR is not set")
-        return figures(folder, environment_number("SIGNOFF_TEMP"), environment_number("SIGNOFF_VDD"))
+        vdd = environment_number("SIGNOFF_VDD")
+        if vdd <= 0:
+            raise BenchError(f"SIGNOFF_VDD is {vdd:g} V, not above 0")
+        return figures(folder, environment_number("SIGNOFF_TEMP"), vdd)
 
     return print_figures("noise", compute)
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from madpas.model.sequencer import pwl_sources
-from madpas.benches import BenchError, print_figures
+from madpas.benches import BenchError, environment_number, number, print_figures
 
 SEED = 20
 WORDS = 16
@@ -77,16 +77,10 @@ def read_energies(path):
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path.name} was not written")
-    fields = path.read_text().split()
+    fields = path.read_text(errors="replace").split()
     if len(fields) != len(SOURCES):
         raise BenchError(f"{path.name} holds {len(fields)} values, not {len(SOURCES)}")
-    try:
-        values = [float(field) for field in fields]
-    except ValueError:
-        raise BenchError(f"{path.name} holds a value that is not a number: {' '.join(fields)}") from None
-    if not all(np.isfinite(values)):
-        raise BenchError(f"{path.name} holds a value that is not finite")
-    return dict(zip(SOURCES, values))
+    return {source: number(field, path.name) for source, field in zip(SOURCES, fields)}
 
 
 def powers_uw(energies, seconds):
@@ -191,11 +185,9 @@ def main():
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise BenchError("SIGNOFF_DIR is not set")
-        text = os.environ.get("SIGNOFF_VDD", "")
-        try:
-            vdd = float(text)
-        except ValueError:
-            raise BenchError(f"SIGNOFF_VDD is {text!r}, not a number") from None
+        vdd = environment_number("SIGNOFF_VDD")
+        if vdd <= 0:
+            raise BenchError(f"SIGNOFF_VDD is {vdd:g} V, not above 0")
         netlist = os.environ.get("SIGNOFF_NETLIST")
         if not netlist:
             raise BenchError("SIGNOFF_NETLIST is not set")

@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from madpas.benches import run_post
-from madpas.benches.delta import (BITS, EARLY, LSB_CODES, BenchError, charge_end, read_wave, sample, share_end,
-                                  write_sources)
+from madpas.benches.delta import (BITS, EARLY, LSB_CODES, BenchError, charge_end, read_wave, run_end, sample,
+                                  share_end, write_sources)
 
 # The largest share steps come from a lone MSB after zeros (512) and from zeros after
 # ones (511). 768 ends its last share next to the peak Ron of the share gate, 1023
@@ -141,7 +141,7 @@ def report(values):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    return run_post("settle", argv, lambda folder: figures(read_wave(folder / WAVE, NAMES)), report)
+    return run_post("settle", argv, lambda folder: figures(read_wave(folder / WAVE, NAMES, run_end(WORDS))), report)
 
 if __name__ == "__main__":
     sys.exit(main())

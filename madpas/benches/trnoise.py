@@ -19,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from madpas.benches import BenchError, print_figures
+from madpas.benches import BenchError, print_figures, read_rows
 from madpas.benches.noise import BOLTZMANN, ZERO_CELSIUS, integrate, read_spectrum
 
 RESISTANCE = 1e3
@@ -32,6 +32,7 @@ SETTLE_TAUS = 20
 AGREEMENT = 0.10
 FLAT_POINTS = 5
 FLAT_SPREAD = 0.01
+NGSPICE_SECONDS = 300
 
 
 def size_source(frequency, density, steps_per_tau=STEPS_PER_TAU):
@@ -67,6 +68,25 @@ def sampled_variance(time, value, settle):
     return float(np.sum((samples - mean) ** 2 * weights) / np.sum(weights))
 
 
+def read_transient(path, stop):
+    """Time and value of a wrdata file of one vector, for a run from 0 to stop."""
+    data = read_rows(path)
+    name = Path(path).name
+    if data.shape[1] != 2:
+        raise BenchError(f"{name} holds {data.shape[1]} columns, not time and one value")
+    time = data[:, 0]
+    falls = np.nonzero(np.diff(time) <= 0)[0]
+    if falls.size:
+        raise BenchError(f"{name}: time does not rise after {time[falls[0]]:.6g} s")
+
+    # ngspice puts the last point on the stop time
+    if time[0] < 0 or time[-1] > stop * (1 + 1e-6):
+        raise BenchError(f"{name}: time runs from {time[0]:.6g} to {time[-1]:.6g} s, outside the run (0 to {stop:.6g} s)")
+    if time[-1] < stop * (1 - 1e-6):
+        raise BenchError(f"{name} ends at {time[-1]:.6g} s, before the run's stop at {stop:.6g} s")
+    return time, data[:, 1]
+
+
 def check_agreement(transient, noise, limit=AGREEMENT):
     ratio = transient / noise
     if abs(ratio - 1) > limit:
@@ -74,16 +94,26 @@ def check_agreement(transient, noise, limit=AGREEMENT):
     return ratio
 
 
-def run_ngspice(deck, folder):
+def run_ngspice(deck, folder, seconds=NGSPICE_SECONDS):
     path = Path(folder) / "deck.sp"
     path.write_text(deck)
     init = Path(folder) / ".spiceinit"
     init.write_text("set num_threads=1\n")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                            capture_output=True, text=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=seconds)
+    except OSError as error:
+        raise BenchError(f"ngspice could not be run ({error.strerror or error})") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice did not finish {path.name} within {seconds} s") from None
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode}: {result.stdout[-500:]}{result.stderr[-500:]}")
+
+    # A control block that fails on a command still leaves ngspice with status 0.
+    errors = [line.strip() for line in (result.stdout + result.stderr).splitlines() if line.lstrip().startswith("Error")]
+    if errors:
+        raise BenchError(f"ngspice ran {path.name} with an error: {errors[0]}")
 
 
 def noise_deck(resistance, capacitance, temp):
@@ -101,14 +131,14 @@ wrdata rc_noise.txt onoise_spectrum
 """
 
 
-def transient_deck(resistance, capacitance, temp, amplitude, step, tau):
+def transient_deck(resistance, capacitance, temp, amplitude, step, stop):
     return f"""* trnoise sizing, transient of the same RC
 .temp {temp}
 vin in 0 dc 0 trnoise({amplitude:.6g} {step:.6g} 0 0)
 r1 in out {resistance} noisy=0
 c1 out 0 {capacitance}
 .control
-tran {step:.6g} {RUN_TAUS * tau:.6g} 0 {step:.6g}
+tran {step:.6g} {stop:.6g} 0 {step:.6g}
 wrdata rc_tran.txt v(out)
 .endc
 .end
@@ -121,12 +151,10 @@ def check(resistance=RESISTANCE, capacitance=CAPACITANCE, temp=TEMP_CELSIUS):
         frequency, density = read_spectrum(Path(folder) / "rc_noise.txt")
         amplitude, step, tau, noise = size_source(frequency, density)
 
-        run_ngspice(transient_deck(resistance, capacitance, temp, amplitude, step, tau), folder)
-        path = Path(folder) / "rc_tran.txt"
-        if not path.is_file():
-            raise BenchError("rc_tran.txt was not written")
-        data = np.loadtxt(path, ndmin=2)
-        transient = sampled_variance(data[:, 0], data[:, 1], SETTLE_TAUS * tau)
+        stop = float(f"{RUN_TAUS * tau:.6g}")
+        run_ngspice(transient_deck(resistance, capacitance, temp, amplitude, step, stop), folder)
+        time, value = read_transient(Path(folder) / "rc_tran.txt", stop)
+        transient = sampled_variance(time, value, SETTLE_TAUS * tau)
 
     ratio = check_agreement(transient, noise)
     kelvin = temp + ZERO_CELSIUS

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from madpas.cli import CommandError
+from madpas.project import CommandError
 
 WHOLE = ("bits", "shaping", "seed", "words")
 REAL = ("delta", "osr", "coupling")

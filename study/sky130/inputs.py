@@ -1,20 +1,17 @@
 #!/usr/bin/env python3
 """Clock phases and input timing of madpas_dac2c on SKY130, on the schematic netlist."""
 
-import os
-import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 from corners import CORNERS, VREF, header
+from simulate import figures_from_log, ngspice
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 BUILD = ROOT / "build" / "study" / "sky130" / "inputs"
 NETLIST = ROOT / "build" / "sky130" / "madpas_dac2c.spice"
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset rndseed=1\n"
 EDGES = [-1.0, -0.5, -0.25, 0.0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.5, 1.0, 2.0, 5.0, 10.0]
 FIGURES = ("top_a_start", "out_start", "top_a", "out")
 HALF_LSB = VREF / 2048
@@ -27,26 +24,10 @@ def run(corner, name, case, deck="inputs.sp", figures_wanted=FIGURES):
     folder.mkdir(parents=True)
     shutil.copy(HERE / deck, folder / deck)
     shutil.copy(NETLIST, folder / "cell.spice")
-    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "header.spice").write_text(header(corner))
     (folder / "case.spice").write_text("".join(f".param {key}={value}\n" for key, value in case.items()))
-    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=600)
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
+    log = ngspice(folder, deck)
     return figures_from_log(log, figures_wanted, f"{corner} {folder.name}")
-
-
-def figures_from_log(log, names, where):
-    figures = {}
-    for name in names:
-        match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
-        try:
-            figures[name] = float(match[1])
-        except (TypeError, ValueError):
-            raise RuntimeError(f"{where}: {name} missing from the ngspice output or not a number") from None
-    return figures
 
 
 def verdict(input_name, figures):
@@ -98,4 +79,7 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except RuntimeError as error:
+        sys.exit(str(error))

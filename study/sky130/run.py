@@ -3,10 +3,8 @@
 
 import json
 import math
-import os
 import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,12 +12,12 @@ from pathlib import Path
 import numpy as np
 
 from corners import CORNERS, VREF, header
+from simulate import figures_from_log, ngspice
 
 HERE = Path(__file__).resolve().parent
 BUILD = HERE.parent.parent / "build" / "study" / "sky130"
 JOBS = 3
 NAMES = list(CORNERS)
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset rndseed=1\n"
 
 C_NOMINAL = 1.2e-12
 WIRING = 20e-15
@@ -27,7 +25,10 @@ T_PHASE = 23e-9
 PERIOD = 50e-9
 LSB = VREF / 1024
 STEADY = 100e-9
+SETTLED = ((3e-9, 23e-9), (28e-9, 48e-9))
 OXIDE_LIMIT = 1.98
+LOAD_LEVELS = ("0", "0.5", "1")
+LEAK_FIGURES = ("low_vref", "low_share", "high_vss", "high_share")
 
 # cell transients: shifter circuit and parameters that differ from sizes.spice
 VARIANTS = {
@@ -51,16 +52,9 @@ def run(deck, name, corner, params=None, shifter="shifter_coupled.spice", varian
     for source in (deck, "sizes.spice", "switches.spice"):
         shutil.copy(HERE / source, folder / source)
     shutil.copy(HERE / shifter, folder / "shifter.spice")
-    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "header.spice").write_text(header(corner, params))
     (folder / "variant.spice").write_text("".join(f".param {key}={value}\n" for key, value in (variant or {}).items()))
-    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-    if result.returncode or re.search(r"^\s*(Error|error:)|simulation\(s\) aborted|Timestep too small", log, re.M):
-        sys.exit(f"ngspice failed in {folder}, see ngspice.log")
-    return folder, log
+    return folder, ngspice(folder, deck)
 
 
 def run_all(jobs):
@@ -68,15 +62,24 @@ def run_all(jobs):
         return list(pool.map(lambda job: run(**job), jobs))
 
 
-def printed(log):
-    return {match[1]: float(match[2]) for match in re.finditer(r"^(\w+) = (\S+)$", log, re.M)}
-
-
 def read_raw(path):
-    head, data = path.read_bytes().split(b"Binary:\n", 1)
-    names = re.search(r"^Variables:\n(.*)", head.decode(), re.S | re.M)[1].split("\n")
-    names = [line.split()[1].lower() for line in names if line.strip()]
+    content = path.read_bytes()
+    if b"Binary:\n" not in content:
+        raise RuntimeError(f"{path}: no binary data")
+    head, data = content.split(b"Binary:\n", 1)
+    head = head.decode()
+    count = re.search(r"^No\. Variables:\s*(\d+)$", head, re.M)
+    points = re.search(r"^No\. Points:\s*(\d+)$", head, re.M)
+    names = re.search(r"^Variables:\n(.*)", head, re.S | re.M)
+    if not (count and points and names and re.search(r"^Flags:\s*real$", head, re.M)):
+        raise RuntimeError(f"{path}: header of a real binary raw file not found")
+    names = [line.split()[1].lower() for line in names[1].split("\n") if line.strip()]
     names = [re.sub(r"^i\((.*)\)$", r"\1#branch", re.sub(r"^v\((.*)\)$", r"\1", name)) for name in names]
+
+    # A file cut at a row boundary would still reshape, so the size must match the point count.
+    size = int(points[1]) * len(names) * 8
+    if len(names) != int(count[1]) or len(data) != size:
+        raise RuntimeError(f"{path}: {len(names)} of {count[1]} variables and {len(data)} of {size} data bytes")
     columns = np.frombuffer(data, dtype=np.float64).reshape(-1, len(names))
     return {name: columns[:, index] for index, name in enumerate(names)}
 
@@ -122,19 +125,43 @@ def transistors(folder, deck):
 
 def oxide(data, devices):
     """Largest |Vgs|, |Vgd|, |Vgb| per device, in the settled part of every phase and over every time point."""
-    keep = data["time"] >= STEADY
-    clocks = np.arange(STEADY, data["time"][-1] - 1e-12, PERIOD)
-    offsets = np.concatenate([np.arange(3e-9, 23e-9, 0.25e-9), np.arange(28e-9, 48e-9, 0.25e-9)])
-    settled = (clocks[:, None] + offsets[None, :]).ravel()
+    time = data["time"]
+    keep = time >= STEADY
+    clocks = np.arange(STEADY, time[-1] - 1e-12, PERIOD)
+    windows = [(clock + first, clock + last) for clock in clocks for first, last in SETTLED]
+    edges = np.array(windows).ravel()
+
+    # every simulated point inside a window, and the window edges themselves
+    inside = np.zeros_like(keep)
+    for first, last in windows:
+        inside |= (time >= first) & (time <= last)
     rows = []
     for name, drain, gate, source, body in devices:
         steady, peak = [], []
         for node in (source, drain, body):
-            difference = data[gate.lower()] - (data[node.lower()] if node != "0" else 0.0)
-            steady.append(float(np.max(np.abs(np.interp(settled, data["time"], difference)))))
-            peak.append(float(np.max(np.abs(difference[keep]))))
+            difference = np.abs(data[gate.lower()] - (data[node.lower()] if node != "0" else 0.0))
+            settled = np.concatenate([difference[inside], np.interp(edges, time, difference)])
+            steady.append(float(np.max(settled)))
+            peak.append(float(np.max(difference[keep])))
         rows.append((name, *steady, *peak))
     return rows
+
+
+def oxide_summary(rows):
+    settled = lambda row: max(row[1:4])
+    negative = [row for row in rows if re.search(r"xvref_|xshare\.xp|\.xmg|\.xmh", row[0])]
+    return {"oxide": rows, "oxide_steady": max(map(settled, rows)), "oxide_peak": max(max(row[4:]) for row in rows),
+            "oxide_worst": max(rows, key=settled)[0], "oxide_negative": max(map(settled, negative))}
+
+
+def check_oxide(chosen):
+    corner = max(chosen, key=lambda c: chosen[c]["oxide_steady"])
+    worst = chosen[corner]["oxide_steady"]
+
+    # Only float noise is let through, because a gate driven to exactly vdd at ff comes out at 1.98 V plus 2e-16.
+    if worst > OXIDE_LIMIT + 1e-12:
+        raise RuntimeError(f"settled gate-oxide voltage {worst:.4f} V on {chosen[corner]['oxide_worst']} at {corner} "
+                           f"is over {OXIDE_LIMIT} V")
 
 
 # cell transient
@@ -183,7 +210,7 @@ def shifter_figures(data, gate, drive, clocks, phase):
         lows.append(low)
         ends.append(at(data, gate, end - 0.05e-9))
         falls.append(t10 - t90)
-        restores.append(data["time"][after][back[0]] - end if back.size else math.nan)
+        restores.append(data["time"][after][back[0]] - end if back.size else math.inf)
         ks.append(drop / swing)
         highs.append(before)
         latches.append(at(data, latch, start - 12.5e-9))
@@ -216,13 +243,7 @@ def cell_figures(folder, corner):
     power["vref_shift"] = VREF * average("vref_shift") * 1e6
     power["vref"] = VREF * average("vref") * 1e6
     figures["power_uw"] = power
-    rows = oxide(data, transistors(folder, "cell.sp"))
-    figures["oxide"] = rows
-    figures["oxide_steady"] = max(max(row[1:4]) for row in rows)
-    figures["oxide_peak"] = max(max(row[4:]) for row in rows)
-    figures["oxide_worst"] = max(rows, key=lambda row: max(row[1:4]))[0]
-    negative = [row for row in rows if re.search(r"xvref_|xshare\.xp|\.xmg|\.xmh", row[0])]
-    figures["oxide_negative"] = max(max(row[1:4]) for row in negative)
+    figures.update(oxide_summary(oxide(data, transistors(folder, "cell.sp"))))
     return figures
 
 
@@ -232,8 +253,16 @@ RON_NAMES = ["plain", "ideal", "shifted", "share", "share_plain", "vref_switch",
 
 
 def ron_figures(folder):
-    data = np.loadtxt(folder / "ron.txt")
+    path = folder / "ron.txt"
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise RuntimeError(f"{path}: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != 2 * len(RON_NAMES) or np.isnan(data).any():
+        raise RuntimeError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, or a value that is not a number")
     vin = data[:, 0]
+    if np.any(data[:, ::2] != vin[:, None]) or vin[0] != 0 or not math.isclose(vin[-1], VREF):
+        raise RuntimeError(f"{path}: the sweep does not run from 0 to {VREF} V in every column")
     columns = {name: data[:, 2 * index + 1] for index, name in enumerate(RON_NAMES)}
     figures = {}
     for name in RON_NAMES[:7]:
@@ -249,9 +278,8 @@ def ron_figures(folder):
     return figures
 
 
-def load_figures(log):
-    values = printed(log)
-    return max(value for key, value in values.items() if key.startswith("cload"))
+def load_figures(log, where="cload"):
+    return max(figures_from_log(log, [f"cload_at_{level}" for level in LOAD_LEVELS], where).values())
 
 
 # tables, in the form doc/design.rst quotes them
@@ -392,7 +420,7 @@ def main():
 
     # plate capacitance from the 7 um unit
     done = run_all([{"deck": "mim.sp", "name": "mim", "corner": c} for c in NAMES])
-    cunit = {c: printed(log)["cunit"] for c, (_, log) in zip(NAMES, done)}
+    cunit = {c: figures_from_log(log, ["cunit"], folder)["cunit"] for c, (folder, log) in zip(NAMES, done)}
     cplate = {c: C_NOMINAL * cunit[c] / cunit["tt"] for c in NAMES}
 
     # cell transients
@@ -408,26 +436,24 @@ def main():
     done = run_all([{"deck": "ron.sp", "name": "ron", "corner": c, "params": levels[c]} for c in NAMES])
     ron = {c: ron_figures(folder) for c, (folder, _) in zip(NAMES, done)}
     done = run_all([{"deck": "cload.sp", "name": "cload", "corner": c} for c in NAMES])
-    load = {c: load_figures(log) for c, (_, log) in zip(NAMES, done)}
+    load = {c: load_figures(log, folder) for c, (folder, log) in zip(NAMES, done)}
 
     # leakage of the off switches
     off = {c: {"goff_share": cell["chosen"][c]["shifter_share"]["high"],
                "goff_vref": cell["chosen"][c]["shifter_vref"]["high"]} for c in NAMES}
     done = run_all([{"deck": "leak.sp", "name": "leak", "corner": c, "params": off[c]} for c in NAMES])
-    leak = {c: printed(log) for c, (_, log) in zip(NAMES, done)}
+    leak = {c: figures_from_log(log, LEAK_FIGURES, folder) for c, (folder, log) in zip(NAMES, done)}
 
     results = {"cunit": cunit, "cplate": cplate, "levels": levels, "ron": ron, "load": load, "leak": leak, "cell": cell}
     (BUILD / "results.json").write_text(json.dumps(results, indent=1))
     report = render(results)
     (BUILD / "tables.rst").write_text(report)
     print(report)
-
-    # Judged at 1 mV because the plates settle a fraction of a mV below ground after the vss switch
-    # opens, which puts the share NMOS at vdd plus that fraction at ff.
-    limit = round(max(cell["chosen"][c]["oxide_steady"] for c in NAMES), 3)
-    if limit > OXIDE_LIMIT:
-        sys.exit(f"settled gate-oxide voltage {limit:.3f} V is over {OXIDE_LIMIT} V")
+    check_oxide(cell["chosen"])
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except RuntimeError as error:
+        sys.exit(str(error))

@@ -1,0 +1,5 @@
+* mult=5 on a unit, which the kit model reads as one unit with less mismatch
+.subckt madpas_dac2c vdd vss vref out
+XA1 top_a vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=5
+XB1 out vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 mult=5
+.ends

@@ -1,0 +1,6 @@
+* w = 0.495 um, just under the smallest side
+.subckt madpas_dac2c vdd vss vref out
+XA1 top_a vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=5
+XA2 top_a vss sky130_fd_pr__cap_mim_m3_1 w=0.495 l=9.85
+XB1 out vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=5
+.ends

@@ -28,17 +28,13 @@ These must be installed on the machine:
 
 The PDKs are found through `$PDK_ROOT`.
 
-Note that xschem needs a `.xschem` folder in `$HOME`. Where it is missing, some runs exit 1 and write no netlist, so create it first (`mkdir -p ~/.xschem`).
+Note that xschem needs a `.xschem` folder in `$HOME`. Where it is missing, some runs exit 1 and write no netlist, so `make` and `make test` create it.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` (exit 0) means that every check that failed is listed in signoff/pending, so the cell is not finished. `SIGNOFF FAIL` and `SIGNOFF ERROR` exit non-zero.
 
 ## Python
 
-madpas needs Python 3.11 or later with numpy, scipy, jinja2, spicelib, matplotlib and pytest. They are all served by PyPI here, so no package had to be replaced. Install the package and the `madpas` command with:
-
-```
-python3 -m pip install -e .
-```
+madpas needs Python 3.11 or later with numpy, scipy, jinja2, spicelib, matplotlib, pytest and klayout. They are all served by PyPI here, so no package had to be replaced. No separate install step is needed: `make` and `make test` run `python3 -m pip install -e .` themselves when the package or one of these modules is missing, or when the installed package belongs to another checkout. `PYTHON=...` selects another interpreter, such as one of a virtual environment.
 
 ## Use
 
