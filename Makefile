@@ -20,12 +20,12 @@ PATTERNS := delta settle power
 
 all: signoff
 
-# Install the package on first use, and again when the installed one belongs to
-# another checkout. The import runs from / so that this folder is not on the path.
+# Install the package when it or a module it needs cannot be imported. The import
+# runs from / so that this folder is not on the path. An install that belongs to
+# another checkout is kept, because the fault builds run make in copies of the
+# tree and must not reinstall the package while signoff runs.
 setup:
-	@cd / && $(PYTHON) -c 'import os, sys, madpas, numpy, scipy, jinja2, spicelib, matplotlib, pytest, klayout.db; \
-		sys.exit(os.path.realpath(os.path.dirname(madpas.__file__)) != os.path.realpath(sys.argv[1]))' \
-		$(CURDIR)/madpas 2>/dev/null \
+	@cd / && $(PYTHON) -c 'import madpas, numpy, scipy, jinja2, spicelib, matplotlib, pytest, klayout.db' 2>/dev/null \
 		|| $(PYTHON) -m pip install -e $(CURDIR)
 	mkdir -p $(HOME)/.xschem
 

@@ -34,7 +34,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` (exit
 
 ## Python
 
-madpas needs Python 3.11 or later with numpy, scipy, jinja2, spicelib, matplotlib, pytest and klayout. They are all served by PyPI here, so no package had to be replaced. No separate install step is needed: `make` and `make test` run `python3 -m pip install -e .` themselves when the package or one of these modules is missing, or when the installed package belongs to another checkout. `PYTHON=...` selects another interpreter, such as one of a virtual environment.
+madpas needs Python 3.11 or later with numpy, scipy, jinja2, spicelib, matplotlib, pytest and klayout. They are all served by PyPI here, so no package had to be replaced. No separate install step is needed: `make` and `make test` run `python3 -m pip install -e .` themselves when the package or one of these modules cannot be imported. Every make target runs the package from the checkout it is started in, as `python3 -m madpas`, so an install made from another checkout only changes which code the `madpas` command runs. `PYTHON=...` selects another interpreter, such as one of a virtual environment.
 
 ## Use
 
