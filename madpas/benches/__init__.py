@@ -63,6 +63,13 @@ def environment_number(name):
     return number(text.strip(), name)
 
 
+def signoff_vdd():
+    vdd = environment_number("SIGNOFF_VDD")
+    if vdd <= 0:
+        raise BenchError(f"SIGNOFF_VDD is {vdd:g} V, not above 0")
+    return vdd
+
+
 def print_figures(bench, compute):
     """Prints what compute() returns as "name = value", or one line on stderr and status 1."""
     try:

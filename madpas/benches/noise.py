@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from madpas.benches import BenchError, environment_number, print_figures, read_rows
+from madpas.benches import BenchError, environment_number, print_figures, read_rows, signoff_vdd
 
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
@@ -189,9 +189,7 @@ def main():
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise BenchError("SIGNOFF_DIR is not set")
-        vdd = environment_number("SIGNOFF_VDD")
-        if vdd <= 0:
-            raise BenchError(f"SIGNOFF_VDD is {vdd:g} V, not above 0")
+        vdd = signoff_vdd()
         return figures(folder, environment_number("SIGNOFF_TEMP"), vdd)
 
     return print_figures("noise", compute)

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from madpas.model.sequencer import pwl_sources
-from madpas.benches import BenchError, environment_number, number, print_figures
+from madpas.benches import BenchError, number, print_figures, signoff_vdd
 
 SEED = 20
 WORDS = 16
@@ -185,9 +185,7 @@ def main():
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise BenchError("SIGNOFF_DIR is not set")
-        vdd = environment_number("SIGNOFF_VDD")
-        if vdd <= 0:
-            raise BenchError(f"SIGNOFF_VDD is {vdd:g} V, not above 0")
+        vdd = signoff_vdd()
         netlist = os.environ.get("SIGNOFF_NETLIST")
         if not netlist:
             raise BenchError("SIGNOFF_NETLIST is not set")
