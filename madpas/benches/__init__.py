@@ -56,11 +56,15 @@ def read_rows(path):
     return parse_rows(path.read_text(errors="replace"), path.name)
 
 
-def environment_number(name):
+def environment_text(name):
     text = os.environ.get(name, "")
     if not text:
         raise BenchError(f"{name} is not set")
-    return number(text.strip(), name)
+    return text
+
+
+def environment_number(name):
+    return number(environment_text(name).strip(), name)
 
 
 def signoff_vdd():

@@ -12,13 +12,12 @@ sampled_uv is the square root of var(N).
 """
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from madpas.benches import BenchError, environment_number, print_figures, read_rows, signoff_vdd
+from madpas.benches import BenchError, environment_number, environment_text, print_figures, read_rows, signoff_vdd
 
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
@@ -186,9 +185,7 @@ def figures(folder, temp_celsius, vdd):
 
 def main():
     def compute():
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise BenchError("SIGNOFF_DIR is not set")
+        folder = environment_text("SIGNOFF_DIR")
         vdd = signoff_vdd()
         return figures(folder, environment_number("SIGNOFF_TEMP"), vdd)
 

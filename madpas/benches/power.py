@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from madpas.model.sequencer import pwl_sources
-from madpas.benches import BenchError, number, print_figures, signoff_vdd
+from madpas.benches import BenchError, environment_text, number, print_figures, signoff_vdd
 
 SEED = 20
 WORDS = 16
@@ -182,13 +182,9 @@ def figures(folder, vdd, cap_corner, netlist):
 
 def main():
     def compute():
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise BenchError("SIGNOFF_DIR is not set")
+        folder = environment_text("SIGNOFF_DIR")
         vdd = signoff_vdd()
-        netlist = os.environ.get("SIGNOFF_NETLIST")
-        if not netlist:
-            raise BenchError("SIGNOFF_NETLIST is not set")
+        netlist = environment_text("SIGNOFF_NETLIST")
         return figures(folder, vdd, os.environ.get("SIGNOFF_CAP", ""), netlist)
 
     return print_figures("power", compute)
