@@ -16,7 +16,7 @@ endif
 BENCHES := delta settle noise power
 PATTERNS := delta settle power
 
-.PHONY: all setup render layout netlist benches checks extracted-check signoff test study clean
+.PHONY: all setup render layout netlist benches checks extracted-check signoff test study thd-reference trnoise-cell clean
 
 all: signoff
 
@@ -80,6 +80,22 @@ extracted-check:
 
 signoff: layout netlist benches checks
 	$(PYTHON) -m madpas signoff --kit $(KIT) 2>&1 | tee build/signoff-$(KIT).txt
+
+# Transistor-level reference of the thd bench, outside CI (about 2 core-hours a corner):
+# make thd-reference CORNER=tt JOBS=4
+CORNER ?= tt
+JOBS ?= 2
+THD_RUN := build/signoff/dac2c_$(KIT).sim.thd/spec/thd/$(CORNER)
+THD_REFERENCE := build/thd-reference/$(CORNER)
+thd-reference: layout netlist
+	signoff sim signoff/dac2c_$(KIT).toml thd --corner $(CORNER)
+	rm -rf $(THD_REFERENCE) && mkdir -p $(THD_REFERENCE) && cp -r $(THD_RUN) $(THD_REFERENCE)/bench
+	$(PYTHON) -m madpas.benches.thd_reference $(THD_REFERENCE)/bench --kit $(KIT) --jobs $(JOBS) --out $(THD_REFERENCE)
+
+# trnoise sizing on the cell's share state, outside CI (about 19 minutes of one core a
+# corner); it reads the noise bench's run of the last make
+trnoise-cell:
+	$(PYTHON) -m madpas.benches.trnoise --cell $(EXTRACTED) --header build/signoff/dac2c_$(KIT)/spec/noise/$(CORNER)/run.sp --folder build/trnoise/$(CORNER)
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -543,10 +543,10 @@ transistors were not checked.
 Benches after extraction
 ------------------------
 
-signoff runs four testbenches (xschem/benches/, netlisted by ``make benches``) on the
-extracted cell at the four locked corners. Each takes its code pattern from the
-sequencer of ``madpas model`` and prints its figures through a post script in
-madpas/benches/.
+signoff runs four testbenches (xschem/benches/, netlisted by ``make benches``) and the
+thd bench on the extracted cell at the four locked corners. Each takes its code
+pattern from the sequencer of ``madpas model`` and prints its figures through a post
+script or a command in madpas/benches/.
 
 ===========  ===================================================================
 Bench        What it does
@@ -555,6 +555,7 @@ delta        words 512 (t = 1), 512 (t = -1) and 511; v_plus and v_minus after t
 settle       codes 512, 511, 768, 1023, 682 and 585 with both t; every share residual (half of top_a - out) and charge residual (plate against its rail) 0.1 ns before the clock edge, weighted by 2^-(N-k), summed per word; settle_ns of the largest share step to 0.25 LSB
 noise        .noise of (top_a - out) / 2 in the share state with a noiseless 10 MOhm resistor at 0.5 V, and of the noisier plate in the charge state, combined by the recursion into sampled_uv
 power        17 words of seed-20 random codes and swaps, the first a lead-in; energy of every source over 16 words
+thd          a command rather than a deck: schedule check and share map on the extracted cell, then the loop with the map (section THD bench)
 ===========  ===================================================================
 
 .. table:: Figures per corner, from the fresh-clone CI run of commit 8008462 (``CI=true HOME=$(mktemp -d) bash .ci/run``, 470 s)
@@ -605,7 +606,130 @@ the measured a_plus predicts 1.95 to 6.3 LSB (same CI run). In ``signoff sim ...
 --schematic`` at tt the held plate drops by about 3 mV when the share switch opens,
 and a share after a charge to vref lands about 1 mV high, so a
 level-dependent charge injection is at work. Delta itself is not affected to first
-order, but the THD bench must not feed a_plus and a_minus into the loop unchecked.
+order, but a_plus and a_minus cannot stand for the cell in the loop, so the THD bench
+below uses a share map instead.
+
+THD bench
+~~~~~~~~~
+
+The thd bench (madpas/benches/thd.py) is a command that signoff runs once per corner on
+the extracted cell, with the delta bench's heavy load on out (the buffer gate and
+1 fF). It runs two short transients and then the loop.
+
+1. Schedule check. Eight words from the sequencer's first-order schedule (seed 1) run
+   through the cell behind one lead-in word. For every bit the bench finds the plate
+   that moved by at least 0.2 vref in phi_a while the other moved by at most 0.05 vref,
+   and requires the two words of each pair to charge different plates, as equation 10
+   asks. The codes (341, 683, 165, 597, 427, 619, 213, 693) keep every charged plate at
+   least 0.3 vref from its rail, so the moving plate can always be told. A bit where
+   neither plate is clearly charged makes the run void, and a void or broken schedule
+   fails the row, because the bench then exits with an error and prints no figure.
+2. Share map. 23 words with swap states picked so that each plate, rail and sixteenth
+   of vref gets a share well inside its bin, which keeps the bins filled when the cell's
+   levels miss the ideal ones by up to 18 LSB at ss_cold. Every share gives a point:
+   the held plate's level at the end of the previous share, out and top_a 0.1 ns before
+   the clock edge that ends phi_b (the reading instant), and both plates at the end of
+   phi_a. A least-squares piecewise-linear fit on 17 levels per plate and rail makes the
+   map (doc/model.rst, section Share maps), and the run also checks that the plate
+   charged was the one the pattern asked for wherever that can be seen.
+3. Loop. sigma(delta) comes from the kit's mismatch term (sw_mm_cmim = 0.47 % over
+   sqrt of the unit area with its edge growth, libs.tech/combined) applied to the MIM
+   units on top_a and out in the extracted netlist, 0.0134 % for 12 units of
+   7 x 7 um each. The map's delta is moved to delta_eval = abs(delta) + 3 sigma with
+   its own sign, and the loop runs 2^16 words at shaping 1 (thd_db), 2 (thd2_db) and 0
+   (thd_unshaped_db), seed 1.
+
+We tried three other indices for the map and print what each leaves.
+Against the grid's fit at the reset level, the first bit after the reset reads 0.03 to
+0.26 LSB off, so it has its own row. The previous share's plate mattered at ss_cold
+(5.2 LSB) while the map kept only the level of out, because there the share does not
+settle and the next share holds whichever plate is not charged. Holding both plates in the map
+brought that to 0.28 LSB. The previous bit's rail moves a share by at most 0.04 LSB at
+every corner, so it is not an index.
+
+.. table:: thd bench per corner (``signoff sim signoff/dac2c_sky130.toml thd``, four corners)
+
+   ============================  ========  ========  ========  ========
+   Figure                        tt        ss        ss_cold   ff
+   ============================  ========  ========  ========  ========
+   thd_db (row, at most -75)     -64.97    -71.32    -48.15    -63.39
+   thd2_db (stretch)             -67.55    -73.62    -46.62    -65.57
+   thd_unshaped_db               -65.56    -71.16    -44.12    -63.02
+   thd_cell_db (map's own delta) -64.98    -71.35    -48.16    -63.40
+   thd_carried_db                -68.51    -72.46    -44.91    -67.15
+   thd_reading_db                -73.37    -79.82    -48.33    -70.58
+   thd_same_db                   -64.98    -71.35    -59.61    -63.40
+   thd_flip_db                   -92.07    -93.03    -48.48    -91.31
+   coupling_ppm (Cc / C)         482       437       -173      555
+   delta_map_pct                 -0.0225   -0.0171   -0.474    -0.0209
+   delta_eval_pct                -0.0628   -0.0574   -0.514    -0.0612
+   map_fit_lsb (rms)             0.014     0.007     0.314     0.031
+   dep_first_lsb                 0.077     0.032     0.047     0.256
+   dep_plate_lsb                 0.009     0.002     0.281     0.025
+   dep_rail_lsb                  0.005     0.001     0.036     0.012
+   ============================  ========  ========  ========  ========
+
+The cell misses the row at every corner, by 10 dB at tt. The split shows what sets it.
+thd_same_db, the loop with the part of the map that is the same in both swap states,
+is the whole figure at tt, ss and ff, while the part that flips with the swap
+(thd_flip_db, the shaped mismatch at delta_eval) stays near -92 dB. Of the two
+level-dependent charges, thd_carried_db is the output as it stands after the share
+switch opens, the net charge that junction sharing leaves and the coupling, and
+thd_reading_db is the channel charge at the reading instant that the opening takes
+back. At tt they read -68.5 and -73.4 dB and add up partly in phase to -65.0 dB. The
+opening step r(v) of the tt map runs from -3.2 mV at 0 V to -0.26 mV at 1 V. At ss_cold
+the shares do not settle (error_lsb is 16.1 there), the swap no longer cancels anything
+and every figure falls to -44 to -60 dB. The coupling figure is then meaningless, since
+the held plates differ between the rails by the unfinished share, not by Cc.
+
+The map sees the plate coupling on its own. Its coupling at tt, 482 ppm of 1.27 pF, is
+0.61 fF, and the independent check from the extracted capacitances gives 0.63 fF.
+
+Transistor-level reference
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make thd-reference CORNER=... JOBS=...`` holds the map against the cell itself. It
+takes the bench's share map as measured (the cell's own delta, not delta_eval), builds
+the loop's record of 2048 first-order-shaped words (seed 1, OSR 10, tone on bin 21 at
+-1 dBFS) and runs those words through the extracted cell in 64 chunks of 32, each
+behind a lead-in word, the word before it in the record. Every word is read on out
+0.1 ns before the clock edge that ends its last share, and the THD row's figure is
+computed from the words directly against a perfect DAC fed with the same codes.
+
+.. table:: Reference against the map (``python3 -m madpas.benches.thd_reference`` on the bench runs of the table above)
+
+   ==========================  ===========  ===========
+   Figure                      tt           ss_cold
+   ==========================  ===========  ===========
+   THD of the words            -65.54 dB    -49.63 dB
+   THD of the map's words      -64.93 dB    -48.01 dB
+   map less reference          +0.61 dB     +1.62 dB
+   second harmonic, words      -65.95 dB    -80.37 dB
+   second harmonic, map        -65.14 dB    -65.95 dB
+   third harmonic, words       -77.04 dB    -67.76 dB
+   third harmonic, map         -80.68 dB    -67.83 dB
+   word error rms              0.077 LSB    1.08 LSB
+   word error, largest         0.40 LSB     8.98 LSB
+   verdict                     agrees       disagrees
+   run time                    27 min       16 min
+   ==========================  ===========  ===========
+
+The row limits are 2 dB on THD and 0.1 LSB rms per word. The tt run took 27 minutes
+with three chunks at a time (79 minutes of one core) and wrote its waves with eight
+digits, before the decks were changed to twelve. The tt figures are those of the first
+probe of this cell (-65.5 dB, second harmonic -66.0 dB, third -77.0 dB). The map reads
+0.6 dB high and its third harmonic 3.6 dB low, so a share of the cell depends a little
+on something the map does not hold.
+
+At ss_cold (five chunks at a time, 77 minutes of one core) the THD of the map still
+lands within 1.6 dB, but the words miss it by 1.08 LSB rms and by up to 9 LSB, ten
+times the limit, and the harmonics are wrong (second -66 dB in the map against -80 dB
+in the words). There the shares do not settle, so a share depends on the whole state of
+both plates and of the charge phase before it, which 17 levels per plate and rail
+cannot hold. The agreement is therefore met at tt and missed at ss_cold, where the thd
+bench's figure is a loop estimate that the cell does not confirm word by word.
+``madpas:agree:thd_sky130`` stays open with both figures until a cell that settles at
+ss_cold is run again.
 
 Faults
 ~~~~~~
@@ -619,13 +743,65 @@ share_open          lvs                         caught
 c12_short           spec:delta                  caught, 0.475 to 0.485 % at every corner
 c12_short           lvs                         not caught: 7 x 6.93 um against 7 x 7 um is exactly 1 %, inside the LVS size tolerance
 share_tenth_width   spec:settle, every corner   not caught: the clean cell already misses settle at ss_cold, and at ff the single finger still settles
+swap_stuck          spec:thd                    not caught, because the clean cell misses the row; on a copy the schedule check stops the bench at tt
+top_coupling        spec:thd                    not caught, because the clean cell misses the row; on a copy the map's coupling rises from 482 to 1234 ppm at tt
 ==================  ==========================  =====================================
 
-Our own checks (``make checks``) and the trnoise check are described in section
-Layout above and in madpas/benches/trnoise.py. The trnoise check sizes a source from the
-.noise spectrum of a known RC and finds its transient variance 0.96 to 0.99 of .noise,
-but ngspice 45 did not repeat trnoise with a fixed seed, so the ratio moves by a few
-percent between runs, and the check has not been run on the cell.
+signoff does not simulate a fault whose row already fails on the clean cell, so we ran
+the two THD faults ourselves. With swap_stuck.patch applied to a copy, the thd bench at
+tt stops in its schedule check ("swap schedule broken: words 1 and 2 both charged top_a
+in bit 1") and prints no figure. What a stuck swap would cost the row is thd_unshaped_db
+of the table in section THD bench, -65.6 dB at tt. top_coupling.patch draws two met5
+straps across the shield between the plate exits, which adds 0.97 fF between top_a and
+out in the extraction (0.63 to 1.60 fF) and 0.8 fF to ground on each plate, with delta
+unchanged. In ``signoff sim signoff/dac2c_sky130.toml thd`` on that copy the share map
+sees it directly.
+
+.. table:: thd bench with top_coupling.patch, against the clean cell
+
+   ===============  ====================  ====================  ====================  ====================
+   Figure           tt                    ss                    ss_cold               ff
+   ===============  ====================  ====================  ====================  ====================
+   coupling_ppm     482 to 1234           437 to 1097           -173 to 512           555 to 1416
+   thd_db           -64.97 to -63.73      -71.32 to -68.03      -48.15 to -48.09      -63.39 to -61.93
+   thd_flip_db      -92.07 to -92.04      -93.03 to -92.97      -48.48 to -48.44      -91.31 to -91.19
+   ===============  ====================  ====================  ====================  ====================
+
+The 752 ppm that the coupling grows by at tt is 0.96 fF on 1.27 pF, the same as the
+extraction, and it does not flip with the swap, as the unchanged thd_flip_db shows. Both
+faults stay listed until a cell meets the row.
+
+Our own checks (``make checks``) are described in section Layout above. The trnoise
+check (madpas/benches/trnoise.py) sizes a source from the .noise spectrum of a known RC
+and finds its transient variance 0.96 to 0.99 of .noise.
+
+The trnoise check also runs on the extracted cell in its share state, by hand with
+``make trnoise-cell CORNER=...`` after ``make``. A current source between top_a and out,
+where the share switch's channel noise sits, is sized from the .noise density at that
+source with NT = tau / 20. The sampled variance of (top_a - out) / 2 over 8000 tau is
+compared with .noise, which keeps the record's own spread at 1.6 % (sqrt(2 tau / T), and
+1.44 to 1.70 % measured over 100 blocks), below a fifth of the 10 % band. ngspice 45
+does not repeat trnoise under a fixed seed, so the same sizing also runs with trrandom,
+which does.
+
+.. table:: trnoise on the cell's share state (one run by hand per corner of ``python3 -m madpas.benches.trnoise --cell build/extracted/madpas_dac2c.spice --header build/signoff/dac2c_sky130/spec/noise/CORNER/run.sp``)
+
+   ========  ========  =======  ==========================  ===========================
+   Corner    .noise    tau      trnoise over .noise         trrandom over .noise
+   ========  ========  =======  ==========================  ===========================
+   tt        37.4 uV   255 ps   0.980 (0.975 expected)      0.984 (0.981 expected)
+   ss        40.6 uV   906 ps   0.977 (0.975)               0.984 (0.981)
+   ss_cold   30.7 uV   676 ps   0.980 (0.975)               0.984 (0.981)
+   ff        34.8 uV   119 ps   0.980 (0.976)               0.984 (0.982)
+   ========  ========  =======  ==========================  ===========================
+
+The expected ratios are those that the interpolated shapes of the two sources give
+against the .noise spectrum (sinc^4 for trnoise, sinc^2 for trrandom). The .noise figure
+equals the noise bench's share_uv at every corner. Under .option seed=1 a second
+trrandom run of 120 tau repeats the first exactly, while two trnoise runs differ by 0.14
+to 0.18 mV, so trrandom is the fixed-seed form of the check. The exact repeat was shown
+on the 120 tau twin only, not on the full record. A corner takes about 19 minutes of one
+core, so CI does not run it.
 
 Clock phases and input timing
 -----------------------------

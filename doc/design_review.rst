@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a fault that was shown in the plan of ``madpas_dac2c`` before design work, with the fix that the architecture now carries and the test or run that covers it. Rows R2.1 and R2.2 come from the second review of the plan, and row M3 from the second round, held after the first SKY130 cell was measured.
+Each row is a fault that was shown in the plan of ``madpas_dac2c`` before design work, with the fix that the architecture now carries and the test or run that covers it. Rows R2.1 and R2.2 come from the second review of the plan, and rows M2, M3, M5, R1 and R2 from the second round, held after the first SKY130 cell was measured.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ Each row is a fault that was shown in the plan of ``madpas_dac2c`` before design
      - The older libs.tech/ngspice models give sigma(dC/C) = 2.8 % / sqrt(A / um2) and a 3 sigma delta of about 0.26 %. The plan's 0.04 % holds only for libs.tech/combined, which is the set that signoff simulates.
      - high
      - The kit file carries the coefficient of the set that signoff simulates, and every prediction is held against that set. THD at delta_eval with the older set (about -79 dB) is run as a margin study outside CI.
-     - Later issue: a test that reads the coefficient from the model file that signoff loads, the Monte Carlo agreement (``madpas:agree:sigma_sky130``) and the margin study (``madpas:study:mismatch_margin_sky130``).
+     - The thd bench reads sw_mm_cmim from the libs.tech/combined model file that signoff loads (madpas/benches/extracted.py, tests/test_bench_thd.py) and gets 3 sigma(delta) = 0.040 % for the drawn units. Later issue: the Monte Carlo agreement (``madpas:agree:sigma_sky130``) and the margin study (``madpas:study:mismatch_margin_sky130``).
    * - O2 and L3 Share-state noise picks up leakage noise
      - The DC point of the floating pair is set by leakage, with a pole near 1 Hz. Single-ended .noise on top_b at ss and 125 C reads 62 to 72 uV instead of 47.9 uV, depending on where the integral starts, and the recursion then gives 82 to 92 uV for a cell whose real figure is about 64 to 68 uV.
      - high
@@ -31,17 +31,17 @@ Each row is a fault that was shown in the plan of ``madpas_dac2c`` before design
      - At delta = 0.1 % without shaping the plan's figure read -62.6 dB, almost all of it the linear gain error in the fundamental bin, so a loop that modelled delta as a pure gain would also have passed. With the fundamental left out the figure is -70.6 dB.
      - medium
      - The reproduction uses the full-band harmonic THD of y (-65.6 dB at 0.1 %), and the THD row leaves DC and the fundamental out. A stuck swap then reads about -76.6 dB at delta_eval = 0.05 % and would pass the row, so the thd bench checks the first-order schedule on top_a and top_b.
-     - The reproduction tests and a pure-gain loop that fails them (tests/test_model_loop.py, figures in doc/model.rst). Later issue: the thd bench (``dac2c_sky130:spec:thd*``) and the swap_stuck fault (``madpas:fault:swap_stuck_sky130``).
+     - The reproduction tests and a pure-gain loop that fails them (tests/test_model_loop.py, figures in doc/model.rst). The thd bench's schedule check, which stops a copy with swap_stuck.patch at tt, and the thd row (``dac2c_sky130:spec:thd*``). The swap_stuck entry stays listed (``madpas:fault:swap_stuck_sky130``) while the clean cell misses the row.
    * - L1 Coupling between the top plates
      - With Cc from top_a to top_b, both weights become (1 + Cc/C) / 2 whichever plate is charged. The delta bench then reads 0 and the loop reports about -92 dB, while the real in-band error at first-order shaping is -64 dB for 1 fF. A 24 / 48 um share gate alone extracts as 3 fF or more.
      - high
      - The delta bench measures a_plus and a_minus, and the loop uses them. Cc is budgeted at 0.25 fF, with grounded shields between the plate routes and between A and B units, and the independent check includes Cc. A T-switch with a grounded middle node was not taken, because that node rejoins the pair after a reset in every share and makes a radix error (about 4 LSB at the major carry for 5 fF).
-     - The shields are drawn. The extracted wiring of the drawn cell gives Cc = 0.63 fF, over the budget, most of it at the share switch itself (doc/design.rst, section Layout). Later issue: the top_coupling fault (``madpas:fault:top_coupling_sky130``), delta and Cc from the extracted capacitances (``madpas:check:delta_extracted_sky130``), the delta bench (``dac2c_sky130:spec:delta*``) and the loop's coupling input, whose error is not shaped (tests/test_model_loop.py; 0.63 fF reads -75.5 dB at shaping 1 in doc/model.rst).
+     - The shields are drawn. The extracted wiring of the drawn cell gives Cc = 0.63 fF, over the budget, most of it at the share switch itself (doc/design.rst, section Layout). The top_coupling fault, which raises the share map's coupling from 482 to 1234 ppm at tt but stays listed while the clean cell misses the thd row (``madpas:fault:top_coupling_sky130``), delta and Cc from the extracted capacitances (``madpas:check:delta_extracted_sky130``), the delta bench (``dac2c_sky130:spec:delta*``) and the loop's coupling input, whose error is not shaped (tests/test_model_loop.py; 0.63 fF reads -75.5 dB at shaping 1 in doc/model.rst).
    * - L2 Second-order THD counted the linear error of equation 13
      - Equation 13 fixes t(n,N) = 1 for the halved words, so mismatch puts a time-invariant gain of (1 - delta) / 2 on them. At delta = 0.1 % the figure read -62.8 dB, about 26 dB worse than first order, with a spike at f_b / 5 that spoils the 40 dB per decade fit.
      - medium
      - For shaping 2, y_ideal applies the halving at the measured capacitor ratio. DC and the bins of the fundamental are left out of the THD figure and of the slope fit.
-     - The second-order slope test at delta = 0.001 % (tests/test_model_loop.py) and y_ideal with the halving at the given ratio (madpas/model/loop.py). Later issue: the thd2 stretch row (``dac2c_sky130:spec:thd*``).
+     - The second-order slope test at delta = 0.001 % (tests/test_model_loop.py) and y_ideal with the halving at the given ratio (madpas/model/loop.py). The thd2 stretch row, printed by the thd bench at every corner (-67.55 dB at tt).
    * - B1 share_tenth_width escaped the settle row
      - The switches were to be sized at ss and -40 C, a crossing that CI never ran, which gave a 36 / 72 um share gate on SG13G2. At ss and 125 C a tenth of it still has t/tau = 11 and settles to 0.008 LSB, so the fault passed at every locked corner.
      - high
@@ -72,3 +72,23 @@ Each row is a fault that was shown in the plan of ``madpas_dac2c`` before design
      - medium
      - The locked mc_delta row now has min = -0.3 beside max = 0.3 on both kits, and the project's copies of the limits follow the lock unchanged.
      - signoff/dac2c_sky130.limits.toml and signoff/dac2c_ihp.limits.toml, held against the lock by ``signoff lock``. mc_delta is a stretch row, so it is printed and gates nothing. With the new row, ``make`` (``signoff run signoff/dac2c_sky130.toml``) prints "met: -0.06318054 %" for the 20 samples from -0.063 % to +0.017 %, so a sample below -0.3 % now misses the row.
+   * - M2 THD of the real cell is set by level-dependent charge
+     - 2048 first-order-shaped words through the extracted cell at tt read -65.5 dB in-band THD, mostly second harmonic, and the part that flips with the swap only -99 dB. The loop fed with the delta bench's a_plus and a_minus read -58.1 dB with the wrong harmonic, and fed with delta alone -101.3 dB.
+     - high
+     - The thd bench runs the loop with a share map measured on the extracted cell at every corner, and the map is held against a transistor-level reference within 2 dB and 0.1 LSB rms per word. The switches are to be redesigned against settling and this error together, in the next step of the design.
+     - The thd bench (madpas/benches/thd.py) at the four locked corners in CI: thd_db -64.97 dB at tt and -48.15 to -71.32 dB at the other corners, pending as ``dac2c_sky130:spec:thd*`` (doc/design.rst, section THD bench). The reference (``make thd-reference``) agrees at tt (-65.54 dB in the words, 0.61 dB and 0.077 LSB rms from the map) and not at ss_cold (``madpas:agree:thd_sky130``). The swap_stuck and top_coupling entries, listed while the clean cell misses the row.
+   * - M5 trnoise does not repeat under a fixed seed
+     - The same deck with rndseed, .spiceinit or .options seed set to 7 gave 0.561 to 0.601 mV rms on three runs each in ngspice 45.
+     - medium
+     - The trnoise record is made long enough that its own spread stays below a fifth of the 10 % band, and the same sizing runs with trrandom, which repeats, as the fixed-seed form of the check.
+     - The trnoise check on the cell's share state (``make trnoise-cell``, madpas/benches/trnoise.py, tests/test_bench_trnoise.py), run by hand at the four locked corners: trnoise 0.977 to 0.980 and trrandom 0.984 of .noise over 8000 tau (spread 1.6 %), with trrandom repeating exactly under a fixed seed (doc/design.rst, section Faults). Not in CI, because a corner takes about 19 minutes of one core.
+   * - R1 Reading instant of out
+     - out was valid from the end of the last share until the reset one dead time later. Read with the share switch closed, a 4.2 / 4.2 um gate leaves +2.8 mV at 0 V and -1.2 mV at 1 V of channel charge that the opening returns, so the two instants differ by -1.2 to +3.2 LSB.
+     - high
+     - A word is read at the end of its last share with the share switch still closed. The share map holds both the level at that instant and what the held plate carries after the switch opens.
+     - The thd bench and its reference read out 0.1 ns before the clock edge that ends phi_b. The map's opening step at tt runs from -3.2 mV at 0 V to -0.26 mV at 1 V, and the bench prints the reading-instant part (thd_reading_db, -73.4 dB at tt) beside the carried part (thd_carried_db, -68.5 dB).
+   * - R2 Dummies and bottom-plate isolation
+     - Closing the share switch draws 2.82 mV from two plates at 0 V and opening returns it within 0.04 uV. A dummy on the held plate and a floating bottom plate both act on charge that comes back anyway, and isolation puts a switch in series in both phases.
+     - high
+     - Bottom-plate isolation is dropped. Dummies stay only for the channel charge at the reading instant, which they cancel to first order. Each design attempt is judged by the share map's net error after opening and its reading-instant error.
+     - The share map's two parts, printed per corner by the thd bench (thd_carried_db and thd_reading_db). The switch redesign that uses them is not done yet (``madpas:study:switches_sky130``).

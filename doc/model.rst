@@ -120,13 +120,50 @@ THD row
 
 The coupling rows take delta = 0.1 % and C = 1.2 pF. The 0.63 fF that the extracted
 SKY130 cell shows between its plates (doc/design.rst, section Layout) leaves only 0.5 dB
-of margin on the -75 dB row, so Cc must come down to its 0.25 fF budget. The design
-review (finding L1) quotes -64 dB for 1 fF at first-order shaping, 7.6 dB worse than
-this loop. We have not traced the difference.
+of margin on the -75 dB row, so Cc must come down to its 0.25 fF budget. The first
+round of the design review (finding L1) quoted -64 dB for 1 fF at first-order shaping,
+7.6 dB worse than this loop, and its second round (finding M6) found that hand estimate
+wrong.
 
 The full-band harmonic THD counts the requantiser's noise in the harmonic bins too,
 about -81 dB at 10 bits without shaping and more with shaping, so that figure is
 meaningful only for unshaped mismatch.
+
+Share maps
+----------
+
+A real cell is not described by one pair of weights, so the loop can also take a share
+map measured on the cell by the thd bench (doc/design.rst, section THD bench)::
+
+   madpas model --map build/thd-reference/tt/bench/share_map.txt --shaping 1
+
+For each charged plate (t = 1 charges C11, t = -1 charges C12) and rail, the map holds
+what a share left on out and on top_a at the end of phi_b, at 17 held levels from 0 to
+vref. Between the levels the loop interpolates linearly. The held level is the level
+that the plate which is not charged had at the end of the previous share, so a share
+that leaves the plates apart is carried into the next bit. The first bit after the
+reset has its own row. The map sets the weights, so ``--delta`` and ``--coupling``
+cannot be given with it, and the halving step of shaping 2 uses the slope of the map's
+t = 1 share to vss.
+
+================  ===========================================================
+Column            Meaning
+================  ===========================================================
+read              out at the end of phi_b, share switch closed (the reading instant)
+read_a            top_a at the same instant
+held              the held plate at the end of phi_a
+charged           the charged plate at the end of phi_a
+================  ===========================================================
+
+A map that holds only the weights, read = a rail vref + (1 - a) level, gives the same
+words as the recursion to 1e-12 V and the same thd_db at shaping 0, 1 and 2
+(tests/test_sharemap.py). Three linear figures come out of a map. Its delta is the part
+of read that flips with the swap, per volt of the step between the charged and the held
+plate. Its coupling is the difference of the held plate between the two rails, which is
+the charged plate's step seen through Cc. Its opening step r(v) is what the plates gain
+when the share switch opens at level v, which is the held level of the next share less
+that coupling. The thd bench moves the delta of a map to delta_eval and leaves the rest
+as measured.
 
 Speed
 -----

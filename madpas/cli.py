@@ -62,6 +62,7 @@ def build_parser():
     model.add_argument("--seed", help="seed of the swap schedule")
     model.add_argument("--words", help="record length in words")
     model.add_argument("--coupling", help="coupling between the top plates as Cc/C")
+    model.add_argument("--map", metavar="FILE", help="share map measured on a cell, in place of --delta and --coupling")
     model.add_argument("--json", metavar="FILE", help="write the figures and arguments as JSON")
     model.add_argument("--plot", metavar="FILE.png", help="write the output spectrum with the band edge")
     model.set_defaults(handler=run_model)

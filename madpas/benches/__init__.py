@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -102,3 +103,31 @@ def run_post(bench, argv, compute, report):
         return 1
     print(report(values))
     return 0
+
+
+# ngspice in batch mode, one thread, in a folder of its own
+SPICEINIT = "set num_threads=1\n"
+FAILURE = re.compile(r"^\s*error\b.*|simulation\(s\) aborted|timestep too small", re.M | re.I)
+
+
+def run_ngspice(folder, deck, seconds):
+    """Runs folder/deck and keeps its output in folder/deck.log. Any error line fails the run."""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
+    try:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=seconds)
+    except OSError as error:
+        raise BenchError(f"ngspice could not be run ({error.strerror or error})") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice did not finish {deck} within {seconds} s") from None
+    log = result.stdout + result.stderr
+    (folder / f"{deck}.log").write_text(log)
+
+    # A control block that fails on a command still leaves ngspice with status 0.
+    failure = FAILURE.search(log)
+    reasons = ([f"exited with {result.returncode}"] if result.returncode else []) + ([failure[0].strip()] if failure else [])
+    if reasons:
+        raise BenchError(f"ngspice failed on {deck} ({'; '.join(reasons)}), see {deck}.log")
+    return log

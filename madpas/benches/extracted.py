@@ -98,6 +98,49 @@ def mim_model(pdk_root):
     return parameter("sw_cap_mim_ca"), parameter("sw_cap_mim_dw") * 1e6
 
 
+def mim_mismatch(pdk_root):
+    """sw_mm_cmim of the kit: sigma(dC/C) of one unit is sw_mm_cmim / sqrt((w + dw)(l + dw) / um2)."""
+    if not pdk_root:
+        raise NetlistError("PDK_ROOT is not set")
+    continuous = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "continuous"
+    try:
+        parameters = (continuous / "models_global.spice").read_text()
+        models = (continuous / "models_capacitors.spice").read_text()
+    except OSError as error:
+        raise NetlistError(f"cannot read the sky130 models: {error}") from None
+
+    found = re.search(r"^\+?\s*sw_mm_cmim\s*=\s*([-+.\deE]+)\s*(?:;.*)?$", parameters, re.M)
+    if not found:
+        raise NetlistError("models_global.spice gives no sw_mm_cmim")
+    subckt = re.search(rf"^\.subckt\s+{MIM}\b(.*?)^\.ends", models, re.M | re.S)
+    body = re.sub(r"\s+", "", subckt.group(1)) if subckt else ""
+    if "*(1+mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)*sw_mm_cmim/sqrt(wc*lc*mult))" not in body:
+        raise NetlistError(f"the kit's {MIM} mismatch term is not of the form sw_mm_cmim / sqrt(wc lc mult)")
+    value = float(found.group(1))
+    if not 0 < value < 1:
+        raise NetlistError(f"sw_mm_cmim = {value:g} is not a fraction")
+    return value
+
+
+def delta_sigma(units, mim, mismatch, plates=PLATES, grounds=GROUNDS):
+    """sigma of delta = (C11 - C12) / (C11 + C12) from the random mismatch of the MIM units on the plates."""
+    area, grow = mim
+    capacitance = {plate: 0.0 for plate in plates}
+    variance = {plate: 0.0 for plate in plates}
+    for first, second, width, length, count in units:
+        for plate, other in ((first, second), (second, first)):
+            if plate in capacitance and other in grounds:
+                side_area = (width + grow) * (length + grow)
+                unit = area * side_area
+                capacitance[plate] += count * unit
+                variance[plate] += count * (unit * mismatch / math.sqrt(side_area)) ** 2
+    c11, c12 = (capacitance[plate] for plate in plates)
+    if c11 <= 0 or c12 <= 0:
+        raise NetlistError("a plate has no MIM unit to an AC ground")
+    var11, var12 = (variance[plate] for plate in plates)
+    return 2 * math.sqrt(c12**2 * var11 + c11**2 * var12) / (c11 + c12) ** 2
+
+
 # netlist reading
 
 def logical_lines(path):
@@ -187,8 +230,11 @@ def instance_model(words):
     return positional[-1] if positional else ""
 
 
-def capacitors(path, mim, cell=CELL):
-    """(node, node, farads) for every C element and every MIM unit of the cell."""
+def capacitors(path, mim, cell=CELL, units=None):
+    """(node, node, farads) for every C element and every MIM unit of the cell.
+
+    units, where given, also receives (node, node, w, l, count) of every MIM instance.
+    """
     area, grow = mim
     found = []
     for line_number, words in cell_body(path, cell):
@@ -242,6 +288,8 @@ def capacitors(path, mim, cell=CELL):
             if count < 1 or count != int(count):
                 raise NetlistError(f"{where}: {MIM} {words[0]} has m={count:g}, not a whole number of units")
             found.append((positional[0], positional[1], area * (width + grow) * (length + grow) * count))
+            if units is not None:
+                units.append((positional[0], positional[1], width, length, int(count)))
 
         elif kind == "x" and positional and "cap" in positional[-1]:
             if set(positional[:-1]) & set(PLATES):

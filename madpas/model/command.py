@@ -26,11 +26,28 @@ def read_number(name, text):
 
 def read_arguments(args, run):
     arguments = {name: parameter.default for name, parameter in inspect.signature(run).parameters.items()}
+    arguments.pop("share_map", None)
     for name in WHOLE + REAL:
         text = getattr(args, name)
         if text is not None:
             arguments[name] = read_number(name, text)
     return arguments
+
+
+def read_map(args):
+    """The share map of --map, which sets the weights, so --delta and --coupling cannot come with it."""
+    text = getattr(args, "map", None)
+    if text is None:
+        return None
+    given = [f"--{name}" for name in ("delta", "coupling") if getattr(args, name) is not None]
+    if given:
+        raise CommandError(f"--map sets the weights, so {' and '.join(given)} cannot be given with it")
+    from madpas.model import sharemap
+
+    try:
+        return sharemap.read(text)
+    except sharemap.MapError as error:
+        raise CommandError(f"--map {text}: {error}") from None
 
 
 def check_output(option, text, suffix=None):
@@ -74,8 +91,10 @@ def plot_png(result, arguments):
     axes.set_ylim(max(levels.min(), -200.0) - 5.0, 5.0)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("level (dBFS)")
+    weights = (f"share map {Path(arguments['map']).name}" if arguments.get("map")
+               else f"delta {100 * arguments['delta']:g} %")
     axes.set_title(
-        f"DAC output, {arguments['bits']} bits, delta {100 * arguments['delta']:g} %, "
+        f"DAC output, {arguments['bits']} bits, {weights}, "
         f"OSR {arguments['osr']:g}, shaping {arguments['shaping']}"
     )
     axes.grid(True, which="both", linewidth=0.3)
@@ -115,6 +134,7 @@ def main(args):
         loop.check_arguments(**arguments)
     except ValueError as error:
         raise CommandError(str(error)) from None
+    share_map = read_map(args)
     json_path = check_output("--json", args.json)
     plot_path = check_output("--plot", args.plot, ".png")
     if json_path and plot_path and json_path.resolve() == plot_path.resolve():
@@ -122,7 +142,7 @@ def main(args):
 
     # run
     try:
-        result = loop.run(**arguments)
+        result = loop.run(**arguments, share_map=share_map)
     except ValueError as error:
         raise CommandError(str(error)) from None
 
@@ -136,13 +156,14 @@ def main(args):
     if json_path:
         document = json.dumps(
             {
-                "arguments": arguments,
+                "arguments": (dict(arguments, delta=None, coupling=None, map=args.map) if share_map
+                              else dict(arguments, map=None)),
                 "figures": {name: {"value": json_value(value), "unit": unit} for name, (value, unit) in figures.items()},
             },
             indent=2,
             allow_nan=False,
         )
-    image = plot_png(result, arguments) if plot_path else None
+    image = plot_png(result, dict(arguments, map=args.map if share_map else None)) if plot_path else None
 
     print(table(figures))
     if json_path:

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from madpas.model import dac, schedules, spectrum
+from madpas.model import dac, schedules, sharemap, spectrum
 from madpas.model.requantiser import INPUT_BITS, requantise
 
 TONE_DBFS = -1.0
@@ -22,6 +22,7 @@ class Result:
     fs: float
     fb: float
     f0: float
+    reading: np.ndarray = None
 
 
 def number(name, value):
@@ -98,7 +99,8 @@ def measure(y, y_ideal, fs, fb, f0):
     }
 
 
-def run(bits=10, delta=0.001, osr=10, shaping=1, seed=1, words=2**16, coupling=0.0, vref=1.0, fa=20e6) -> Result:
+def run(bits=10, delta=0.001, osr=10, shaping=1, seed=1, words=2**16, coupling=0.0, vref=1.0, fa=20e6,
+        share_map=None) -> Result:
     """Run the loop once and measure it.
 
     The word rate is fs = fa / (bits + 1) and the band edge is fb = fs / (2 * osr),
@@ -125,10 +127,17 @@ def run(bits=10, delta=0.001, osr=10, shaping=1, seed=1, words=2**16, coupling=0
     so this figure means something only for unshaped mismatch. sqnr_db compares the
     requantiser's output with its limited input at fs / P, in the band up to
     min(fb, fs / 2P).
+
+    A share map, where given, takes the place of delta, coupling and vref: every share
+    is looked up in it, and the halving step of shaping 2 uses the map's own a_plus.
+    reading then holds the part of every word that the share switch takes back when it
+    opens (see sharemap.reading).
     """
     bits, delta, osr, shaping, seed, words, coupling, vref, fa = check_arguments(
         bits, delta, osr, shaping, seed, words, coupling, vref, fa
     )
+    if share_map is not None:
+        sharemap.check(share_map)
     repeats = shaping + 1
     length = repeats * math.ceil(words / repeats)
     samples = length // repeats
@@ -149,8 +158,15 @@ def run(bits=10, delta=0.001, osr=10, shaping=1, seed=1, words=2**16, coupling=0
 
     # DAC
     t = schedules.swap_schedule(length, bits, shaping, np.random.default_rng(seed))
-    a_plus, a_minus = dac.weights(delta, coupling)
-    y = dac.convert(x, t, a_plus, a_minus, vref)
+    if share_map is None:
+        a_plus, a_minus = dac.weights(delta, coupling)
+        y = dac.convert(x, t, a_plus, a_minus, vref)
+        reading = None
+    else:
+        delta, vref = sharemap.delta(share_map), share_map.vref
+        a_plus = sharemap.a_plus(share_map)
+        y = sharemap.convert(x, t, share_map)
+        reading = sharemap.reading(share_map, y)
     y_ideal = dac.ideal(x, vref)
     y_ideal[halved] *= 2.0 * (1.0 - a_plus)
 
@@ -161,4 +177,4 @@ def run(bits=10, delta=0.001, osr=10, shaping=1, seed=1, words=2**16, coupling=0
     figures["delta_pct"] = (100.0 * delta, "%")
     figures["words"] = (float(length), "1")
 
-    return Result(figures=figures, y=y, y_ideal=y_ideal, bits=x, t=t, fs=fs, fb=fb, f0=f0)
+    return Result(figures=figures, y=y, y_ideal=y_ideal, bits=x, t=t, fs=fs, fb=fb, f0=f0, reading=reading)

@@ -1,0 +1,438 @@
+"""THD bench of madpas_dac2c: schedule check, share map and the loop run with that map."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from madpas.benches import BenchError, environment_text, run_ngspice, signoff_vdd
+from madpas.benches import delta as timing
+from madpas.benches import extracted
+from madpas.model import dac, loop, schedules, sharemap, spectrum
+from madpas.model.sequencer import pwl_sources
+
+BITS = timing.BITS
+FA = timing.FA
+VREF = 1.0
+LSB = VREF / 2**BITS
+
+# Every bit of these words charges a plate that sits at least 0.3 vref from its rail,
+# so the plate that moved can always be told from the one that held.
+SCHEDULE_CODES = (341, 683, 165, 597, 427, 619, 213, 693)
+SCHEDULE_SEED = 1
+LEAD_IN = 341
+
+# charged plate moves by at least MOVED, held plate by at most HELD (fractions of vref)
+MOVED = 0.2
+HELD = 0.05
+
+MAP_LEVELS = 17
+MAP_PER_BIN = 1
+BIN_EDGE = 0.3
+DEPENDENCE_POINTS = 3
+
+WAVE_NAMES = ("vref", "top_a", "out")
+NGSPICE_SECONDS = 3600
+
+# the delta bench's heavy load on out
+LOADS = {
+    "sky130": "xload vss out vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29\n"
+              "cwire out vss 1f\n",
+}
+
+
+# patterns
+def schedule_pattern(seed=SCHEDULE_SEED):
+    """The sequencer's first-order schedule for the eight words of the schedule check."""
+    codes = np.array(SCHEDULE_CODES)
+    t = schedules.swap_schedule(codes.size, BITS, 1, np.random.default_rng(seed))
+    return dac.to_bits(codes, BITS), t
+
+
+def cover(code, counts, first_counts):
+    """Swap states that give a code's shares to the plate, rail and level bins that lack most."""
+    counts = counts.copy()
+    first_counts = first_counts.copy()
+    swaps = []
+    gain = 0
+    level = 0.0
+    for k in range(BITS):
+        rail = (code >> k) & 1
+        if k == 0:
+            plate = int(np.argmin(first_counts[:, rail]))
+            gain += first_counts[plate, rail] == 0
+            first_counts[plate, rail] += 1
+        else:
+            # A share counts for its bin only away from the bin's edges, because the cell's
+            # levels miss the ideal ones by up to 18 LSB at ss_cold.
+            place = level * (MAP_LEVELS - 1)
+            slot = min(int(place), MAP_LEVELS - 2)
+            inside = BIN_EDGE <= place - slot <= 1 - BIN_EDGE
+            plate = int(np.argmin(counts[:, rail, slot]))
+            if inside:
+                gain += counts[plate, rail, slot] < MAP_PER_BIN
+                counts[plate, rail, slot] += 1
+        swaps.append(sharemap.PLATES[plate])
+        level = (rail + level) / 2
+    return gain, swaps, counts, first_counts
+
+
+def map_pattern():
+    """Words of the map run, picked one at a time to fill the plate, rail and level bins."""
+    counts = np.zeros((2, 2, MAP_LEVELS - 1), dtype=int)
+    first_counts = np.zeros((2, 2), dtype=int)
+    codes, swaps = [], []
+    while (counts < MAP_PER_BIN).any() or (first_counts == 0).any():
+        best = max((cover(code, counts, first_counts) + (code,) for code in range(2**BITS)),
+                   key=lambda found: (found[0], -found[4]))
+        gain, word_swaps, counts, first_counts, code = best
+        if gain == 0:
+            raise BenchError("no word fills the share map's empty bins")
+        codes.append(code)
+        swaps.append(word_swaps)
+    return dac.to_bits(np.array(codes), BITS), np.array(swaps, dtype=np.int8)
+
+
+def framed(bits, t):
+    """The words behind one lead-in word and ahead of one word of zeros whose reset share reads the last."""
+    lead_bits = dac.to_bits(np.array([LEAD_IN]), BITS)
+    zero = np.zeros((1, BITS), dtype=np.int8)
+    ones = np.ones((1, BITS), dtype=np.int8)
+    return np.vstack([lead_bits, bits, zero]), np.vstack([ones, t, ones])
+
+
+def run_stop(words):
+    """Stop time of a run, rounded as the deck writes it, so that the wave ends on it exactly."""
+    return float(f"{timing.run_end(range(words + 1)):.9e}")
+
+
+def deck(title, header, netlist, pattern, wave, stop, kit):
+    # Twelve digits, because with eight two time steps less than 0.1 ps apart print as one time
+    # after 10 us, and the wave reader refuses a time that does not rise.
+    return "\n".join([
+        f"* thd bench of madpas_dac2c, {title}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {pattern}",
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        f"vref vref 0 {VREF}",
+        "xdut vdd vss vref clk rst d swap out madpas_dac2c",
+        LOADS[kit].rstrip("\n"),
+        ".control",
+        f"tran 0.1n {stop:.9e} 0 0.5n",
+        "let vref = v(vref)",
+        "let top_a = v(xdut.top_a)",
+        "let plate_out = v(out)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=12",
+        f"wrdata {wave} vref top_a plate_out",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def simulate(name, bits, t, folder, header, netlist, kit):
+    """Runs the words through the cell and returns the wave of vref, top_a and out."""
+    all_bits, all_t = framed(bits, t)
+    pattern = folder / f"{name}_pattern.sp"
+    pattern.write_text(pwl_sources(all_bits, all_t, FA))
+    stop = run_stop(bits.shape[0])
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(deck(name, header, netlist, pattern.name, f"{name}_wave.txt", stop, kit))
+    run_ngspice(folder, deck_path.name, NGSPICE_SECONDS)
+    return read_wave(folder / f"{name}_wave.txt", stop)
+
+
+def read_wave(path, stop):
+    wave = timing.read_wave(path, ["vref", "top_a", "plate_out"], stop)
+    return {"time": wave["time"], "vref": wave["vref"], "top_a": wave["top_a"], "out": wave["plate_out"]}
+
+
+# what the cell did
+def levels_at(wave, times):
+    return {name: timing.sample(wave, name, times) for name in WAVE_NAMES}
+
+
+def shares(wave, words):
+    """Plate levels around every share of the measured words (the lead-in word is word 0 of the run).
+
+    Arrays (words, BITS): both plates at the end of the previous phi_b, at the end of
+    phi_a and at the end of phi_b, and vref.
+    """
+    position = np.arange(1, words + 1)[:, None]
+    bit = np.arange(1, BITS + 1)[None, :]
+    before = levels_at(wave, (timing.share_end(position, bit - 1) - timing.EARLY).ravel())
+    charge = levels_at(wave, (timing.charge_end(position, bit) - timing.EARLY).ravel())
+    after = levels_at(wave, (timing.share_end(position, bit) - timing.EARLY).ravel())
+    shape = (words, BITS)
+    return {
+        "before_a": before["top_a"].reshape(shape),
+        "before_out": before["out"].reshape(shape),
+        "charge_a": charge["top_a"].reshape(shape),
+        "charge_out": charge["out"].reshape(shape),
+        "vref": charge["vref"].reshape(shape),
+        "read": after["out"].reshape(shape),
+        "read_a": after["top_a"].reshape(shape),
+    }
+
+
+def charged_plates(found):
+    """+1 where top_a moved and out held in phi_a, -1 for the other way, 0 where neither is clear."""
+    vref = found["vref"]
+    move_a = np.abs(found["charge_a"] - found["before_a"])
+    move_out = np.abs(found["charge_out"] - found["before_out"])
+    plate = np.zeros(move_a.shape, dtype=np.int8)
+    plate[(move_a >= MOVED * vref) & (move_out <= HELD * vref)] = 1
+    plate[(move_out >= MOVED * vref) & (move_a <= HELD * vref)] = -1
+    return plate
+
+
+def check_schedule(plates):
+    """Every bit of every pair of words must charge the two plates in turn (equation 10)."""
+    plates = np.asarray(plates)
+    if plates.ndim != 2 or plates.shape[0] % 2 or plates.shape[0] == 0:
+        raise BenchError(f"the schedule check needs whole pairs of words, got {plates.shape}")
+    unclear = np.argwhere(plates == 0)
+    if unclear.size:
+        word, bit = unclear[0]
+        raise BenchError(f"schedule check void: in word {word + 1}, bit {bit + 1} no plate was clearly charged")
+    same = np.argwhere(plates[0::2] == plates[1::2])
+    if same.size:
+        pair, bit = same[0]
+        plate = "top_a" if plates[2 * pair, bit] > 0 else "out"
+        raise BenchError(f"swap schedule broken: words {2 * pair + 1} and {2 * pair + 2} both charged {plate} in bit {bit + 1}")
+    return plates.size
+
+
+# share map
+def hat_basis(grid, values):
+    """Piecewise-linear basis on the grid, one column per level, continued linearly past both ends."""
+    basis = np.zeros((values.size, grid.size))
+    index = np.clip(np.searchsorted(grid, values) - 1, 0, grid.size - 2)
+    fraction = (values - grid[index]) / (grid[index + 1] - grid[index])
+    rows = np.arange(values.size)
+    basis[rows, index] = 1 - fraction
+    basis[rows, index + 1] = fraction
+    return basis
+
+
+def fit_map(points, reset, vref=VREF):
+    """Share map from measured shares.
+
+    points holds arrays level, read, read_a, held, charged, t, rail and first. Shares after
+    the first bit are fitted per plate and rail by a least-squares piecewise-linear
+    curve on MAP_LEVELS levels from 0 to vref. First bits are averaged per plate and
+    rail. Returns the map and the residual of every share that is not a first bit.
+    """
+    grid = np.linspace(0.0, vref, MAP_LEVELS)
+    tables = {name: np.empty((2, 2, MAP_LEVELS)) for name in sharemap.COLUMNS}
+    first = np.empty((2, 2, len(sharemap.COLUMNS)))
+    residual = np.full(points["level"].size, np.nan)
+    for plate, sign in enumerate(sharemap.PLATES):
+        for rail in sharemap.RAILS:
+            chosen = (points["t"] == sign) & (points["rail"] == rail)
+            starts = chosen & points["first"]
+            if not np.any(starts):
+                raise BenchError(f"the map run has no first bit with t {sign:+d} to rail {rail}")
+            first[plate, rail] = [points[name][starts].mean() for name in sharemap.COLUMNS]
+
+            later = chosen & ~points["first"]
+            levels = points["level"][later]
+            inside = np.clip(levels, grid[0], grid[-1] * (1 - 1e-12))
+            counts = np.histogram(inside, bins=grid)[0]
+            if counts.min() == 0:
+                empty = int(np.argmin(counts))
+                raise BenchError(f"the map run left t {sign:+d}, rail {rail} without a share between "
+                                 f"{grid[empty]:.4g} and {grid[empty + 1]:.4g} V")
+            basis = hat_basis(grid, levels)
+            for name in sharemap.COLUMNS:
+                solution, _, rank, _ = np.linalg.lstsq(basis, points[name][later], rcond=None)
+                if rank < MAP_LEVELS:
+                    raise BenchError(f"the shares of t {sign:+d}, rail {rail} do not fix all {MAP_LEVELS} levels")
+                tables[name][plate, rail] = solution
+                if name == "read":
+                    residual[later] = points[name][later] - basis @ solution
+    found = sharemap.ShareMap(vref, float(reset), grid, tables["read"], tables["read_a"], tables["held"],
+                              tables["charged"], first)
+    return sharemap.check(found), residual
+
+
+def map_points(found, t, bits):
+    """Flat arrays of every share of the map run."""
+    words = bits.shape[0]
+    plate = np.where(t > 0, found["charge_a"], found["charge_out"])
+    other = np.where(t > 0, found["charge_out"], found["charge_a"])
+    first = np.zeros((words, BITS), dtype=bool)
+    first[:, 0] = True
+    previous_t = np.hstack([np.zeros((words, 1), dtype=np.int8), t[:, :-1]])
+    previous_rail = np.hstack([np.full((words, 1), -1, dtype=np.int8), bits[:, :-1]])
+    held_before = np.where(t > 0, found["before_out"], found["before_a"])
+    return {
+        "level": held_before.ravel(),
+        "read": found["read"].ravel(),
+        "read_a": found["read_a"].ravel(),
+        "held": other.ravel(),
+        "charged": plate.ravel(),
+        "t": t.ravel(),
+        "rail": bits.ravel(),
+        "first": first.ravel(),
+        "previous_t": previous_t.ravel(),
+        "previous_rail": previous_rail.ravel(),
+    }
+
+
+def check_map_swaps(found, t):
+    """The map run must charge the plate its pattern asks for wherever the charge can be seen."""
+    seen = charged_plates(found)
+    wrong = np.argwhere((seen != 0) & (seen != t))
+    if wrong.size:
+        word, bit = wrong[0]
+        raise BenchError(f"map run: word {word + 1}, bit {bit + 1} charged the other plate than t = {t[word, bit]:+d}")
+    return int(np.count_nonzero(seen))
+
+
+def group_difference(residual, points, key, value):
+    """Largest difference, over plates and rails, of the mean residual with and without points[key] == value."""
+    largest = None
+    for sign in sharemap.PLATES:
+        for rail in sharemap.RAILS:
+            chosen = (points["t"] == sign) & (points["rail"] == rail) & ~points["first"]
+            inside = chosen & (points[key] == value(sign, rail))
+            outside = chosen & (points[key] != value(sign, rail))
+            if min(np.count_nonzero(inside), np.count_nonzero(outside)) < DEPENDENCE_POINTS:
+                continue
+            difference = abs(residual[inside].mean() - residual[outside].mean())
+            largest = difference if largest is None else max(largest, difference)
+    if largest is None:
+        raise BenchError(f"the map run has too few shares to test the dependence on {key}")
+    return largest
+
+
+def dependence(share_map, points, residual):
+    """What else a share's result was seen to depend on, in LSB."""
+    later = ~points["first"]
+    spread = math.sqrt(np.mean(residual[later] ** 2))
+    first_gap = 0.0
+    for plate in range(2):
+        for rail in sharemap.RAILS:
+            predicted = sharemap.interpolate(share_map.levels, share_map.read[plate, rail], np.array([share_map.reset]))[0]
+            first_gap = max(first_gap, abs(share_map.first[plate, rail, 0] - predicted))
+    return {
+        "map_fit_lsb": spread / LSB,
+        "dep_first_lsb": first_gap / LSB,
+        "dep_plate_lsb": group_difference(residual, points, "previous_t", lambda sign, rail: sign) / LSB,
+        "dep_rail_lsb": group_difference(residual, points, "previous_rail", lambda sign, rail: rail) / LSB,
+    }
+
+
+# loop with the map
+def mismatch_sigma(netlist, pdk_root):
+    mim = extracted.mim_model(pdk_root)
+    units = []
+    extracted.capacitors(netlist, mim, units=units)
+    return extracted.delta_sigma(units, mim, extracted.mim_mismatch(pdk_root))
+
+
+def evaluation_delta(delta, sigma):
+    """abs(delta) + 3 sigma, with the sign of delta."""
+    if not (math.isfinite(delta) and math.isfinite(sigma) and sigma >= 0):
+        raise BenchError(f"delta {delta} and sigma {sigma} must be finite, sigma not negative")
+    return math.copysign(abs(delta) + 3 * sigma, delta)
+
+
+def loop_figures(share_map, delta_eval, words=2**16, seed=1):
+    evaluated = sharemap.with_delta(share_map, delta_eval)
+    values = {}
+    for shaping, name in ((1, "thd_db"), (2, "thd2_db"), (0, "thd_unshaped_db")):
+        values[name] = loop.run(shaping=shaping, words=words, seed=seed, share_map=evaluated).figures["thd_db"][0]
+
+    # parts at first-order shaping
+    result = loop.run(shaping=1, words=words, seed=seed, share_map=evaluated)
+    same = loop.run(shaping=1, words=words, seed=seed, share_map=sharemap.even(evaluated))
+    band = (result.fs, result.fb, result.f0)
+    values["thd_carried_db"] = spectrum.in_band_error_db(result.y - result.reading, result.y_ideal, *band)
+    values["thd_reading_db"] = spectrum.in_band_error_db(result.y, result.y - result.reading, *band)
+    values["thd_same_db"] = spectrum.in_band_error_db(same.y, result.y_ideal, *band)
+    values["thd_flip_db"] = spectrum.in_band_error_db(result.y, same.y, *band)
+    values["thd_cell_db"] = loop.run(shaping=1, words=words, seed=seed, share_map=share_map).figures["thd_db"][0]
+    values["coupling_ppm"] = 1e6 * sharemap.opening_step(share_map)[1]
+    return values
+
+
+# the bench
+def measure(folder, header, netlist, kit, pdk_root):
+    schedule_bits, schedule_t = schedule_pattern()
+    wave = simulate("schedule", schedule_bits, schedule_t, folder, header, netlist, kit)
+    checked = check_schedule(charged_plates(shares(wave, schedule_bits.shape[0])))
+
+    map_bits, map_t = map_pattern()
+    wave = simulate("map", map_bits, map_t, folder, header, netlist, kit)
+    found = shares(wave, map_bits.shape[0])
+    seen = check_map_swaps(found, map_t)
+    points = map_points(found, map_t, map_bits)
+    reset = float(np.mean(found["before_out"][:, 0]))
+    share_map, residual = fit_map(points, reset)
+    sharemap.write(folder / "share_map.txt", share_map,
+                   f"share map of madpas_dac2c written by python3 -m madpas.benches.thd in {folder.name}")
+
+    sigma = mismatch_sigma(netlist, pdk_root)
+    delta_map = sharemap.delta(share_map)
+    delta_eval = evaluation_delta(delta_map, sigma)
+
+    values = {
+        "schedule_bits": checked,
+        "map_words": map_bits.shape[0],
+        "map_swaps_seen": seen,
+        "delta_map_pct": 100 * delta_map,
+        "sigma_delta_pct": 100 * sigma,
+        "delta_eval_pct": 100 * delta_eval,
+    }
+    values.update(dependence(share_map, points, residual))
+    values.update(loop_figures(share_map, delta_eval))
+    return values
+
+
+ORDER = ("thd_db", "thd2_db", "thd_unshaped_db", "thd_cell_db", "thd_carried_db", "thd_reading_db",
+         "thd_same_db", "thd_flip_db", "coupling_ppm", "delta_map_pct", "sigma_delta_pct", "delta_eval_pct",
+         "map_fit_lsb", "dep_first_lsb", "dep_plate_lsb", "dep_rail_lsb",
+         "schedule_bits", "map_words", "map_swaps_seen")
+
+
+def report(values):
+    return "\n".join(f"{name} = {values[name]:.8g}" for name in ORDER)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m madpas.benches.thd",
+                                     description="THD bench of madpas_dac2c, run by signoff at each corner")
+    parser.add_argument("--kit", required=True, choices=sorted(LOADS))
+    args = parser.parse_args(argv)
+    try:
+        folder = Path(environment_text("SIGNOFF_DIR"))
+        header = environment_text("SIGNOFF_HEADER")
+        netlist = environment_text("SIGNOFF_NETLIST")
+        signoff_vdd()
+        if not folder.is_dir():
+            raise BenchError(f"SIGNOFF_DIR {folder} is not a folder")
+        for path in (header, netlist):
+            if not Path(path).is_file():
+                raise BenchError(f"{path}: no such file")
+        values = measure(folder, header, netlist, args.kit, os.environ.get("PDK_ROOT", ""))
+    except (BenchError, sharemap.MapError, extracted.NetlistError) as error:
+        print(f"thd bench: {error}", file=sys.stderr)
+        return 1
+    if not all(math.isfinite(value) for value in values.values()):
+        print("thd bench: a figure is not finite", file=sys.stderr)
+        return 1
+    print(report(values))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

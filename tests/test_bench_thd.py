@@ -1,0 +1,308 @@
+import math
+
+import numpy as np
+import pytest
+
+from madpas.benches import BenchError, extracted, thd
+from madpas.benches import delta as timing
+from madpas.model import dac, loop, sharemap
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases" / "thd"
+
+
+def ideal_wave(bits, t, stuck=False, vref=1.0):
+    """Plate levels of a perfect cell at the instants the bench reads, lead-in word at position 0."""
+    points = [(0.0, 0.0, 0.0)]
+    for word in range(bits.shape[0]):
+        position = word + 1
+        v = 0.0
+        points.append((timing.share_end(position, 0) - timing.EARLY, 0.0, 0.0))
+        for k in range(1, thd.BITS + 1):
+            rail = bits[word, k - 1] * vref
+            charged_a = stuck or t[word, k - 1] > 0
+            a, out = (rail, v) if charged_a else (v, rail)
+            points.append((timing.charge_end(position, k) - timing.EARLY, a, out))
+            v = (rail + v) / 2
+            points.append((timing.share_end(position, k) - timing.EARLY, v, v))
+    stop = thd.run_stop(bits.shape[0])
+    points.append((stop, 0.0, 0.0))
+    table = np.array(points)
+    return {"time": table[:, 0], "vref": np.full(len(points), vref), "top_a": table[:, 1], "out": table[:, 2]}
+
+
+# schedule check
+def test_schedule_check_passes_a_perfect_cell():
+    bits, t = thd.schedule_pattern()
+    found = thd.shares(ideal_wave(bits, t), bits.shape[0])
+    plates = thd.charged_plates(found)
+    assert np.array_equal(plates, t)
+    assert thd.check_schedule(plates) == 80
+
+
+def test_schedule_check_fails_a_stuck_swap():
+    bits, t = thd.schedule_pattern()
+    found = thd.shares(ideal_wave(bits, t, stuck=True), bits.shape[0])
+    with pytest.raises(BenchError, match="swap schedule broken: words 1 and 2 both charged top_a"):
+        thd.check_schedule(thd.charged_plates(found))
+
+
+@pytest.mark.parametrize("first", [1, -1])
+def test_schedule_pairs_in_both_orders(first):
+    plates = np.array([[first, -first], [-first, first]])
+    assert thd.check_schedule(plates) == 4
+    broken = plates.copy()
+    broken[1, 1] = -broken[1, 1]
+    with pytest.raises(BenchError, match="bit 2"):
+        thd.check_schedule(broken)
+
+
+def test_schedule_check_void_and_odd():
+    with pytest.raises(BenchError, match="void: in word 2, bit 1"):
+        thd.check_schedule(np.array([[1, 1], [0, -1]]))
+    with pytest.raises(BenchError, match="whole pairs"):
+        thd.check_schedule(np.array([[1, 1], [-1, -1], [1, 1]]))
+
+
+def moves(move_a, move_out):
+    zero = np.zeros((1, 1))
+    return {"before_a": zero, "before_out": zero, "charge_a": zero + move_a, "charge_out": zero - move_out,
+            "vref": zero + 1.0}
+
+
+@pytest.mark.parametrize("move_a, move_out, plate", [
+    (0.2001, 0.0499, 1), (0.1999, 0.0499, 0), (0.2001, 0.0501, 0),
+    (0.0499, 0.2001, -1), (0.0499, 0.1999, 0), (0.0501, 0.2001, 0),
+])
+def test_charged_plate_limits(move_a, move_out, plate):
+    assert thd.charged_plates(moves(move_a, move_out))[0, 0] == plate
+
+
+def test_schedule_words_can_always_be_told_apart():
+    bits, _ = thd.schedule_pattern()
+    for word in bits:
+        level = 0.0
+        for rail in word:
+            assert abs(rail - level) >= 0.3
+            level = (rail + level) / 2
+
+
+# share map
+def test_map_pattern_fills_every_bin():
+    bits, t = thd.map_pattern()
+    again = thd.map_pattern()
+    assert np.array_equal(bits, again[0]) and np.array_equal(t, again[1])
+    counts = np.zeros((2, 2, thd.MAP_LEVELS - 1), dtype=int)
+    firsts = set()
+    for word_bits, word_t in zip(bits, t):
+        level = 0.0
+        for k, (rail, sign) in enumerate(zip(word_bits, word_t)):
+            place = level * (thd.MAP_LEVELS - 1)
+            slot = min(int(place), thd.MAP_LEVELS - 2)
+            if k == 0:
+                firsts.add((sign, rail))
+            elif thd.BIN_EDGE <= place - slot <= 1 - thd.BIN_EDGE:
+                counts[sharemap.plate_index(sign), rail, slot] += 1
+            level = (rail + level) / 2
+    assert counts.min() >= thd.MAP_PER_BIN
+    assert len(firsts) == 4
+
+
+def test_map_of_a_perfect_cell():
+    bits, t = thd.map_pattern()
+    found = thd.shares(ideal_wave(bits, t), bits.shape[0])
+    assert thd.check_map_swaps(found, t) > 0
+    points = thd.map_points(found, t, bits)
+    share_map, residual = thd.fit_map(points, 0.0)
+    expected = sharemap.from_weights(0.5, 0.5)
+    for name in ("read", "held", "charged", "first"):
+        assert np.max(np.abs(getattr(share_map, name) - getattr(expected, name))) < 1e-9
+    assert np.nanmax(np.abs(residual)) < 1e-9
+
+
+def test_map_run_with_stuck_swap_fails():
+    bits, t = thd.map_pattern()
+    found = thd.shares(ideal_wave(bits, t, stuck=True), bits.shape[0])
+    with pytest.raises(BenchError, match="charged the other plate"):
+        thd.check_map_swaps(found, t)
+
+
+def perfect_points():
+    bits, t = thd.map_pattern()
+    return thd.map_points(thd.shares(ideal_wave(bits, t), bits.shape[0]), t, bits)
+
+
+def test_fit_fails_on_an_empty_bin():
+    points = perfect_points()
+    keep = ~((points["t"] == 1) & (points["rail"] == 1) & ~points["first"]
+             & (points["level"] >= 0.25) & (points["level"] < 0.3125))
+    with pytest.raises(BenchError, match="t \\+1, rail 1 without a share between 0.25 and 0.3125 V"):
+        thd.fit_map({name: value[keep] for name, value in points.items()}, 0.0)
+
+
+def test_fit_fails_without_a_first_bit():
+    points = perfect_points()
+    keep = ~((points["t"] == -1) & (points["rail"] == 0) & points["first"])
+    with pytest.raises(BenchError, match="no first bit with t -1 to rail 0"):
+        thd.fit_map({name: value[keep] for name, value in points.items()}, 0.0)
+
+
+def test_fit_recovers_a_curved_share():
+    points = perfect_points()
+    points["read"] = points["read"] + 2e-3 * (points["level"] - 0.5) ** 2 * np.where(points["first"], 0, 1)
+    share_map, residual = thd.fit_map(points, 0.0)
+    check_levels = np.linspace(0.05, 0.95, 19)
+    curve = sharemap.interpolate(share_map.levels, share_map.read[0, 1], check_levels)
+    assert curve == pytest.approx((1 + check_levels) / 2 + 2e-3 * (check_levels - 0.5) ** 2, abs=1e-5)
+    assert math.sqrt(np.nanmean(residual**2)) < 1e-5
+
+
+@pytest.mark.parametrize("order", [(0.3, 0.1), (0.1, 0.3)])
+def test_group_difference_takes_the_largest(order):
+    points = {
+        "t": np.array([1] * 8 + [-1] * 8),
+        "rail": np.zeros(16, dtype=int),
+        "first": np.zeros(16, dtype=bool),
+        "previous_t": np.array([1, 1, 1, 1, -1, -1, -1, -1] * 2),
+    }
+    residual = np.zeros(16)
+    residual[0:4] = order[0]
+    residual[8:12] = order[1]
+    assert thd.group_difference(residual, points, "previous_t", lambda sign, rail: 1) == pytest.approx(0.3)
+
+
+def test_group_difference_needs_points():
+    points = {"t": np.array([1, 1]), "rail": np.array([0, 0]), "first": np.zeros(2, dtype=bool),
+              "previous_t": np.array([1, -1])}
+    with pytest.raises(BenchError, match="too few shares"):
+        thd.group_difference(np.zeros(2), points, "previous_t", lambda sign, rail: 1)
+
+
+# mismatch at evaluation
+@pytest.mark.parametrize("delta, sigma, expected", [
+    (-0.0002, 0.0001, -0.0005), (0.0002, 0.0001, 0.0005), (0.0, 0.0001, 0.0003),
+])
+def test_evaluation_delta(delta, sigma, expected):
+    assert thd.evaluation_delta(delta, sigma) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("delta, sigma", [(0.0001, -1e-6), (math.nan, 0.0001), (0.0001, math.inf)])
+def test_evaluation_delta_refuses(delta, sigma):
+    with pytest.raises(BenchError):
+        thd.evaluation_delta(delta, sigma)
+
+
+def test_sigma_by_hand():
+    mim = (2e-15, 0.15)
+    units = [("top_a", "vss", 7.0, 7.0, 1)] * 12 + [("out", "vss", 7.0, 7.0, 1)] * 12
+    by_hand = 0.0047 / 7.15 / math.sqrt(12) / math.sqrt(2)
+    assert extracted.delta_sigma(units, mim, 0.0047) == pytest.approx(by_hand, rel=1e-12)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_sigma_of_unequal_plates(swap):
+    mim = (2e-15, 0.0)
+    units = [("top_a", "vss", 10.0, 10.0, 4), ("out", "vss", 10.0, 10.0, 1)]
+    if swap:
+        units = [("out" if a == "top_a" else "top_a", b, w, l, n) for a, b, w, l, n in units]
+    unit = 2e-15 * 100
+    variance_small, variance_large = (unit * 0.01 / 10) ** 2, 4 * (unit * 0.01 / 10) ** 2
+    expected = 2 * math.sqrt((unit * 4) ** 2 * variance_small + unit**2 * variance_large) / (5 * unit) ** 2
+    assert extracted.delta_sigma(units, mim, 0.01) == pytest.approx(expected, rel=1e-12)
+
+
+def test_sigma_needs_both_plates():
+    with pytest.raises(extracted.NetlistError, match="no MIM unit"):
+        extracted.delta_sigma([("top_a", "vss", 7.0, 7.0, 1)], (2e-15, 0.15), 0.0047)
+
+
+def test_kit_mismatch_of_this_machine():
+    import os
+
+    assert extracted.mim_mismatch(os.environ.get("PDK_ROOT", "/opt/pdk")) == pytest.approx(4.7e-3)
+
+
+def test_kit_mismatch_missing_or_garbled(tmp_path):
+    with pytest.raises(extracted.NetlistError, match="cannot read"):
+        extracted.mim_mismatch(str(tmp_path))
+    continuous = tmp_path / "sky130A" / "libs.tech" / "combined" / "continuous"
+    continuous.mkdir(parents=True)
+    (continuous / "models_global.spice").write_text("+ sw_mm_cmim = 4.7e-0x\n")
+    (continuous / "models_capacitors.spice").write_text("")
+    with pytest.raises(extracted.NetlistError, match="no sw_mm_cmim"):
+        extracted.mim_mismatch(str(tmp_path))
+
+
+# loop figures
+def test_loop_figures_of_a_weights_map():
+    share_map = sharemap.from_weights(0.5, 0.5)
+    values = thd.loop_figures(share_map, 0.0006, words=4096)
+    plain = loop.run(delta=0.0006, shaping=1, words=4096)
+    assert values["thd_db"] == pytest.approx(plain.figures["thd_db"][0], abs=1e-6)
+    assert values["thd2_db"] == pytest.approx(loop.run(delta=0.0006, shaping=2, words=4096).figures["thd_db"][0], abs=1e-6)
+    assert values["thd_unshaped_db"] == pytest.approx(loop.run(delta=0.0006, shaping=0, words=4096).figures["thd_db"][0], abs=1e-6)
+    assert values["thd_reading_db"] == -math.inf
+    assert values["coupling_ppm"] == 0
+    assert values["thd_cell_db"] == -math.inf
+
+
+# waves and the command
+@pytest.mark.parametrize("name, reason", [
+    ("cut_exponent_wave.txt", "exponent is cut short"),
+    ("no_out_wave.txt", "no column plate_out"),
+    ("backwards_wave.txt", "time does not rise"),
+])
+def test_garbled_wave_fails(name, reason):
+    with pytest.raises(BenchError, match=reason):
+        thd.read_wave(CASES / name, 1e-6)
+
+
+def test_missing_wave_fails(tmp_path):
+    with pytest.raises(BenchError, match="no such file"):
+        thd.read_wave(tmp_path / "wave.txt", 1e-6)
+
+
+def test_command_without_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert thd.main(["--kit", "sky130"]) == 1
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def test_command_with_missing_header_fails(monkeypatch, capsys, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert thd.main(["--kit", "sky130"]) == 1
+    assert "header.spice: no such file" in capsys.readouterr().err
+
+
+def test_command_refuses_an_unknown_kit():
+    with pytest.raises(SystemExit):
+        thd.main(["--kit", "nokit"])
+
+
+def test_deck_reads_the_plates_and_the_load():
+    text = thd.deck("schedule", "h.spice", "c.spice", "p.sp", "w.txt", thd.run_stop(1), "sky130")
+    assert text.startswith("* thd bench of madpas_dac2c, schedule\n")
+    assert "xdut vdd vss vref clk rst d swap out madpas_dac2c" in text
+    assert "sky130_fd_pr__nfet_01v8 L=0.5 W=1" in text and "cwire out vss 1f" in text
+    assert "tran 0.1n 1.127000000e-06 0 0.5n" in text
+    assert "set numdgt=12\nwrdata w.txt vref top_a plate_out" in text
+
+
+# shared ngspice runner
+def test_runner_catches_a_lower_case_error(tmp_path):
+    from madpas.benches import run_ngspice
+
+    (tmp_path / "deck.sp").write_text("* runner test\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho error: planted by the test\n.endc\n.end\n")
+    with pytest.raises(BenchError, match="error: planted by the test"):
+        run_ngspice(tmp_path, "deck.sp", 60)
+    assert (tmp_path / "deck.sp.log").is_file()
+
+
+def test_runner_passes_a_clean_deck(tmp_path):
+    from madpas.benches import run_ngspice
+
+    (tmp_path / "deck.sp").write_text("* runner test\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n")
+    assert "v(a) = 1" in run_ngspice(tmp_path, "deck.sp", 60)

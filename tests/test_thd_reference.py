@@ -1,0 +1,80 @@
+import math
+
+import numpy as np
+import pytest
+
+from madpas.benches import BenchError
+from madpas.benches import thd_reference as reference
+from madpas.model import dac, sharemap
+
+
+@pytest.fixture(scope="module")
+def result():
+    return reference.record(sharemap.from_weights(*dac.weights(0.002, 0.0004)), words=2048)
+
+
+def test_chunks_cover_the_record_once():
+    parts = reference.chunks(70, 32)
+    assert parts == [(0, 32), (32, 64), (64, 70)]
+    with pytest.raises(BenchError):
+        reference.chunks(0, 32)
+
+
+def test_chunk_leads_in_with_the_word_before():
+    bits = dac.to_bits(np.arange(1, 9), 10)
+    t = np.where(np.arange(80).reshape(8, 10) % 3, 1, -1).astype(np.int8)
+    first_bits, first_t = reference.chunk_pattern(bits, t, 0, 4)
+    assert np.array_equal(first_bits[0], bits[7]) and np.array_equal(first_t[0], t[7])
+    assert np.array_equal(first_bits[1:5], bits[0:4]) and not first_bits[5].any()
+    later_bits, _ = reference.chunk_pattern(bits, t, 4, 8)
+    assert np.array_equal(later_bits[0], bits[3])
+
+
+def test_the_map_agrees_with_itself(result):
+    values = reference.compare(result, result.y)
+    assert values["difference_db"] == 0
+    assert values["word_rms_lsb"] == 0
+    assert values["thd_reference_db"] == pytest.approx(result.figures["thd_db"][0])
+    assert reference.verdict(values) == []
+
+
+def test_words_off_by_a_known_error(result):
+    lsb = 1 / 1024
+    values = reference.compare(result, result.y + 0.05 * lsb)
+    assert values["word_rms_lsb"] == pytest.approx(0.05)
+    assert values["word_mean_lsb"] == pytest.approx(0.05)
+
+
+def test_second_harmonic_by_hand(result):
+    n = np.arange(result.y.size)
+    index = round(result.f0 * result.y.size / result.fs)
+    words = result.y_ideal + 1e-4 * np.cos(2 * np.pi * 2 * index * n / result.y.size)
+    values = reference.compare(result, words)
+    fundamental = np.abs(np.fft.rfft(words)[index]) ** 2
+    second = np.abs(np.fft.rfft(words - result.y_ideal)[2 * index]) ** 2
+    assert values["h2_reference_db"] == pytest.approx(10 * math.log10(second / fundamental), abs=1e-9)
+
+
+@pytest.mark.parametrize("difference, rms, reasons", [
+    (1.99, 0.099, 0), (-1.99, 0.099, 0), (2.01, 0.099, 1), (-2.01, 0.099, 1), (1.0, 0.101, 1), (-2.5, 0.2, 2),
+])
+def test_verdict_limits(difference, rms, reasons):
+    assert len(reference.verdict({"difference_db": difference, "word_rms_lsb": rms})) == reasons
+
+
+def test_verdict_refuses_nan():
+    assert len(reference.verdict({"difference_db": math.nan, "word_rms_lsb": math.nan})) == 2
+
+
+def test_compare_refuses_short_or_broken_words(result):
+    with pytest.raises(BenchError):
+        reference.compare(result, result.y[:-1])
+    broken = result.y.copy()
+    broken[5] = math.nan
+    with pytest.raises(BenchError):
+        reference.compare(result, broken)
+
+
+def test_missing_bench_run_fails(tmp_path, capsys):
+    assert reference.main([str(tmp_path), "--out", str(tmp_path / "out")]) == 2
+    assert "header.spice: no such file" in capsys.readouterr().err
