@@ -87,8 +87,10 @@ CORNER ?= tt
 JOBS ?= 2
 THD_RUN := build/signoff/dac2c_$(KIT).sim.thd/spec/thd/$(CORNER)
 THD_REFERENCE := build/thd-reference/$(CORNER)
+# signoff sim exits 1 when the row misses, so the bench's own output decides here
 thd-reference: layout netlist
-	signoff sim signoff/dac2c_$(KIT).toml thd --corner $(CORNER)
+	signoff sim signoff/dac2c_$(KIT).toml thd --corner $(CORNER) || true
+	grep -q '^thd_db = ' $(THD_RUN)/command.log || { echo "the thd bench gave no figures at $(CORNER)"; exit 1; }
 	rm -rf $(THD_REFERENCE) && mkdir -p $(THD_REFERENCE) && cp -r $(THD_RUN) $(THD_REFERENCE)/bench
 	$(PYTHON) -m madpas.benches.thd_reference $(THD_REFERENCE)/bench --kit $(KIT) --jobs $(JOBS) --out $(THD_REFERENCE)
 

@@ -696,23 +696,23 @@ behind a lead-in word, the word before it in the record. Every word is read on o
 0.1 ns before the clock edge that ends its last share, and the THD row's figure is
 computed from the words directly against a perfect DAC fed with the same codes.
 
-.. table:: Reference against the map (``python3 -m madpas.benches.thd_reference`` on the bench runs of the table above)
+.. table:: Reference against the map (``python3 -m madpas.benches.thd_reference`` on the bench runs of the table above at tt and ss_cold, and ``make thd-reference CORNER=ff JOBS=6``)
 
-   ==========================  ===========  ===========
-   Figure                      tt           ss_cold
-   ==========================  ===========  ===========
-   THD of the words            -65.54 dB    -49.63 dB
-   THD of the map's words      -64.93 dB    -48.01 dB
-   map less reference          +0.61 dB     +1.62 dB
-   second harmonic, words      -65.95 dB    -80.37 dB
-   second harmonic, map        -65.14 dB    -65.95 dB
-   third harmonic, words       -77.04 dB    -67.76 dB
-   third harmonic, map         -80.68 dB    -67.83 dB
-   word error rms              0.077 LSB    1.08 LSB
-   word error, largest         0.40 LSB     8.98 LSB
-   verdict                     agrees       disagrees
-   run time                    27 min       16 min
-   ==========================  ===========  ===========
+   ==========================  ===========  ===========  ===========
+   Figure                      tt           ss_cold      ff
+   ==========================  ===========  ===========  ===========
+   THD of the words            -65.54 dB    -49.63 dB    -62.76 dB
+   THD of the map's words      -64.93 dB    -48.01 dB    -63.38 dB
+   map less reference          +0.61 dB     +1.62 dB     -0.63 dB
+   second harmonic, words      -65.95 dB    -80.37 dB    -62.99 dB
+   second harmonic, map        -65.14 dB    -65.95 dB    -63.89 dB
+   third harmonic, words       -77.04 dB    -67.76 dB    -77.03 dB
+   third harmonic, map         -80.68 dB    -67.83 dB    -74.13 dB
+   word error rms              0.077 LSB    1.08 LSB     0.135 LSB
+   word error, largest         0.40 LSB     8.98 LSB     0.67 LSB
+   verdict                     agrees       disagrees    disagrees
+   run time                    27 min       16 min       17 min
+   ==========================  ===========  ===========  ===========
 
 The row limits are 2 dB on THD and 0.1 LSB rms per word. The tt run took 27 minutes
 with three chunks at a time (79 minutes of one core) and wrote its waves with eight
@@ -730,6 +730,12 @@ cannot hold. The agreement is therefore met at tt and missed at ss_cold, where t
 bench's figure is a loop estimate that the cell does not confirm word by word.
 ``madpas:agree:thd_sky130`` stays open with both figures until a cell that settles at
 ss_cold is run again.
+
+The ff run (six chunks at a time, 92 minutes of one core) lands within 0.6 dB of THD
+but misses the word limit at 0.135 LSB rms. Its error is not a function of the word's
+level or of its low bits (binning by either takes less than a fifth off its rms), nor
+a linear one of the bits, the swap states and the previous word. We have not traced it
+further. The agreement is asked for at tt only, and the ff miss is recorded here.
 
 Faults
 ~~~~~~

@@ -187,3 +187,28 @@ def test_missing_loop_fails(tmp_path, monkeypatch):
     with pytest.raises(CommandError, match="not available"):
         command.main(namespace(tmp_path))
     assert list(tmp_path.iterdir()) == []
+
+
+# share maps
+MAPS = REPOSITORY / "tests" / "cases" / "sharemap"
+
+
+def test_map_gives_the_weights_it_holds(tmp_path):
+    mapped = madpas(["--map", str(MAPS / "good.txt"), "--words", "1024", "--json", "map.json"], tmp_path)
+    plain = madpas(["--delta", "0.001", "--words", "1024"], tmp_path)
+    assert mapped.returncode == 0 and plain.returncode == 0, mapped.stderr + plain.stderr
+    assert parse_table(mapped.stdout)["thd_db"][0] == pytest.approx(parse_table(plain.stdout)["thd_db"][0], abs=1e-3)
+    arguments = json.loads((tmp_path / "map.json").read_text())["arguments"]
+    assert arguments["map"] == str(MAPS / "good.txt") and arguments["delta"] is None
+
+
+@pytest.mark.parametrize("args, reason", [
+    (["--map", "good.txt", "--delta", "0.001"], "--map sets the weights, so --delta cannot be given with it"),
+    (["--map", "good.txt", "--coupling", "0.0001"], "--map sets the weights, so --coupling cannot be given with it"),
+    (["--map", "missing.txt"], "no such file"),
+    (["--map", "nan_value.txt"], "not a finite number"),
+])
+def test_bad_map_fails(args, reason):
+    result = madpas(args, MAPS)
+    assert result.returncode == 2
+    assert reason in result.stderr and not result.stdout
