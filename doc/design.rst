@@ -626,25 +626,36 @@ the extracted cell, with the delta bench's heavy load on out (the buffer gate an
    fails the row, because the bench then exits with an error and prints no figure.
 2. Share map. 23 words with swap states picked so that each plate, rail and sixteenth
    of vref gets a share well inside its bin, which keeps the bins filled when the cell's
-   levels miss the ideal ones by up to 18 LSB at ss_cold. Every share gives a point:
-   the held plate's level at the end of the previous share, out and top_a 0.1 ns before
-   the clock edge that ends phi_b (the reading instant), and both plates at the end of
-   phi_a. A least-squares piecewise-linear fit on 17 levels per plate and rail makes the
-   map (doc/model.rst, section Share maps), and the run also checks that the plate
-   charged was the one the pattern asked for wherever that can be seen.
-3. Loop. sigma(delta) comes from the kit's mismatch term (sw_mm_cmim = 0.47 % over
+   levels miss the ideal ones by up to 18 LSB at ss_cold. Every share of both runs gives
+   a point: the held plate's level at the end of the previous share, out and top_a
+   0.1 ns before the clock edge that ends phi_b (the reading instant), and both plates
+   at the end of phi_a. The run also checks that the plate charged was the one the
+   pattern asked for wherever that can be seen.
+3. Fit. Per plate and rail, a least-squares piecewise-linear curve on 17 levels from 0
+   to vref, with a penalty on its second differences, makes the map (doc/model.rst,
+   section Share maps). The penalty's weight is picked from 0, 1e-4, 1e-3, 1e-2, 0.1
+   and 1 by fitting the map run alone and predicting the eight schedule words, whose
+   shares that fit does not use. The picked weight then fits both runs together.
+4. Loop. sigma(delta) comes from the kit's mismatch term (sw_mm_cmim = 0.47 % over
    sqrt of the unit area with its edge growth, libs.tech/combined) applied to the MIM
    units on top_a and out in the extracted netlist, 0.0134 % for 12 units of
    7 x 7 um each. The map's delta is moved to delta_eval = abs(delta) + 3 sigma with
    its own sign, and the loop runs 2^16 words at shaping 1 (thd_db), 2 (thd2_db) and 0
    (thd_unshaped_db), seed 1.
 
-We tried three other indices for the map and print what each leaves.
-Against the grid's fit at the reset level, the first bit after the reset reads 0.03 to
-0.26 LSB off, so it has its own row. The previous share's plate mattered at ss_cold
-(5.2 LSB) while the map kept only the level of out, because there the share does not
-settle and the next share holds whichever plate is not charged. Holding both plates in the map
-brought that to 0.28 LSB. The previous bit's rail moves a share by at most 0.04 LSB at
+The penalty matters. Without it the map followed the points of its own run closely
+(0.014 LSB rms at tt) but predicted the schedule words only within 0.105 LSB rms at tt
+and 0.163 LSB at ff, and the transistor-level words below within 0.077 and 0.135 LSB.
+A straight line costs nothing under the penalty, so only curvature that the shares do
+not support is trimmed. At ss_cold the weight 0 is picked, since the shares there have
+kinks that a smooth curve misses.
+
+We tried three other indices for the map and print what each leaves. Against the
+fitted curve at the reset level, the first bit after the reset reads 0.03 to 0.26 LSB
+off, so it has its own row. The previous share's plate mattered at ss_cold (5.2 LSB)
+while the map kept only the level of out, because there the share does not settle and
+the next share holds whichever plate is not charged. Holding both plates in the map
+brought that to 0.39 LSB. The previous bit's rail moves a share by at most 0.03 LSB at
 every corner, so it is not an index.
 
 .. table:: thd bench per corner (``signoff sim signoff/dac2c_sky130.toml thd``, four corners)
@@ -652,21 +663,23 @@ every corner, so it is not an index.
    ============================  ========  ========  ========  ========
    Figure                        tt        ss        ss_cold   ff
    ============================  ========  ========  ========  ========
-   thd_db (row, at most -75)     -64.97    -71.32    -48.15    -63.39
-   thd2_db (stretch)             -67.55    -73.62    -46.62    -65.57
-   thd_unshaped_db               -65.56    -71.16    -44.12    -63.02
-   thd_cell_db (map's own delta) -64.98    -71.35    -48.16    -63.40
-   thd_carried_db                -68.51    -72.46    -44.91    -67.15
-   thd_reading_db                -73.37    -79.82    -48.33    -70.58
-   thd_same_db                   -64.98    -71.35    -59.61    -63.40
-   thd_flip_db                   -92.07    -93.03    -48.48    -91.31
-   coupling_ppm (Cc / C)         482       437       -173      555
-   delta_map_pct                 -0.0225   -0.0171   -0.474    -0.0209
-   delta_eval_pct                -0.0628   -0.0574   -0.514    -0.0612
-   map_fit_lsb (rms)             0.014     0.007     0.314     0.031
-   dep_first_lsb                 0.077     0.032     0.047     0.256
-   dep_plate_lsb                 0.009     0.002     0.281     0.025
-   dep_rail_lsb                  0.005     0.001     0.036     0.012
+   thd_db (row, at most -75)     -65.45    -71.19    -48.37    -62.78
+   thd2_db (stretch)             -68.14    -73.30    -46.80    -65.20
+   thd_unshaped_db               -65.54    -71.01    -44.20    -62.87
+   thd_cell_db (map's own delta) -65.45    -71.21    -48.37    -62.78
+   thd_carried_db                -68.97    -72.28    -48.27    -66.02
+   thd_reading_db                -73.57    -79.97    -63.46    -72.33
+   thd_same_db                   -65.45    -71.21    -69.34    -62.78
+   thd_flip_db                   -91.96    -92.96    -48.42    -93.00
+   coupling_ppm (Cc / C)         482       437       139       552
+   delta_map_pct                 -0.0244   -0.0178   -0.518    -0.0171
+   delta_eval_pct                -0.0646   -0.0580   -0.558    -0.0574
+   map_smoothing                 0.1       0.01      0         1
+   map_check_lsb (rms)           0.037     0.027     0.427     0.048
+   map_fit_lsb (rms)             0.024     0.010     0.391     0.060
+   dep_first_lsb                 0.102     0.029     0.047     0.255
+   dep_plate_lsb                 0.024     0.008     0.389     0.035
+   dep_rail_lsb                  0.005     0.001     0.025     0.021
    ============================  ========  ========  ========  ========
 
 The cell misses the row at every corner, by 10 dB at tt. The split shows what sets it.
@@ -676,11 +689,11 @@ is the whole figure at tt, ss and ff, while the part that flips with the swap
 level-dependent charges, thd_carried_db is the output as it stands after the share
 switch opens, the net charge that junction sharing leaves and the coupling, and
 thd_reading_db is the channel charge at the reading instant that the opening takes
-back. At tt they read -68.5 and -73.4 dB and add up partly in phase to -65.0 dB. The
-opening step r(v) of the tt map runs from -3.2 mV at 0 V to -0.26 mV at 1 V. At ss_cold
-the shares do not settle (error_lsb is 16.1 there), the swap no longer cancels anything
-and every figure falls to -44 to -60 dB. The coupling figure is then meaningless, since
-the held plates differ between the rails by the unfinished share, not by Cc.
+back. At tt they read -69.0 and -73.6 dB and add up partly in phase to -65.5 dB. The
+opening step r(v) of the tt map runs from -3.2 mV at 0 V to -0.2 mV at 1 V. At ss_cold
+the shares do not settle (error_lsb is 16.1 there), the swap no longer cancels much and
+the figures fall to -44 to -48 dB. The coupling figure is then meaningless, since the
+held plates differ between the rails by the unfinished share, not by Cc.
 
 The map sees the plate coupling on its own. Its coupling at tt, 482 ppm of 1.27 pF, is
 0.61 fF, and the independent check from the extracted capacitances gives 0.63 fF.
@@ -694,48 +707,46 @@ the loop's record of 2048 first-order-shaped words (seed 1, OSR 10, tone on bin 
 -1 dBFS) and runs those words through the extracted cell in 64 chunks of 32, each
 behind a lead-in word, the word before it in the record. Every word is read on out
 0.1 ns before the clock edge that ends its last share, and the THD row's figure is
-computed from the words directly against a perfect DAC fed with the same codes.
+computed from the words directly against a perfect DAC fed with the same codes. The
+words depend on the cell alone, so ``--words-from`` compares a new map with the words
+of an earlier run of the same cell.
 
-.. table:: Reference against the map (``python3 -m madpas.benches.thd_reference`` on the bench runs of the table above at tt and ss_cold, and ``make thd-reference CORNER=ff JOBS=6``)
+The transistor-level words come from three runs: ``python3 -m madpas.benches.thd_reference``
+at tt (three chunks at a time, 27 minutes, 79 minutes of one core, with waves of eight
+digits before the decks were changed to twelve) and at ss_cold (five at a time,
+16 minutes), and ``make thd-reference CORNER=ff JOBS=6`` (17 minutes). The maps in the
+table are those of the bench run above, compared with those words by
+``python3 -m madpas.benches.thd_reference ... --words-from``. A second run of words 16
+to 31 at ff, behind another lead-in word and in another chunk, gave the same words
+within 1e-9 LSB, so the lead-in and the chunking do not matter.
+
+.. table:: Reference against the map
 
    ==========================  ===========  ===========  ===========
    Figure                      tt           ss_cold      ff
    ==========================  ===========  ===========  ===========
    THD of the words            -65.54 dB    -49.63 dB    -62.76 dB
-   THD of the map's words      -64.93 dB    -48.01 dB    -63.38 dB
-   map less reference          +0.61 dB     +1.62 dB     -0.63 dB
+   THD of the map's words      -65.43 dB    -48.06 dB    -62.77 dB
+   map less reference          +0.11 dB     +1.56 dB     -0.01 dB
    second harmonic, words      -65.95 dB    -80.37 dB    -62.99 dB
-   second harmonic, map        -65.14 dB    -65.95 dB    -63.89 dB
+   second harmonic, map        -65.74 dB    -66.33 dB    -62.97 dB
    third harmonic, words       -77.04 dB    -67.76 dB    -77.03 dB
-   third harmonic, map         -80.68 dB    -67.83 dB    -74.13 dB
-   word error rms              0.077 LSB    1.08 LSB     0.135 LSB
-   word error, largest         0.40 LSB     8.98 LSB     0.67 LSB
-   verdict                     agrees       disagrees    disagrees
-   run time                    27 min       16 min       17 min
+   third harmonic, map         -78.14 dB    -66.59 dB    -76.95 dB
+   word error rms              0.030 LSB    0.665 LSB    0.052 LSB
+   word error, largest         0.14 LSB     3.30 LSB     0.29 LSB
+   verdict                     agrees       disagrees    agrees
    ==========================  ===========  ===========  ===========
 
-The row limits are 2 dB on THD and 0.1 LSB rms per word. The tt run took 27 minutes
-with three chunks at a time (79 minutes of one core) and wrote its waves with eight
-digits, before the decks were changed to twelve. The tt figures are those of the first
-probe of this cell (-65.5 dB, second harmonic -66.0 dB, third -77.0 dB). The map reads
-0.6 dB high and its third harmonic 3.6 dB low, so a share of the cell depends a little
-on something the map does not hold.
-
-At ss_cold (five chunks at a time, 77 minutes of one core) the THD of the map still
-lands within 1.6 dB, but the words miss it by 1.08 LSB rms and by up to 9 LSB, ten
-times the limit, and the harmonics are wrong (second -66 dB in the map against -80 dB
-in the words). There the shares do not settle, so a share depends on the whole state of
-both plates and of the charge phase before it, which 17 levels per plate and rail
-cannot hold. The agreement is therefore met at tt and missed at ss_cold, where the thd
-bench's figure is a loop estimate that the cell does not confirm word by word.
-``madpas:agree:thd_sky130`` stays open with both figures until a cell that settles at
-ss_cold is run again.
-
-The ff run (six chunks at a time, 92 minutes of one core) lands within 0.6 dB of THD
-but misses the word limit at 0.135 LSB rms. Its error is not a function of the word's
-level or of its low bits (binning by either takes less than a fifth off its rms), nor
-a linear one of the bits, the swap states and the previous word. We have not traced it
-further. The agreement is asked for at tt only, and the ff miss is recorded here.
+The limits are 2 dB on THD and 0.1 LSB rms per word. The tt figures are those of the
+first probe of this cell (-65.5 dB, second harmonic -66.0 dB, third -77.0 dB). At
+ss_cold the THD of the map still lands within 1.6 dB, but the words miss it by
+0.67 LSB rms and by up to 3.3 LSB, and the harmonics are wrong (second -66 dB in the
+map against -80 dB in the words). There the shares do not settle, so a share depends
+on the whole state of both plates and of the charge phase before it, which 17 levels
+per plate and rail cannot hold. The agreement is therefore met at tt and ff and missed
+at ss_cold, where the thd bench's figure is a loop estimate that the cell does not
+confirm word by word. ``madpas:agree:thd_sky130`` stays open for ss_cold until a cell
+that settles there is run again.
 
 Faults
 ~~~~~~
@@ -757,23 +768,23 @@ signoff does not simulate a fault whose row already fails on the clean cell, so 
 the two THD faults ourselves. With swap_stuck.patch applied to a copy, the thd bench at
 tt stops in its schedule check ("swap schedule broken: words 1 and 2 both charged top_a
 in bit 1") and prints no figure. What a stuck swap would cost the row is thd_unshaped_db
-of the table in section THD bench, -65.6 dB at tt. top_coupling.patch draws two met5
+of the table in section THD bench, -65.5 dB at tt. top_coupling.patch draws two met5
 straps across the shield between the plate exits, which adds 0.97 fF between top_a and
 out in the extraction (0.63 to 1.60 fF) and 0.8 fF to ground on each plate, with delta
 unchanged. In ``signoff sim signoff/dac2c_sky130.toml thd`` on that copy the share map
 sees it directly.
 
-.. table:: thd bench with top_coupling.patch, against the clean cell
+.. table:: thd bench with top_coupling.patch, against the clean cell (both ``signoff sim signoff/dac2c_sky130.toml thd``)
 
    ===============  ====================  ====================  ====================  ====================
    Figure           tt                    ss                    ss_cold               ff
    ===============  ====================  ====================  ====================  ====================
-   coupling_ppm     482 to 1234           437 to 1097           -173 to 512           555 to 1416
-   thd_db           -64.97 to -63.73      -71.32 to -68.03      -48.15 to -48.09      -63.39 to -61.93
-   thd_flip_db      -92.07 to -92.04      -93.03 to -92.97      -48.48 to -48.44      -91.31 to -91.19
+   coupling_ppm     482 to 1234           437 to 1096           139 to 802            552 to 1413
+   thd_db           -65.45 to -63.94      -71.19 to -67.97      -48.37 to -48.34      -62.78 to -61.67
+   thd_flip_db      -91.96 to -91.92      -92.96 to -92.89      -48.42 to -48.37      -93.00 to -92.91
    ===============  ====================  ====================  ====================  ====================
 
-The 752 ppm that the coupling grows by at tt is 0.96 fF on 1.27 pF, the same as the
+The 751 ppm that the coupling grows by at tt is 0.96 fF on 1.27 pF, the same as the
 extraction, and it does not flip with the swap, as the unchanged thd_flip_db shows. Both
 faults stay listed until a cell meets the row.
 

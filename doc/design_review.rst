@@ -41,7 +41,7 @@ Each row is a fault that was shown in the plan of ``madpas_dac2c`` before design
      - Equation 13 fixes t(n,N) = 1 for the halved words, so mismatch puts a time-invariant gain of (1 - delta) / 2 on them. At delta = 0.1 % the figure read -62.8 dB, about 26 dB worse than first order, with a spike at f_b / 5 that spoils the 40 dB per decade fit.
      - medium
      - For shaping 2, y_ideal applies the halving at the measured capacitor ratio. DC and the bins of the fundamental are left out of the THD figure and of the slope fit.
-     - The second-order slope test at delta = 0.001 % (tests/test_model_loop.py) and y_ideal with the halving at the given ratio (madpas/model/loop.py). The thd2 stretch row, printed by the thd bench at every corner (-67.55 dB at tt).
+     - The second-order slope test at delta = 0.001 % (tests/test_model_loop.py) and y_ideal with the halving at the given ratio (madpas/model/loop.py). The thd2 stretch row, printed by the thd bench at every corner (-68.14 dB at tt).
    * - B1 share_tenth_width escaped the settle row
      - The switches were to be sized at ss and -40 C, a crossing that CI never ran, which gave a 36 / 72 um share gate on SG13G2. At ss and 125 C a tenth of it still has t/tau = 11 and settles to 0.008 LSB, so the fault passed at every locked corner.
      - high
@@ -76,7 +76,7 @@ Each row is a fault that was shown in the plan of ``madpas_dac2c`` before design
      - 2048 first-order-shaped words through the extracted cell at tt read -65.5 dB in-band THD, mostly second harmonic, and the part that flips with the swap only -99 dB. The loop fed with the delta bench's a_plus and a_minus read -58.1 dB with the wrong harmonic, and fed with delta alone -101.3 dB.
      - high
      - The thd bench runs the loop with a share map measured on the extracted cell at every corner, and the map is held against a transistor-level reference within 2 dB and 0.1 LSB rms per word. The switches are to be redesigned against settling and this error together, in the next step of the design.
-     - The thd bench (madpas/benches/thd.py) at the four locked corners in CI: thd_db -64.97 dB at tt and -48.15 to -71.32 dB at the other corners, pending as ``dac2c_sky130:spec:thd*`` (doc/design.rst, section THD bench). The reference (``make thd-reference``) agrees at tt (-65.54 dB in the words, 0.61 dB and 0.077 LSB rms from the map) and not at ss_cold (``madpas:agree:thd_sky130``). The swap_stuck and top_coupling entries, listed while the clean cell misses the row.
+     - The thd bench (madpas/benches/thd.py) at the four locked corners in CI: thd_db -65.45 dB at tt and -48.37 to -71.19 dB at the other corners, pending as ``dac2c_sky130:spec:thd*`` (doc/design.rst, section THD bench). The reference (``make thd-reference``) agrees at tt (-65.54 dB in the words, 0.11 dB and 0.030 LSB rms from the map) and ff, and not at ss_cold (``madpas:agree:thd_sky130``). The swap_stuck and top_coupling entries, listed while the clean cell misses the row.
    * - M5 trnoise does not repeat under a fixed seed
      - The same deck with rndseed, .spiceinit or .options seed set to 7 gave 0.561 to 0.601 mV rms on three runs each in ngspice 45.
      - medium
@@ -86,7 +86,7 @@ Each row is a fault that was shown in the plan of ``madpas_dac2c`` before design
      - out was valid from the end of the last share until the reset one dead time later. Read with the share switch closed, a 4.2 / 4.2 um gate leaves +2.8 mV at 0 V and -1.2 mV at 1 V of channel charge that the opening returns, so the two instants differ by -1.2 to +3.2 LSB.
      - high
      - A word is read at the end of its last share with the share switch still closed. The share map holds both the level at that instant and what the held plate carries after the switch opens.
-     - The thd bench and its reference read out 0.1 ns before the clock edge that ends phi_b. The map's opening step at tt runs from -3.2 mV at 0 V to -0.26 mV at 1 V, and the bench prints the reading-instant part (thd_reading_db, -73.4 dB at tt) beside the carried part (thd_carried_db, -68.5 dB).
+     - The thd bench and its reference read out 0.1 ns before the clock edge that ends phi_b. The map's opening step at tt runs from -3.2 mV at 0 V to -0.2 mV at 1 V, and the bench prints the reading-instant part (thd_reading_db, -73.6 dB at tt) beside the carried part (thd_carried_db, -69.0 dB).
    * - R2 Dummies and bottom-plate isolation
      - Closing the share switch draws 2.82 mV from two plates at 0 V and opening returns it within 0.04 uV. A dummy on the held plate and a floating bottom plate both act on charge that comes back anyway, and isolation puts a switch in series in both phases.
      - high

@@ -306,3 +306,63 @@ def test_runner_passes_a_clean_deck(tmp_path):
 
     (tmp_path / "deck.sp").write_text("* runner test\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n")
     assert "v(a) = 1" in run_ngspice(tmp_path, "deck.sp", 60)
+
+
+# smoothing of the map
+@pytest.mark.parametrize("errors, chosen", [
+    ({0.0: 0.2, 0.1: 0.05, 1.0: 0.07}, 0.1),
+    ({0.0: 0.05, 0.1: 0.2, 1.0: 0.07}, 0.0),
+    ({0.0: 0.07, 0.1: 0.2, 1.0: 0.05}, 1.0),
+    ({1.0: 0.05, 0.0: 0.05, 0.1: 0.05}, 0.0),
+])
+def test_pick_smoothing(errors, chosen):
+    assert thd.pick_smoothing(errors) == chosen
+
+
+@pytest.mark.parametrize("errors", [{}, {0.0: math.nan, 0.1: 0.1}])
+def test_pick_smoothing_refuses(errors):
+    with pytest.raises(BenchError):
+        thd.pick_smoothing(errors)
+
+
+def test_smoothing_keeps_a_straight_share():
+    share_map, _ = thd.fit_map(perfect_points(), 0.0, smoothing=1.0)
+    expected = sharemap.from_weights(0.5, 0.5)
+    assert np.max(np.abs(share_map.read - expected.read)) < 1e-9
+
+
+def test_smoothing_trims_noise():
+    points = perfect_points()
+    truth = points["read"] + 1e-3 * (points["level"] - 0.5) ** 2
+    noisy = dict(points, read=truth + np.random.default_rng(3).normal(0, 2e-4, truth.size))
+    levels = np.linspace(0.02, 0.98, 49)
+    exact = (1 + levels) / 2 + 1e-3 * (levels - 0.5) ** 2
+    misses = []
+    for smoothing in (0.0, 0.1):
+        share_map, _ = thd.fit_map(noisy, 0.0, smoothing=smoothing)
+        misses.append(np.max(np.abs(sharemap.interpolate(share_map.levels, share_map.read[0, 1], levels) - exact)))
+    assert misses[1] < misses[0] / 2
+
+
+def test_negative_smoothing_fails():
+    with pytest.raises(BenchError, match="smoothing"):
+        thd.fit_map(perfect_points(), 0.0, smoothing=-1e-3)
+
+
+def test_word_error_by_hand():
+    bits = dac.to_bits(np.array([341, 682]), thd.BITS)
+    t = np.ones_like(bits)
+    share_map = sharemap.from_weights(0.5, 0.5)
+    words = sharemap.convert(bits, t, share_map) + np.array([0.1, -0.1]) / 1024
+    assert thd.word_error(share_map, bits, t, words) == pytest.approx(0.1)
+    with pytest.raises(BenchError):
+        thd.word_error(share_map, bits, t, words[:1])
+
+
+def test_build_map_of_a_perfect_cell():
+    bits, t = thd.schedule_pattern()
+    found = thd.shares(ideal_wave(bits, t), bits.shape[0])
+    check = {"points": thd.map_points(found, t, bits), "bits": bits, "t": t, "words": found["read"][:, -1]}
+    share_map, points, residual, smoothing, error = thd.build_map(perfect_points(), check, 0.0)
+    assert smoothing == 0.0 and error < 1e-6
+    assert points["level"].size == perfect_points()["level"].size + bits.size

@@ -78,3 +78,32 @@ def test_compare_refuses_short_or_broken_words(result):
 def test_missing_bench_run_fails(tmp_path, capsys):
     assert reference.main([str(tmp_path), "--out", str(tmp_path / "out")]) == 2
     assert "header.spice: no such file" in capsys.readouterr().err
+
+
+def write_words(path, result, words, codes=None):
+    codes = dac.from_bits(result.bits) if codes is None else codes
+    np.savetxt(path, np.column_stack([codes, result.t[:, 0], words, result.y]), fmt=["%d", "%d", "%.9e", "%.9e"])
+
+
+def test_earlier_words_are_taken(tmp_path, result):
+    write_words(tmp_path / "words.txt", result, result.y + 1e-5)
+    assert reference.earlier_words(tmp_path / "words.txt", result) == pytest.approx(result.y + 1e-5, abs=1e-9)
+
+
+def test_earlier_words_of_another_record_fail(tmp_path, result):
+    codes = dac.from_bits(result.bits).copy()
+    codes[7] += 1
+    write_words(tmp_path / "words.txt", result, result.y, codes)
+    with pytest.raises(BenchError, match="other codes"):
+        reference.earlier_words(tmp_path / "words.txt", result)
+
+
+def test_earlier_words_missing_or_short(tmp_path, result):
+    with pytest.raises(BenchError, match="no such file"):
+        reference.earlier_words(tmp_path / "none.txt", result)
+    (tmp_path / "short.txt").write_text("1 1 0.5 0.5\n")
+    with pytest.raises(BenchError, match="rows of 4"):
+        reference.earlier_words(tmp_path / "short.txt", result)
+    (tmp_path / "garbled.txt").write_text("1 1 0.5 x\n")
+    with pytest.raises(BenchError):
+        reference.earlier_words(tmp_path / "garbled.txt", result)

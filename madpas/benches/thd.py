@@ -30,6 +30,9 @@ MOVED = 0.2
 HELD = 0.05
 
 MAP_LEVELS = 17
+# weights of the curvature penalty that the map's fit may take; the one that best
+# predicts the schedule words from the map run alone is used
+SMOOTHING = (0.0, 1e-4, 1e-3, 1e-2, 1e-1, 1.0)
 MAP_PER_BIN = 1
 BIN_EDGE = 0.3
 DEPENDENCE_POINTS = 3
@@ -222,14 +225,19 @@ def hat_basis(grid, values):
     return basis
 
 
-def fit_map(points, reset, vref=VREF):
+def fit_map(points, reset, smoothing=0.0, vref=VREF):
     """Share map from measured shares.
 
     points holds arrays level, read, read_a, held, charged, t, rail and first. Shares after
     the first bit are fitted per plate and rail by a least-squares piecewise-linear
-    curve on MAP_LEVELS levels from 0 to vref. First bits are averaged per plate and
-    rail. Returns the map and the residual of every share that is not a first bit.
+    curve on MAP_LEVELS levels from 0 to vref, with a penalty of smoothing times the
+    number of shares on the square of its second differences. A straight line costs
+    nothing, so the penalty only trims curvature that the shares do not support. First
+    bits are averaged per plate and rail. Returns the map and the residual of every
+    share that is not a first bit.
     """
+    if not (math.isfinite(smoothing) and smoothing >= 0):
+        raise BenchError(f"smoothing must be a number of 0 or more, got {smoothing}")
     grid = np.linspace(0.0, vref, MAP_LEVELS)
     tables = {name: np.empty((2, 2, MAP_LEVELS)) for name in sharemap.COLUMNS}
     first = np.empty((2, 2, len(sharemap.COLUMNS)))
@@ -251,10 +259,13 @@ def fit_map(points, reset, vref=VREF):
                 raise BenchError(f"the map run left t {sign:+d}, rail {rail} without a share between "
                                  f"{grid[empty]:.4g} and {grid[empty + 1]:.4g} V")
             basis = hat_basis(grid, levels)
+            if np.linalg.matrix_rank(basis) < MAP_LEVELS:
+                raise BenchError(f"the shares of t {sign:+d}, rail {rail} do not fix all {MAP_LEVELS} levels")
+            curvature = math.sqrt(smoothing * levels.size) * np.diff(np.eye(MAP_LEVELS), 2, axis=0)
+            system = np.vstack([basis, curvature])
             for name in sharemap.COLUMNS:
-                solution, _, rank, _ = np.linalg.lstsq(basis, points[name][later], rcond=None)
-                if rank < MAP_LEVELS:
-                    raise BenchError(f"the shares of t {sign:+d}, rail {rail} do not fix all {MAP_LEVELS} levels")
+                target = np.concatenate([points[name][later], np.zeros(curvature.shape[0])])
+                solution = np.linalg.lstsq(system, target, rcond=None)[0]
                 tables[name][plate, rail] = solution
                 if name == "read":
                     residual[later] = points[name][later] - basis @ solution
@@ -263,8 +274,41 @@ def fit_map(points, reset, vref=VREF):
     return sharemap.check(found), residual
 
 
+def word_error(share_map, bits, t, words):
+    """rms error of the map's prediction of measured words, in LSB."""
+    words = np.asarray(words, dtype=float)
+    if words.shape != (bits.shape[0],) or not np.all(np.isfinite(words)):
+        raise BenchError(f"{bits.shape[0]} finite words are needed to check the map")
+    return math.sqrt(np.mean((words - sharemap.convert(bits, t, share_map)) ** 2)) / LSB
+
+
+def pick_smoothing(errors):
+    """The smoothing whose map predicted the words best, the smaller one on a tie."""
+    if not errors or not all(math.isfinite(error) for error in errors.values()):
+        raise BenchError("no smoothing gave a finite word error")
+    return min(errors, key=lambda smoothing: (errors[smoothing], smoothing))
+
+
+def merge(first, second):
+    return {name: np.concatenate([first[name], second[name]]) for name in first}
+
+
+def build_map(map_points_found, check, reset):
+    """The map from the map run and the schedule run together, with the smoothing picked on the schedule words.
+
+    check holds the schedule run's points, bits, t and words (out at each word's reading instant).
+    """
+    errors = {smoothing: word_error(fit_map(map_points_found, reset, smoothing)[0], check["bits"], check["t"],
+                                    check["words"])
+              for smoothing in SMOOTHING}
+    chosen = pick_smoothing(errors)
+    points = merge(map_points_found, check["points"])
+    share_map, residual = fit_map(points, reset, chosen)
+    return share_map, points, residual, chosen, errors[chosen]
+
+
 def map_points(found, t, bits):
-    """Flat arrays of every share of the map run."""
+    """Flat arrays of every share of a run."""
     words = bits.shape[0]
     plate = np.where(t > 0, found["charge_a"], found["charge_out"])
     other = np.where(t > 0, found["charge_out"], found["charge_a"])
@@ -369,15 +413,17 @@ def loop_figures(share_map, delta_eval, words=2**16, seed=1):
 def measure(folder, header, netlist, kit, pdk_root):
     schedule_bits, schedule_t = schedule_pattern()
     wave = simulate("schedule", schedule_bits, schedule_t, folder, header, netlist, kit)
-    checked = check_schedule(charged_plates(shares(wave, schedule_bits.shape[0])))
+    schedule = shares(wave, schedule_bits.shape[0])
+    checked = check_schedule(charged_plates(schedule))
+    check = {"points": map_points(schedule, schedule_t, schedule_bits), "bits": schedule_bits, "t": schedule_t,
+             "words": schedule["read"][:, -1]}
 
     map_bits, map_t = map_pattern()
     wave = simulate("map", map_bits, map_t, folder, header, netlist, kit)
     found = shares(wave, map_bits.shape[0])
     seen = check_map_swaps(found, map_t)
-    points = map_points(found, map_t, map_bits)
     reset = float(np.mean(found["before_out"][:, 0]))
-    share_map, residual = fit_map(points, reset)
+    share_map, points, residual, smoothing, check_error = build_map(map_points(found, map_t, map_bits), check, reset)
     sharemap.write(folder / "share_map.txt", share_map,
                    f"share map of madpas_dac2c written by python3 -m madpas.benches.thd in {folder.name}")
 
@@ -389,6 +435,8 @@ def measure(folder, header, netlist, kit, pdk_root):
         "schedule_bits": checked,
         "map_words": map_bits.shape[0],
         "map_swaps_seen": seen,
+        "map_smoothing": smoothing,
+        "map_check_lsb": check_error,
         "delta_map_pct": 100 * delta_map,
         "sigma_delta_pct": 100 * sigma,
         "delta_eval_pct": 100 * delta_eval,
@@ -400,7 +448,7 @@ def measure(folder, header, netlist, kit, pdk_root):
 
 ORDER = ("thd_db", "thd2_db", "thd_unshaped_db", "thd_cell_db", "thd_carried_db", "thd_reading_db",
          "thd_same_db", "thd_flip_db", "coupling_ppm", "delta_map_pct", "sigma_delta_pct", "delta_eval_pct",
-         "map_fit_lsb", "dep_first_lsb", "dep_plate_lsb", "dep_rail_lsb",
+         "map_smoothing", "map_check_lsb", "map_fit_lsb", "dep_first_lsb", "dep_plate_lsb", "dep_rail_lsb",
          "schedule_bits", "map_words", "map_swaps_seen")
 
 

@@ -58,6 +58,22 @@ def run_chunk(folder, header, netlist, kit, bits, t, start, stop):
     return timing.sample(wave, "out", reading_times(stop - start))
 
 
+def earlier_words(path, result):
+    """The transistor-level words of an earlier run, which must hold the same codes and swap states."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path}: {error}") from None
+    if table.shape != (result.bits.shape[0], 4) or not np.all(np.isfinite(table)):
+        raise BenchError(f"{path}: {table.shape[0]} rows of 4 finite values, not {result.bits.shape[0]}")
+    if np.any(table[:, 0] != dac.from_bits(result.bits)) or np.any(table[:, 1] != result.t[:, 0]):
+        raise BenchError(f"{path} holds other codes or swap states than this record")
+    return table[:, 2]
+
+
 def harmonic_db(error, y, fs, f0, order):
     index = spectrum.tone_bin(f0, fs, y.size)
     alias = (order * index) % y.size
@@ -110,6 +126,8 @@ def main(argv=None):
     parser.add_argument("--kit", default="sky130", choices=sorted(thd.LOADS))
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--words", type=int, default=WORDS)
+    parser.add_argument("--words-from", metavar="FILE",
+                        help="take the cell's words from the words.txt of an earlier run of the same cell instead of simulating")
     args = parser.parse_args(argv)
 
     run = Path(args.bench_run)
@@ -123,12 +141,15 @@ def main(argv=None):
         share_map = sharemap.read(run / "share_map.txt")
         result = record(share_map, args.words)
         out.mkdir(parents=True, exist_ok=True)
-        parts = chunks(result.bits.shape[0])
-        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            futures = [pool.submit(run_chunk, out / f"chunk_{start:05d}", (run / "header.spice").resolve(),
-                                   (run / "cells.spice").resolve(), args.kit, result.bits, result.t, start, stop)
-                       for start, stop in parts]
-            words = np.concatenate([future.result() for future in futures])
+        if args.words_from:
+            words = earlier_words(args.words_from, result)
+        else:
+            parts = chunks(result.bits.shape[0])
+            with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+                futures = [pool.submit(run_chunk, out / f"chunk_{start:05d}", (run / "header.spice").resolve(),
+                                       (run / "cells.spice").resolve(), args.kit, result.bits, result.t, start, stop)
+                           for start, stop in parts]
+                words = np.concatenate([future.result() for future in futures])
         np.savetxt(out / "words.txt", np.column_stack([dac.from_bits(result.bits), result.t[:, 0], words, result.y]),
                    header="code t_of_bit_1 reference_v map_v", fmt=["%d", "%d", "%.9e", "%.9e"])
         values = compare(result, words)
