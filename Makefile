@@ -16,7 +16,7 @@ endif
 BENCHES := delta settle noise power
 PATTERNS := delta settle power
 
-.PHONY: all setup render layout netlist benches checks extracted-check signoff test study thd-reference trnoise-cell clean
+.PHONY: all setup render layout netlist benches checks extracted-check oxide-check signoff picture test study thd-reference trnoise-cell clean
 
 all: signoff
 
@@ -59,6 +59,9 @@ benches: render
 EXTRACTED := build/extracted/madpas_dac2c.spice
 PENDING := signoff/pending
 PENDING_EXTRACTED := madpas:check:delta_extracted_$(KIT)
+# the following stage's input on out, taken as the 3.0 fF of the load dummy on top_a
+# (cap_mim_m3_1, 1.075 um); the benches' nfet gate on out gives 1.6 to 4.1 fF over 0 to 1 V at tt
+OUT_LOAD := 3.0f
 checks: layout
 	$(PYTHON) layout/$(KIT)/guard_ring.py $(BUILD)/madpas_dac2c.gds madpas_dac2c
 	signoff extract signoff/dac2c_$(KIT).toml
@@ -69,7 +72,7 @@ checks: layout
 extracted-check:
 	test -r $(PENDING) || { echo "cannot read $(PENDING)"; exit 1; }
 	listed=0; grep -q '^$(PENDING_EXTRACTED)[[:space:]]' $(PENDING) && listed=1; \
-	status=0; $(PYTHON) -m madpas.benches.extracted $(EXTRACTED) || status=$$?; \
+	status=0; $(PYTHON) -m madpas.benches.extracted $(EXTRACTED) --out-load $(OUT_LOAD) || status=$$?; \
 	case $$status,$$listed in \
 	0,0) ;; \
 	0,1) echo "nothing fails under $(PENDING_EXTRACTED): remove the row"; exit 1 ;; \
@@ -80,6 +83,23 @@ extracted-check:
 
 signoff: layout netlist benches checks
 	$(PYTHON) -m madpas signoff --kit $(KIT) 2>&1 | tee build/signoff-$(KIT).txt
+	$(MAKE) --no-print-directory oxide-check
+
+# Gate-oxide voltage of every switch from the settle bench's runs, which signoff does not
+# judge. A miss stays open only while its pending row stands; an unreadable run fails.
+PENDING_OXIDE := madpas:study:switches_$(KIT)
+oxide-check:
+	test -r $(PENDING) || { echo "cannot read $(PENDING)"; exit 1; }
+	listed=0; grep -q '^$(PENDING_OXIDE)[[:space:]]' $(PENDING) && listed=1; \
+	status=0; $(PYTHON) -m madpas.benches.oxide check --limits signoff/dac2c_$(KIT).limits.toml \
+		--runs build/signoff/dac2c_$(KIT)/spec/settle || status=$$?; \
+	case $$status,$$listed in \
+	0,0) ;; \
+	0,1) echo "nothing fails under $(PENDING_OXIDE): remove the row"; exit 1 ;; \
+	1,1) echo "open: a gate-oxide voltage over its rating, $(PENDING_OXIDE) is pending" ;; \
+	1,0) echo "a gate-oxide voltage over its rating and $(PENDING_OXIDE) is not pending"; exit 1 ;; \
+	*) echo "oxide check failed (exit $$status)"; exit 1 ;; \
+	esac
 
 # Transistor-level reference of the thd bench, outside CI (about 2 core-hours a corner):
 # make thd-reference CORNER=tt JOBS=4
@@ -98,6 +118,11 @@ thd-reference: layout netlist
 # corner); it reads the noise bench's run of the last make
 trnoise-cell:
 	$(PYTHON) -m madpas.benches.trnoise --cell $(EXTRACTED) --header build/signoff/dac2c_$(KIT)/spec/noise/$(CORNER)/run.sp --folder build/trnoise/$(CORNER)
+
+# picture of the switch block for doc/design.rst, outside CI
+picture: layout
+	box=$$(sed -n 's/^SWITCH BOX //p' $(BUILD)/layout.log); test -n "$$box" || { echo "no SWITCH BOX line in $(BUILD)/layout.log"; exit 1; }; \
+	$(PYTHON) layout/$(KIT)/picture.py $(BUILD)/madpas_dac2c.gds doc/switch_block_$(KIT).png "$$box"
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -13,10 +13,13 @@ shifter, because a plain transmission gate cannot pass 0.75 to 1.0 V at ss_cold
 on vref, so its gate-to-body voltage is vref minus the negative gate level and stays
 within 1.98 V.
 
-Every switch is drawn at the smallest size the rules allow, ten fingers of 0.43 um at
-L = 0.15 um. Even at that size the vss NMOS settles far faster than it needs to. The
-vref and share switches are brought into the settling window by the depth of their
-gate drive, which is set by the coupling capacitor Cg.
+In the first cell every switch was drawn at the smallest size the rules allow, ten
+fingers of 0.43 um at L = 0.15 um. Even at that size the vss NMOS settles far faster
+than it needs to. The vref and share switches are brought to their speed by the depth
+of their gate drive, which is set by the coupling capacitor Cg. The study below chose
+the first cell's sizes on the schematic. That cell missed settling at ss_cold after
+extraction, and section Switch redesign after extraction gives the sizes drawn now and
+their figures from the extracted cell.
 
 Coupled shifter
 ~~~~~~~~~~~~~~~
@@ -82,8 +85,9 @@ Mg, Mh                          pfet_01v8, 0.42 / 0.15 um, one finger
 Driver inverters                nfet_01v8 0.42 / 0.15 um, pfet_01v8 0.84 / 0.15 um
 ==============================  ==================================================
 
-The same values are in study/sky130/sizes.spice, which the decks read. The NMOS gates
-of the share and vss switches are driven by inverters of the driver size.
+These are the first cell's sizes, which study/sky130/sizes.spice still holds for the
+study's decks, so the tables of this section describe that cell. The NMOS gates of the
+share and vss switches are driven by inverters of the driver size.
 
 How the figures were made
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -421,6 +425,227 @@ circuit of the cell avoids, and at ff the share NMOS settles 0.4 mV above it
 (1.9804 V), over the 1.98 V limit. Excursions further above it last only for the
 inverter edges.
 
+Switch redesign after extraction
+--------------------------------
+
+The first cell was sized on its schematic and missed the settle row at ss_cold after
+extraction by a factor of 65 (16.1 LSB, CI run of commit 8e2a84e), while its THD read
+-48 to -71 dB against -75 dB. This section covers the cause, the redrawn switch block
+and its drive, and the study of the level-dependent charge that sets THD. Every figure
+here comes from the extracted cell, either from a full build (layout, extraction and
+benches) or from an edited copy of an extracted netlist, and says which. The full
+builds are ``make layout netlist checks`` followed by the benches on
+build/extracted/madpas_dac2c.spice at each corner, and the final one is the ``make`` run
+of the committed cell.
+
+Cause of the ss_cold miss
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The negative gate levels of the vref and share PMOS come from the coupled shifters,
+k vdd below vref with k = Cg / (Cg + load on G). Extraction about doubled the load on
+each G node (the switch gate, the keeper and 5.8 to 6.2 fF of wiring against the
+3.25 um and 4.2 um coupling capacitors), so k fell. The first cell's extracted netlist,
+rerun at ss_cold through the settle bench as it is now, brings the share gate only to
+-0.26 V and the vref gates to -0.44 and -0.38 V. Six share steps do not fall below
+10 mV within their phase, so ratio_share reads 0, and ratio_vref is 8.2 (error_lsb
+16.07 LSB). The plate
+wiring (50 fF) costs only about 2 % of tau. The extracted logic also starts every
+phase later than the schematic does, so the share switch was on for 22.8 ns of the
+25 ns half period in the same rerun.
+
+The redrawn block
+~~~~~~~~~~~~~~~~~
+
+The circuit is the one of section Switches, with four changes.
+
+- Cg is 9 x 9 um for the share shifter and 8 x 8 um for each vref shifter, so k stays
+  near 0.96 with the extracted load. Unrelated met3 must keep 1.34 um from a MIM
+  (capm.11), so the switch rows now sit 5.6 um higher, above the share shifter, and the
+  vref shifters moved outward. The switch block's ring grew from 42.0 x 15.8 um to
+  54.6 x 21.8 um and the cell from 88.0 x 88.7 um to 88.0 x 99.3 um (8751 um2, row
+  at most 10000 um2).
+- The inverters that drive the coupling capacitors (X and Y of every shifter, and the
+  NAND2 that makes X of the vref shifters) are 1.26 / 2.52 um, three times the first
+  cell's, so the gate levels arrive within the phase.
+- The share switch is ten fingers of 0.5 um of each type and the vref PMOS ten fingers
+  of 0.7 um. The delay cells of the clock generator have L = 1.2 um instead of 2.2 um,
+  which shortens the dead time. The share NMOS gate is now driven from b1 and the vss
+  NMOS gates from a1, one stage earlier, so that they fall before the shifter inputs
+  rise at the end of their phase.
+- The load dummy on top_a is a MIM of 1.075 x 1.075 um (3.0 fF) instead of an nfet
+  gate. The following stage's nfet gate on out moves from 1.6 to 4.1 fF between 0 and
+  1 V at tt, and a second such gate on top_a only doubled that curvature in every share
+  (attempts below). A linear dummy matches its mean, so delta holds.
+
+.. figure:: switch_block_sky130.png
+
+   The redrawn switch block (``make picture``, KLayout). The share shifter's Cg sits on
+   the axis under the switch rows and the vref shifters' Cg outside them; the small MIM
+   left of the side A switches is the load dummy on top_a.
+
+.. table:: Chosen sizes of the redrawn block (params/sky130.toml)
+
+   ==============================  ==================================================
+   Parameter                       Value
+   ==============================  ==================================================
+   share_n, share_p                10 fingers of 0.5 um, L = 0.15 um
+   vref_p                          10 fingers of 0.7 um, L = 0.15 um
+   vss_n                           10 fingers of 0.43 um, L = 0.15 um
+   Cg of the share shifter         cap_mim_m3_1, 9 x 9 um
+   Cg of each vref shifter         cap_mim_m3_1, 8 x 8 um
+   Ch of every shifter             cap_mim_m3_1, 2 x 2 um
+   Mg, Mh                          pfet_01v8, 0.42 / 0.15 um, one finger
+   Drivers and the X NAND2         nfet_01v8 1.26 / 0.15 um, pfet_01v8 2.52 / 0.15 um
+   Delay cells                     nfet_01v8 and pfet_01v8 0.42 / 1.2 um
+   Load dummy on top_a             cap_mim_m3_1, 1.075 x 1.075 um
+   ==============================  ==================================================
+
+Settling from the extracted cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The settle bench's post now prints t_phase / tau of each switch class from the
+extracted cell. tau is the worst, over every step of the bench, of the slope of
+ln|residual| fitted where the residual lies between 10 mV and 30 uV (top_a - out for
+a share, the plate against its rail for a charge). t_phase is the median time in a
+phase that the switch's gate is on (sn above vdd / 2, ga below vref - 0.5 V, gz_a above
+vdd / 2). These figures replace the switch study's, whose tables above were made for
+the first cell with 20 fF of assumed plate wiring.
+
+.. table:: Settling figures of the final cell (``make``, settle bench after extraction)
+
+   ===========================  ========  ========  ========  ========
+   Figure                       tt        ss        ss_cold   ff
+   ===========================  ========  ========  ========  ========
+   error_lsb (row 0.25 LSB)     0.0090    0.0085    0.0012    0.0061
+   settle_ns                    3.10      5.89      6.01      1.91
+   ratio_share                  47.0      26.8      16.7      114.8
+   ratio_vref                   30.9      20.2      18.3      45.5
+   ratio_vss                    81.4      37.8      62.2      144.7
+   t_phase of the share (ns)    23.88     23.28     23.29     24.19
+   share gate gs, lowest (V)                        -0.57     -0.90
+   ===========================  ========  ========  ========  ========
+
+Every switch reaches 14 at every corner, the share switch with the least margin
+(16.7 at ss_cold). The gate levels are the lowest after the first word in runs of the
+same netlist through the settle bench. The tenth-width share switch misses the row at
+ss_cold by 36.6 LSB in the same ``make`` run, so share_tenth_width is caught.
+
+Attempts on the level-dependent charge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each attempt is judged by the thd bench's share map: thd_carried_db is the output as
+it stands after the share switch opens, thd_reading_db the channel charge at the
+reading instant. The probes (P) are edits of an extracted netlist run through the thd
+bench (madpas/benches/thd.py driven with that netlist at each corner), the attempts (A)
+are full builds.
+
+.. table:: Attempts, thd_db at tt / ss_cold / ff in dB (carried and reading parts at tt)
+
+   =====  ==================================================  =======================  ===============
+   Run    What changed                                        thd_db                   carried, reading
+   =====  ==================================================  =======================  ===============
+   first  first cell (CI run of commit e4963a9)               -65.5 / -48.4 / -62.8    -69.0, -73.6
+   P1     first cell's netlist, Cg 9 x 9 um, drivers x4       -68.5 / -68.3 / -66.8    -69.0, -88.5
+   P1d    P1 with a linear 3 fF dummy on top_a                -72.8 / -72.5 / -70.5    -72.9, -84.9
+   P4     Cg 8 x 8 um, drivers x3, vref 0.7 um, share
+          PMOS 0.6 um, linear dummy                           -69.7 / -67.7 / --       -71.4, -77.8
+   P5     as P4 with Cg 9 x 9 um and share PMOS 0.43 um       -72.0 / -72.0 / -69.9    -72.5, -88.7
+   A1     drawn: Cg 9 / 8 um, drivers 1.26 / 2.52 um,
+          vref 0.7 um, nfet gate dummy                        -67.9 / -67.8 / -65.9    -68.3, -83.4
+   A2     A1 with the MIM dummy                               -71.8 / -71.6 / -69.5    -71.9, -83.4
+   A3     A2 with share PMOS 0.48 um                          -71.3 / -70.5 / -69.4    -72.0, -82.6
+   final  share 0.5 um, delay L 1.2 um, sn from b1, vss
+          gates from a1 (``make``)                            -71.8 / -70.6 / -70.0    -72.4, -82.2
+   =====  ==================================================  =======================  ===============
+
+P4 was not run at ff. At ss the final cell reads -72.0 dB. A1, A2, A3 and the final
+cell are the three recorded attempts on the drawn cell; A1 to A3 were run with
+``python3 -m madpas.benches.thd`` on each build's extracted netlist, the final cell by
+signoff in ``make``.
+
+What the attempts show:
+
+- A deeper gate drive helps both rows. With Cg of 9 x 9 um the share PMOS stays well
+  on down to 0 V, so the channel charge at the reading instant follows the level almost
+  linearly, and thd_reading_db at tt went from -73.6 to -88.5 dB (P1).
+- The nfet gate dummy on top_a was the largest in-cell term. Swapping it for a linear
+  capacitor gained about 4 dB at every corner (P1 to P1d, A1 to A2).
+- Wider share fingers cost THD at ss_cold through the reading instant (-79.9 dB in P1d,
+  -71.6 dB with the share PMOS at 0.6 um in P4), so the share switch was widened only as
+  far as settling needs (0.5 um, A4).
+- The remaining figure is set by two things that the swap cannot shape. Copies of the
+  A2 netlist were run with the plate coupling Cc removed, with a linear 3 fF on out in
+  place of the following stage's nfet gate, and with both. At ff they read -71.0,
+  -74.8 and -80.5 dB against -69.5 dB, at tt -73.3 and -76.3 dB against -71.8 dB. The
+  gate of the following stage is part of the bench's load, so the cell alone cannot
+  reach the row at ff while that load stays, and Cc (0.58 fF, most of it in the share
+  switch's ten fingers) costs the rest.
+
+Extractions of the switch block alone (Magic, ``ext2spice cthresh 0``) put Cc at
+0.19, 0.37 and 0.62 fF for 2, 6 and 10 share fingers of 0.43 um and 0.47 fF for ten
+fingers of 0.75 um, so Cc grows with the finger count of the share switch and not with
+its width. These were one-off runs on copies of the switch block script, which are not
+in the repository. The share switch keeps ten fingers, because its tenth-width fault must stay
+legal, and the dummies for the reading-instant charge were not tried (section Dummies
+below). The THD row stays open with the figures of the final cell
+(``dac2c_sky130:spec:thd*``).
+
+The transistor-level reference (``make thd-reference CORNER=tt JOBS=4``, 2048 words in
+64 chunks, about 35 minutes on four cores) agrees with the final cell's map at tt. The
+words read -72.12 dB and the map -71.87 dB (second harmonic -72.77 and -73.02 dB, third
+-81.98 and -78.98 dB), and the words differ from the map's by 0.039 LSB rms and at most
+0.155 LSB. The other corners were not run on the redrawn cell.
+
+Dummies
+~~~~~~~
+
+Half-size dummy switches on the opposite phase return, when the share switch closes,
+the channel charge that each plate gave them at the level it held before the share.
+The share then draws its charge at the shared level. What is left is the curvature of
+the channel charge times the square of the step between the plates. At the last share
+of a word the reading error of curvature c thus turns from 2 c x^2 of the output level
+x into 2 c (x - d)^2, d being the last bit. By a hand calculation on a full-scale tone
+its second and fourth harmonics together are only about 3 dB lower, and every earlier
+share gains an error of the same kind that the held plate carries on. We did not draw
+them.
+
+Gate oxide
+~~~~~~~~~~
+
+The settle bench prints the largest |Vg - V| of every switch and keeper over its run,
+V being its source, drain or body, and ``make`` holds it at 1.98 V at every corner
+through ``python3 -m madpas.benches.oxide check`` (tests/test_oxide.py), because
+signoff does not judge device voltages. The negative levels come from vref less a
+fraction k < 1 of vdd, so a switch PMOS sees at most k vdd (1.90 V at ff) once settled.
+
+.. table:: Largest |Vg - V| over the settle bench (``make``), limit 1.98 V
+
+   ========  ========  ========  ========
+   tt        ss        ss_cold   ff
+   ========  ========  ========  ========
+   1.969     1.739     1.948     2.063
+   ========  ========  ========  ========
+
+The check misses at ff, and ``madpas:study:switches_sky130`` stays open for it. In
+copies of the netlist run through the settle bench the excess comes from three short
+events. At the first clock edge after power-up the share shifter's G node, still at
+vref, is pushed above it before its keeper clamps it (2.05 V, shifter_share keeper).
+The share NMOS gate sn reaches 2.05 V for about 0.2 ns as it rises, and the vss NMOS
+gate gz_a 2.04 V, both above vdd. The extraction couples sn to xs by 2.0 fF and to
+steering nets such as t_b by 0.4 fF, which is the likely path, but we have not traced
+it. Settled, every NMOS gate sits at vdd and every PMOS at most 1.90 V from its
+channel.
+The figure counts the body, so it is stricter than the gate-to-channel voltage while
+a switch is on.
+
+Inputs at their setup and hold limits
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The settle bench drives d, swap and rst with their right value only from 0.5 ns before
+to 1 ns after each rising clk edge and with the complement at every other time, so a
+latch that captured outside that window would load the wrong bit and error_lsb would
+show it. The row is met at every corner with this pattern.
+
 Layout
 ------
 
@@ -439,9 +664,9 @@ met3 spine on the left of the switch block.
    Block           Size (um)                    Contents
    ==============  ===========================  ==============================
    Array           88.0 x 50.9                  24 units, 26 dummies, guard ring
-   Switch block    43.2 x 17.0                  six switches, load dummy, three shifters, guard ring
-   Logic           59.6 x 17.3                  clock generator, latches, steering, drivers
-   Cell            88.0 x 88.7, 7814 um2        area row: at most 10000 um2
+   Switch block    55.4 x 22.6                  six switches, load dummy, three shifters, guard ring
+   Logic           61.9 x 24.3                  clock generator, latches, steering, drivers
+   Cell            88.0 x 99.3, 8751 um2        area row: at most 10000 um2
    ==============  ===========================  ==============================
 
 Every port is labelled on metal in the top cell, in the order of the symbol. out is the
@@ -480,7 +705,11 @@ PMOS, so each plate meets the same half. An odd finger count, such as the single
 finger of the share_tenth_width fault, puts the extra finger in the left half (top_a
 side), and a half with no finger is left out. The devices of C11 (vref PMOS, vss NMOS,
 shifter and load dummy) are on the left and those of C12 are their mirror image on the
-right. The mirror forces one crossing of top_a and out. It is made on met4 over a
+right. The share shifter's 9 x 9 um Cg sits on the axis under the switch rows, with
+its Ch and keeper beside it and sn running up past its right edge, and each vref
+shifter's 8 x 8 um Cg sits outside its own side's switches. The load dummy on top_a is a
+1.075 um MIM left of the side A switches, and out carries the same wiring stub without
+the capacitor. The mirror forces one crossing of top_a and out. It is made on met4 over a
 grounded met3 plate with a grounded met4 line between the two links, and a grounded
 spine on the axis separates the two plate columns. The contacts of the share switch
 leave their row on li, so no met1 of one plate runs beside a contact of the other. The
@@ -499,15 +728,17 @@ of the wiring capacitors on each net. Device capacitances are not in them.
    ======================  ========  ==============================
    Net or pair             fF        Note
    ======================  ========  ==============================
-   top_a, all wiring       50.20     44.77 of it to vss
-   out, all wiring         49.79     44.31 of it to vss
-   top_a to out (Cc)       0.63      budget 0.25 (finding L1)
-   ga, gb                  6.24      each
-   gs                      5.76
+   top_a, all wiring       50.64     45.17 of it to vss
+   out, all wiring         50.44     44.82 of it to vss
+   top_a to out (Cc)       0.58      budget 0.25 (finding L1)
+   ga, gb                  11.04     each, with the top plate of Cg
+   gs                      12.87     with the top plate of Cg
    ======================  ========  ==============================
 
-The two plates differ by 0.41 fF of wiring, about 0.02 % in delta. The coupling Cc is
-more than twice its budget. The array alone extracts 0.012 fF between the plates
+The figures are those of the redrawn cell. The first cell had 50.20 and 49.79 fF on
+the plates, 0.63 fF of Cc and about 6 fF on each gate node, which did not include the
+top plate of its smaller Cg. The two plates differ by 0.20 fF of wiring, about 0.01 %
+in delta. The coupling Cc is more than twice its budget. The array alone extracts 0.012 fF between the plates
 (``signoff extract array.toml`` in tests/cases/array). Two one-off extractions of
 edited copies of the switch block, which are not in the repository, gave about
 0.02 fF between the plate routes with the share switch cut out, and about 0.35 fF for
@@ -515,22 +746,24 @@ the share switch's strips, contacts and li alone, so most of Cc sits at the swit
 itself. The plate
 wiring is also larger than the 20 fF that the switch study assumed, which slows tau by
 about 2.4 % at every corner. Both stay open until the benches of the
-extracted cell measure them (``madpas:check:delta_extracted_sky130``,
-``dac2c_sky130:spec:settle*``).
+extracted cell measure them (``madpas:check:delta_extracted_sky130``, and the settle
+row, which the first cell missed at ss_cold).
 
 ``make checks`` runs two checks of our own on the built cell. The first,
 ``python3 -m madpas.benches.extracted``, reads the netlist of ``signoff extract`` and
 adds on each plate the units (from W and L with the typical coefficients of the kit's
 cap_mim_m3_1 model, 1226.94 fF per plate) and the wiring to AC grounds (vss, vdd,
-vref). It gives C11 = 1274.63 fF, C12 = 1274.14 fF, delta = +0.019 % and Cc = 0.63 fF,
-so it fails on Cc. The check gives delta and Cc separate verdicts: it exits 1 when
+vref). On C12 it also counts the following stage's input, given to it as 3.0 fF by
+``make`` (``--out-load``), which the load dummy on top_a matches. For the redrawn cell
+it gives C11 = 1278.01 fF, C12 = 1277.62 fF, delta = +0.015 % and Cc = 0.58 fF, so it
+fails on Cc. The check gives delta and Cc separate verdicts: it exits 1 when
 delta is over 0.2 %, 3 when Cc alone is over 0.25 fF and 2 when the netlist cannot be
 read. ``make checks`` (through ``make extracted-check``) lets only the Cc failure pass,
 and only while the pending row ``madpas:check:delta_extracted_sky130`` stands. A delta
 failure or an unread netlist fails it whether the row stands or not, and so does a
 listed row under which nothing fails. A unit with ``mult`` or ``mf`` other than 1 is
-refused, because the kit model uses ``mult`` only in its mismatch term. Device capacitances such as the dummy gate on
-top_a are not in these sums. The second, layout/sky130/guard_ring.py, finds in the GDS
+refused, because the kit model uses ``mult`` only in its mismatch term. Transistor
+capacitances are not in these sums. The second, layout/sky130/guard_ring.py, finds in the GDS
 a closed p-tap ring around all MIM units and dummies and another around the plate
 switches and shifter capacitors, each tied to the vss label by its own contacts. Both
 pass.
@@ -552,38 +785,46 @@ script or a command in madpas/benches/.
 Bench        What it does
 ===========  ===================================================================
 delta        words 512 (t = 1), 512 (t = -1) and 511; v_plus and v_minus after the MSB share, a_plus and a_minus corrected for the level the plates held; a check on top_a and out that swap moved the charge, else the run is void; two cells, with the buffer gate alone and with the gate plus 1 fF on out, and delta_abs_pct is the worse
-settle       codes 512, 511, 768, 1023, 682 and 585 with both t; every share residual (half of top_a - out) and charge residual (plate against its rail) 0.1 ns before the clock edge, weighted by 2^-(N-k), summed per word; settle_ns of the largest share step to 0.25 LSB
-noise        .noise of (top_a - out) / 2 in the share state with a noiseless 10 MOhm resistor at 0.5 V, and of the noisier plate in the charge state, combined by the recursion into sampled_uv
+settle       codes 512, 511, 768, 1023, 682 and 585 with both t, each input right only from 0.5 ns before to 1 ns after the rising clk edge; every share residual (half of top_a - out) and charge residual (plate against its rail) 0.1 ns before the clock edge, weighted by 2^-(N-k), summed per word; settle_ns of the largest share step to 0.25 LSB; t_phase / tau of each switch class and the largest gate-oxide voltage of every switch
+noise        .noise of (top_a - out) / 2 in the share state with a noiseless 1 MOhm resistor at 0.5 V, and of the noisier plate in the charge state, combined by the recursion into sampled_uv
 power        17 words of seed-20 random codes and swaps, the first a lead-in; energy of every source over 16 words
 thd          a command rather than a deck: schedule check and share map on the extracted cell, then the loop with the map (section THD bench)
 ===========  ===================================================================
 
-.. table:: Figures per corner, from the fresh-clone CI run of commit 8008462 (``CI=true HOME=$(mktemp -d) bash .ci/run``, 470 s)
+.. table:: Figures per corner of the redrawn cell (``make``; noise from ``signoff sim signoff/dac2c_sky130.toml noise`` at each corner after the fix of its charge-state point below)
 
    ========================  ===========  ===========  ===========  ===========  ==========
    Figure                    tt           ss           ss_cold      ff           Row
    ========================  ===========  ===========  ===========  ===========  ==========
-   delta_abs_pct (%)         0.0216       0.0196       0.0192       0.0265       at most 0.2
-   a_plus                    0.50192      0.50131      0.50047      0.50264
-   a_minus                   0.50214      0.50151      0.50061      0.50290
-   error_lsb (LSB)           0.00096      0.165        16.13        0.00026      at most 0.25
-   settle_ns (ns)            4.50         9.01         8.95         2.72
-   sampled_uv (uV)           52.64        57.39        43.21        48.57        at most 90
-   share_uv / charge_uv      37.4 / 52.0  40.6 / 57.3  30.7 / 42.9  34.8 / 47.3
-   noise against kT/C        0.929        0.938        0.923        0.908
-   power_uw (uW)             28.74        25.84        25.17        32.66        at most 250
-   power against hand        1.079        1.081        1.053        1.094
+   delta_abs_pct (%)         0.0219       0.0420       0.0589       0.0534       at most 0.2
+   a_plus                    0.50199      0.50199      0.50175      0.50240
+   a_minus                   0.50221      0.50191      0.50150      0.50294
+   error_lsb (LSB)           0.0090       0.0085       0.0012       0.0061       at most 0.25
+   settle_ns (ns)            3.10         5.89         6.01         1.91
+   sampled_uv (uV)           52.60        57.39        43.21        48.55        at most 90
+   share_uv / charge_uv      37.4 / 52.0  40.6 / 57.2  30.7 / 42.8  34.8 / 47.2
+   noise against kT/C        0.930        0.940        0.925        0.910
+   power_uw (uW)             31.17        28.14        26.92        35.75        at most 250
+   power against hand        1.134        1.145        1.095        1.158
+   thd_db (dB)               -71.80       -72.03       -70.64       -69.96       at most -75
    ========================  ===========  ===========  ===========  ===========  ==========
 
-The Monte Carlo stretch row reads 0.017 % (3 sigma of 20 samples at tt), and the area
-row 7814 um2. Delta, noise and power meet their rows at every corner. Settling misses
-at ss_cold by a factor of 65. There the last share of code 768, which ends near 0.75 V,
-still leaves 15 LSB at the end of phi_b, because the share switch conducts only 3 to
-4 ns after the clock edge and then closes slowly. The vref charge of the MSB also ends
-2.7 LSB short. The schematic meets the row at ss_cold (0.049 LSB in ``signoff sim signoff/dac2c_sky130.toml settle --schematic``), so the extracted
-gate wiring of the shifters (ga, gb and gs, 5.8 to 6.2 fF each) and the plate wiring
-(50 fF against the 20 fF that the switch study assumed) are the likely cause. This is
-not traced yet, and at ss (0.165 LSB) the margin is small too.
+The Monte Carlo stretch row reads -0.052 % (3 sigma of 20 samples at tt), and the area
+row 8751 um2. Delta, settling, noise, power and area meet their rows at every corner,
+and THD misses at every corner (section Switch redesign after extraction). The first
+cell, in the fresh-clone CI run of commit 8008462, read 16.13 LSB at ss_cold and 0.00026
+to 0.165 LSB elsewhere, delta 0.019 to 0.026 %, noise as now and power 25.2 to
+32.7 uW. Delta rose because the fixed 3 fF dummy matches the nfet gate on out only on
+average: at 0.5 V that gate is 2.6 fF at tt and 2.1 fF at ss_cold (ngspice AC runs of
+the gate alone). Power rose with the wider drivers and the larger Cg.
+
+In that ``make`` run the noise bench failed at ss and ff. At ss the 10 MOhm resistor
+that sets the share state's DC point let the leakage of the larger vref PMOS lift the
+plates to 0.64 V, so the resistor is now 1 MOhm. At ff the DC point of the charge state
+came out with the rst latch cleared, so the vss switch of out was off. The latch holds
+in phi_a, and ngspice left the nodeset behind once it fell back to gmin stepping. The
+charge state now takes its point from a short transient (``optran``) that starts from an
+``.ic`` on the latch node.
 
 Each bench's post script checks its figure against a hand calculation. sampled_uv is
 held within 15 % of sqrt(kT/C) with the plate capacitance of an AC run at the corner's
@@ -658,7 +899,10 @@ the next share holds whichever plate is not charged. Holding both plates in the 
 brought that to 0.39 LSB. The previous bit's rail moves a share by at most 0.03 LSB at
 every corner, so it is not an index.
 
-.. table:: thd bench per corner (``signoff sim signoff/dac2c_sky130.toml thd``, four corners)
+The table and the reference below are of the first cell, with its nfet gate dummy on
+top_a. The redrawn cell's figures are in section Switch redesign after extraction.
+
+.. table:: thd bench per corner on the first cell (``signoff sim signoff/dac2c_sky130.toml thd``, four corners)
 
    ============================  ========  ========  ========  ========
    Figure                        tt        ss        ss_cold   ff
@@ -754,15 +998,23 @@ Faults
 The faults are patches in tests/faults/ that signoff applies to copies.
 
 ==================  ==========================  =====================================
-Fault               Must fail                   Result in the same CI run
+Fault               Must fail                   Result in the ``make`` run of the redrawn cell
 ==================  ==========================  =====================================
 share_open          lvs                         caught
-c12_short           spec:delta                  caught, 0.475 to 0.485 % at every corner
-c12_short           lvs                         not caught: 7 x 6.93 um against 7 x 7 um is exactly 1 %, inside the LVS size tolerance
-share_tenth_width   spec:settle, every corner   not caught: the clean cell already misses settle at ss_cold, and at ff the single finger still settles
-swap_stuck          spec:thd                    not caught, because the clean cell misses the row; on a copy the schedule check stops the bench at tt
-top_coupling        spec:thd                    not caught, because the clean cell misses the row; on a copy the map's coupling rises from 482 to 1234 ppm at tt
+c12_short           spec:delta                  caught, 0.490 to 0.553 % at the four corners
+c12_short           lvs                         caught, unit area 581.7 um2 against 588 um2
+share_tenth_width   spec:settle, some corner    caught, 36.6 LSB at ss_cold; two corners outside the row
+swap_stuck          spec:thd                    not caught, because the clean cell misses the row
+top_coupling        spec:thd                    not caught, because the clean cell misses the row
 ==================  ==========================  =====================================
+
+c12_short draws every unit of C12 at 7 x 6.925 um, the first 5 nm step that makes C12
+at least 1 % smaller in capacitance (``make -C study/sky130 mim_short``, tt):
+102.245 fF for a 7 x 7 um unit, 101.244 fF (-0.98 %) at 6.93 um and 101.173 fF
+(-1.05 %) at 6.925 um. The kit model adds 0.15 um to each side before taking the area,
+so 1 % in length is less than 1 % in capacitance. The first cell's patch drew 6.93 um,
+which LVS accepted. The swap_stuck and top_coupling runs below were made on the first
+cell and were not repeated on the redrawn one.
 
 signoff does not simulate a fault whose row already fails on the clean cell, so we ran
 the two THD faults ourselves. With swap_stuck.patch applied to a copy, the thd bench at
@@ -826,8 +1078,11 @@ Clock phases and input timing
 The non-overlap generator turns clk into phi_a (clk high) and phi_b (clk low). Each
 phase is the output of a NOR of clk and the delayed inverse of the other phase, so a
 phase can only rise after the other one has fallen and passed the delay inverter. The
-delay inverters are long-channel devices (0.42 / 2.2 um, delay_n and delay_p in the
-parameter file), which sets the dead time to about 1 ns at the slow corners.
+delay inverters are long-channel devices (0.42 / 1.2 um, delay_n and delay_p in the
+parameter file; 2.2 um in the first cell), which sets the dead time to 0.4 to 0.9 ns
+between phi_a and phi_b. The gates of the charge and share switches keep at least
+1.3 ns apart at ss_cold and 0.6 ns at ff in the settle bench after extraction
+(half-swing crossings), because the drivers add their own delay.
 
 d, swap and rst pass through latches that are transparent while phi_b is high and
 close when phi_b falls, a few gate delays after the rising clk edge. The steering gates
@@ -836,44 +1091,47 @@ around the rising edge, and the charged plate is chosen for the whole of phi_a. 
 asks for d, swap and rst to be stable from 0.5 ns before to 1 ns after the rising clk
 edge (setup 0.5 ns, hold 1 ns).
 
-``make -C study/sky130 inputs`` checks both on the schematic netlist at the four locked
-corners at 20 MHz. The dead times are taken between the half-swing crossings of phi_a
+``make -C study/sky130 inputs`` checks both on the schematic netlist of the redrawn
+cell at the four locked corners at 20 MHz, with a largest solver step of 50 ps (at 20 ps
+ngspice stopped with "timestep too small" at tt). The dead times are taken between the half-swing crossings of phi_a
 and phi_b. For the inputs, word 1 resets both plates. In word 2 (clk rises at 75 ns)
 d = 1 and swap = 0 are applied, so C11 is charged and out is held at 0, and then one
 input moves once at a given time after the edge (d to 0, or swap to 1). At the end of
 phi_a the cell must show either the old word (top_a at vref, out where it was 3 ns after
 the edge, once the share switch is off) or the new one (top_a at 0 V, or out at vref with
-top_a unmoved), each plate within half an LSB. Anything else is a corrupt case.
+top_a unmoved), each plate within half an LSB. Anything else is a corrupt case. rst is
+swept in two ways: rising late for the reset clock at 125 ns, and falling late for the
+data word at 75 ns, each judged against the word it must give.
 
 .. table:: Clock phases at 20 MHz (``make -C study/sky130 inputs``)
 
    =======  =======================  =======================  =============  =============
    Corner   phi_b to phi_a (ns)      phi_a to phi_b (ns)      phi_a (ns)     phi_b (ns)
    =======  =======================  =======================  =============  =============
-   tt       0.719                    0.699                    24.296         24.286
-   ss       1.045                    1.012                    23.968         23.976
-   ss_cold  1.007                    0.981                    24.025         23.987
-   ff       0.506                    0.494                    24.509         24.491
+   tt       0.588                    0.574                    24.399         24.439
+   ss       0.856                    0.832                    24.119         24.194
+   ss_cold  0.857                    0.825                    24.134         24.185
+   ff       0.429                    0.422                    24.564         24.585
    =======  =======================  =======================  =============  =============
 
-.. table:: Input edge against the rising clk edge (``make -C study/sky130 inputs``)
+.. table:: Input edge against the rising clk edge, latest edge still taken as new / earliest kept as old (``make -C study/sky130 inputs``)
 
-   =======  ============================  ============================  =============
-   Corner   d taken as new / as old (ns)  swap taken as new / old (ns)  Corrupt cases
-   =======  ============================  ============================  =============
-   tt       up to 0.05 / from 0.10        up to 0.15 / from 0.20        none
-   ss       up to 0.10 / from 0.15        up to 0.20 / from 0.25        none
-   ss_cold  up to 0.05 / from 0.10        up to 0.20 / from 0.25        none
-   ff       up to 0.05 / from 0.10        up to 0.10 / from 0.15        none
-   =======  ============================  ============================  =============
+   =======  ================  ================  ================  ================  =============
+   Corner   d (ns)            swap (ns)         rst rising (ns)   rst falling (ns)  Corrupt cases
+   =======  ================  ================  ================  ================  =============
+   tt       0.15 / 0.20       0.25 / 0.50       0.25 / 0.50       0.15 / 0.20       none
+   ss       0.20 / 0.25       0.25 / 0.50       0.25 / 0.50       0.25 / 0.50       none
+   ss_cold  0.20 / 0.25       0.25 / 0.50       0.25 / 0.50       0.20 / 0.25       none
+   ff       0.10 / 0.15       0.20 / 0.25       0.20 / 0.25       0.10 / 0.15       none
+   =======  ================  ================  ================  ================  =============
 
-Every edge from 0.25 ns to 10 ns after the clock keeps the old word at every corner,
+Every edge from 0.5 ns to 10 ns after the clock keeps the old word at every corner,
 including the swap edge 5 ns after the clock that corrupted the plan's plain steering.
-The held plate moves by at most 0.002 mV in phi_a, except at ss (125 C), where leakage
-moves it by 0.095 mV.
-The sweep steps by 0.05 ns near the edge, so a corrupt word inside the capture window
-can still be missed. A run of the same study with the delay inverters at L = 1 um found one, a
-swap edge 0.20 ns after the clock at ss_cold that left top_a at 0.10 V and out at vref.
-The 1 ns hold time covers the window with margin. rst uses the same latch and was not
-swept. The phases are about 1 ns shorter than the 25 ns half period, and the switch
-study assumed 23 ns.
+The sweep steps by 0.05 ns up to 0.25 ns after the edge and then takes 0.5, 1, 2, 5
+and 10 ns, so a gap such as
+swap's between 0.25 and 0.50 ns is a step of the grid, not a measured hold time, and a
+corrupt word inside the capture window can still be missed. An earlier run of the
+first cell with the delay inverters at L = 1 um found one, a swap edge 0.20 ns after
+the clock at ss_cold that left top_a at 0.10 V and out at vref, and none was found at
+L = 1.2 um. The 1 ns hold time covers the window with margin, and the settle bench
+switches every input at 0.5 ns before and 1 ns after the edge on the extracted cell.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a fault that was shown in the plan of ``madpas_dac2c`` before design work, with the fix that the architecture now carries and the test or run that covers it. Rows R2.1 and R2.2 come from the second review of the plan, and rows M2, M3, M5, R1 and R2 from the second round, held after the first SKY130 cell was measured.
+Each row is a fault that was shown in the plan of ``madpas_dac2c`` before design work, with the fix that the architecture now carries and the test or run that covers it. Rows R2.1 and R2.2 come from the second review of the plan, and rows M1 to M5, R1, R2, R4 and R5 from the second round, held after the first SKY130 cell was measured.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ Each row is a fault that was shown in the plan of ``madpas_dac2c`` before design
      - The DC point of the floating pair is set by leakage, with a pole near 1 Hz. Single-ended .noise on top_b at ss and 125 C reads 62 to 72 uV instead of 47.9 uV, depending on where the integral starts, and the recursion then gives 82 to 92 uV for a cell whose real figure is about 64 to 68 uV.
      - high
      - The share term is taken from .noise of (top_a - top_b) / 2 and the charge term on the plate tied to vref. The DC point of the share state is set with a noiseless resistor.
-     - The noise bench (xschem/benches/noise.sch, madpas/benches/noise.py) takes .noise of (top_a - out) / 2 with a noiseless 10 MOhm resistor, and its post fails when the total moves by more than 1 % between integrals from 1 mHz, 1 Hz and 1 kHz, or when sampled_uv is more than 15 % off sqrt(kT/C) (tests/test_bench_noise.py). The charge term is taken on the vss NMOS, because the vref PMOS cannot be held on in a DC state. Later issue: ``madpas:agree:noise_sky130``.
+     - The noise bench (xschem/benches/noise.sch, madpas/benches/noise.py) takes .noise of (top_a - out) / 2 with a noiseless 1 MOhm resistor (10 MOhm until the redrawn cell, whose larger vref PMOS leaks more at 125 C), and its post fails when the total moves by more than 1 % between integrals from 1 mHz, 1 Hz and 1 kHz, or when sampled_uv is more than 15 % off sqrt(kT/C) (tests/test_bench_noise.py). The charge term is taken on the vss NMOS, because the vref PMOS cannot be held on in a DC state. Later issue: ``madpas:agree:noise_sky130``.
    * - O3, L4, L5 and B3 Settling budget
      - 23 ns over 2.5 ns is 9.2, below the plan's own 9.5, and leaving the 170 fF of switch and wiring load out of tau brings the real ratio to about 8.3, right at 0.25 LSB. The plan's slow reference, with phases ten times longer, also drifted with leakage (0.27 LSB at the ff and 125 C crossing), and the SKY130 high capacitance corner of a 7 um unit is +14.5 %, not +11.5 %.
      - medium
      - tau is held at 2.42 ns or less with the plate load included, for about 0.08 LSB. The settle bench measures the residual of every phase directly on top_a and top_b, and the capacitance corners take both the area and the edge term.
-     - The settle bench (xschem/benches/settle.sch, madpas/benches/settle.py) reads every residual directly, with no slow reference run, and its hand checks of the residual sum against e^(-t/tau) and of settle_ns against tau ln(4096) on a known R and C run in tests/test_bench_settle.py. The extracted cell misses the row at ss_cold (16.1 LSB, ``dac2c_sky130:spec:settle*``). Later issue: ``madpas:agree:settle_sky130``.
+     - The settle bench (xschem/benches/settle.sch, madpas/benches/settle.py) reads every residual directly, with no slow reference run, and its hand checks of the residual sum against e^(-t/tau) and of settle_ns against tau ln(4096) on a known R and C run in tests/test_bench_settle.py. The first extracted cell missed the row at ss_cold (16.1 LSB), and the redrawn one meets it at every corner (0.0012 to 0.0090 LSB in ``make``). Later issue: ``madpas:agree:settle_sky130``.
    * - O4 Unshaped reproduction counted the gain error
      - At delta = 0.1 % without shaping the plan's figure read -62.6 dB, almost all of it the linear gain error in the fundamental bin, so a loop that modelled delta as a pure gain would also have passed. With the fundamental left out the figure is -70.6 dB.
      - medium
@@ -46,12 +46,12 @@ Each row is a fault that was shown in the plan of ``madpas_dac2c`` before design
      - The switches were to be sized at ss and -40 C, a crossing that CI never ran, which gave a 36 / 72 um share gate on SG13G2. At ss and 125 C a tenth of it still has t/tau = 11 and settles to 0.008 LSB, so the fault passed at every locked corner.
      - high
      - ss_cold (ss, vmin, -40 C, high passives) is a locked corner on both kits. The switches are sized there to t/tau between 9.5 and 12 with their own load, and every switch has at least ten fingers, so a tenth-width copy is a legal device.
-     - ss_cold is in the locked limits that signoff runs. The share_tenth_width fault (tests/faults/share_tenth_width.patch) is not caught: the clean cell already misses settle at ss_cold, and at ff the tenth-width switch still settles (``madpas:fault:share_tenth_width_sky130``).
+     - ss_cold is in the locked limits that signoff runs. The share_tenth_width fault (tests/faults/share_tenth_width.patch) is caught by spec:settle in ``make`` (36.6 LSB at ss_cold), on a redrawn cell that meets the row at every corner. The sizing window of 9.5 to 12 was replaced by a ratio of at least 14 on the extracted cell (finding M1).
    * - B2 Dead zone of the SKY130 transmission gate
      - At ss, -40 C and 1.62 V a 1 / 2 um gate reaches 1.03 MOhm at 0.87 V. Meeting the budget with it needs about 800 / 1600 um for the share switch, which adds 2.3 pF to each plate and about 300 uW of drive. The extra load also dilutes a 1 % short C12 to a delta of 0.15 to 0.18 %, which passes the row.
      - high
      - On SKY130 the vref and share switches are driven beyond the rails, the vref switch boosted from vref and the share switch by a drive that touches neither plate, with every gate-oxide voltage within 1.98 V. A bootstrapped share switch was not taken, because a bootstrap network that touches a floating plate loses charge in every share.
-     - The switch study, listed until its figures meet the rows at every locked corner (``madpas:study:switches_sky130``). After extraction the power row is met at every corner (at most 32.7 uW) and the c12_short fault is caught by the delta row, but the settle row misses at ss_cold (16.1 LSB), so the hard corner is not closed (doc/design.rst, section Benches after extraction).
+     - The redrawn cell after extraction (``make``): settle, power (at most 35.7 uW), noise and delta are met at every corner, including ss_cold, and both c12_short entries are caught. ``madpas:study:switches_sky130`` stays open for the gate-oxide check, which misses at ff (finding R4).
    * - B4 Planned noise figure
      - At 125 C and the low capacitance corner, 1.2 pF drops to 1.04 pF on SKY130 and 1.08 pF on SG13G2. sqrt(kT/C) is then 72.7 uV and 71.3 uV, not the 77 uV of the plan.
      - medium
@@ -61,12 +61,32 @@ Each row is a fault that was shown in the plan of ``madpas_dac2c`` before design
      - The port table asked for d and swap to be stable only around the rising clk edge, but plain steering gates use them for the whole of phi_a. A swap that changes 5 ns after the edge charges C11 and then ties C12 to the same rail, and the held charge of every earlier bit is lost.
      - high
      - Fixed in the cell. d, swap and rst are held in latches that are transparent only during phi_b and close at the falling edge of phi_b, which follows the rising clk edge by the delay of the non-overlap generator. The steering therefore sees stable values for all of phi_a.
-     - The input timing study on the schematic netlist at the four locked corners (``make -C study/sky130 inputs``, doc/design.rst, section Input timing): every edge from 0.25 ns to 10 ns after the clock keeps the old word. Setup 0.5 ns and hold 1 ns are stated. Later issue: benches that switch the inputs at those limits (``dac2c_sky130:spec:settle*``).
+     - The input timing study on the schematic netlist at the four locked corners (``make -C study/sky130 inputs``, doc/design.rst, section Input timing): every edge from 0.25 ns to 10 ns after the clock keeps the old word. Setup 0.5 ns and hold 1 ns are stated, and rst is swept as well. The settle bench drives d, swap and rst with their right value only from 0.5 ns before to 1 ns after each rising clk edge and the complement at every other time, and the extracted cell meets the settle row at every corner with it (``make``, doc/design.rst, section Switch redesign after extraction).
    * - R2.2 Load on out
      - The load on out adds to C12 only, and no value was given for it or for the dummy on top_a. Since delta = (C11 - C12) / (C11 + C12), an imbalance of 5 fF on 2.4 pF is already 0.21 %, so a cell that meets the row with out open can fail once a buffer gate and a wire are connected.
      - high
-     - The out load is specified as one nfet_01v8 gate of W = 1 um, L = 0.5 um (the input of the later buffer) plus at most 1 fF of wire. top_a carries an identical gate as a dummy.
+     - The out load is specified as one nfet_01v8 gate of W = 1 um, L = 0.5 um (the input of the later buffer) plus at most 1 fF of wire. top_a carried an identical gate as a dummy in the first cell. The redrawn cell carries a 1.075 um MIM (3.0 fF) there instead, which matches the gate's mean without doubling its curvature (finding R5).
      - The delta bench (xschem/benches/delta.sch) carries two cells, one with the buffer gate alone on out and one with the gate plus 1 fF, and delta_abs_pct is the worse of the two, so the row holds at both load limits.
+   * - M1 Switches sized on the schematic missed settling after extraction
+     - The switch study sized every switch to t_phase / tau between 9.5 and 12 on the schematic with 20 fF of plate wiring. The extracted cell read 16.1 LSB at ss_cold against 0.25 LSB, because the extracted wiring on the shifter gate nodes lowered the coupling ratio and the share gate reached only about -0.22 V.
+     - high
+     - Every switch is sized for t_phase / tau of at least 14 at the worst corner on the extracted cell, with the gate-node wiring in the drive's ratio. The redrawn block has Cg of 9 x 9 um (share) and 8 x 8 um (vref), drivers three times wider, a 0.5 um share switch, a 0.7 um vref PMOS and shorter delay cells.
+     - The settle row at every corner in CI and the settle bench's ratio figures from the extracted cell (``make``: error_lsb 0.0012 to 0.0090 LSB, ratio_share at least 16.7, ratio_vref at least 18.3, ratio_vss at least 37.8). share_tenth_width is caught by spec:settle (36.6 LSB at ss_cold). The crossings are not run (``madpas:crossings:sky130``).
+   * - M4 c12_short sat on netgen's tolerance
+     - 6.93 um on a 7 um unit is exactly 1 % of the length, which netgen accepts, and only 0.98 % of the capacitance.
+     - medium
+     - The fault draws C12's units at 6.925 um, the first 5 nm step that makes them at least 1 % smaller in capacitance.
+     - ``make -C study/sky130 mim_short`` at tt: 102.245 fF for 7 x 7 um, 101.244 fF (-0.98 %) for 7 x 6.93 um and 101.173 fF (-1.05 %) for 7 x 6.925 um. Both c12_short entries are caught in ``make``, lvs on the unit area (581.7 against 588 um2) and spec:delta with 0.490 to 0.553 %.
+   * - R4 Negative gate level against the oxide at tt and ff
+     - A level of -0.9 V at vdd 1.62 V scales to -1.10 V at 1.98 V, so a PMOS with its plate at vref sees 2.10 V. An NMOS boosted from vref sees its whole gate voltage across the drain-side oxide when the plate starts at 0 V.
+     - high
+     - The shifters make the negative level as vref less k vdd with k below 1, so a settled PMOS sees at most k vdd (1.90 V at ff). The settle bench prints the largest |Vg - V| of every switch and keeper over its run, V being source, drain or body, and our own check holds it at 1.98 V at every corner.
+     - ``python3 -m madpas.benches.oxide check`` in ``make`` (tests/test_oxide.py). It misses at ff with 2.063 V, from edge events of about 0.2 ns on the share and vss NMOS gates and from the share shifter's first clock edge after power-up, so ``madpas:study:switches_sky130`` stays open. The crossings are not run (``madpas:crossings:sky130``).
+   * - R5 Switches that settle leave the injection term near -80 dB
+     - With switches sized for a ratio of 14, the net share error for plates at 1 V and 0 V grew from -25 uV to -117 uV, about -80 dB alone in the loop, 5 dB over its budget.
+     - high
+     - Each attempt was judged by the share map. A deeper gate drive made the reading-instant charge nearly linear (-88 dB at tt), and a linear load dummy on top_a instead of a second nfet gate gained about 4 dB at every corner. The share switch was widened only as far as settling needs.
+     - The thd bench in ``make`` reads -71.8, -72.0, -70.6 and -70.0 dB at tt, ss, ss_cold and ff after three recorded attempts on the drawn cell, so ``dac2c_sky130:spec:thd*`` stays open (doc/design.rst, section Switch redesign after extraction). Copies of the netlist show that the following stage's nfet gate on out and the 0.58 fF of Cc set the rest, -80.5 dB at ff with both removed.
    * - M3 Monte Carlo row could not fail on the negative side
      - The stretch row mc_delta held the signed delta of each sample against max = 0.3 alone. Twenty samples spread from -0.063 % to +0.017 % about their mean and the row printed "met: 0.017 %", so a sample at -0.5 % would have been met as well.
      - medium
@@ -75,8 +95,8 @@ Each row is a fault that was shown in the plan of ``madpas_dac2c`` before design
    * - M2 THD of the real cell is set by level-dependent charge
      - 2048 first-order-shaped words through the extracted cell at tt read -65.5 dB in-band THD, mostly second harmonic, and the part that flips with the swap only -99 dB. The loop fed with the delta bench's a_plus and a_minus read -58.1 dB with the wrong harmonic, and fed with delta alone -101.3 dB.
      - high
-     - The thd bench runs the loop with a share map measured on the extracted cell at every corner, and the map is held against a transistor-level reference within 2 dB and 0.1 LSB rms per word. The switches are to be redesigned against settling and this error together, in the next step of the design.
-     - The thd bench (madpas/benches/thd.py) at the four locked corners in CI: thd_db -65.45 dB at tt and -48.37 to -71.19 dB at the other corners, pending as ``dac2c_sky130:spec:thd*`` (doc/design.rst, section THD bench). The reference (``make thd-reference``) agrees at tt (-65.54 dB in the words, 0.11 dB and 0.030 LSB rms from the map) and ff, and not at ss_cold (``madpas:agree:thd_sky130``). The swap_stuck and top_coupling entries, listed while the clean cell misses the row.
+     - The thd bench runs the loop with a share map measured on the extracted cell at every corner, and the map is held against a transistor-level reference within 2 dB and 0.1 LSB rms per word. The switches were redesigned against settling and this error together (finding R5).
+     - The thd bench (madpas/benches/thd.py) at the four locked corners in CI: thd_db -65.45 dB at tt and -48.37 to -71.19 dB at the other corners, pending as ``dac2c_sky130:spec:thd*`` (doc/design.rst, section THD bench). The reference (``make thd-reference``) agreed on the first cell at tt (-65.54 dB in the words, 0.11 dB and 0.030 LSB rms from the map) and ff, and not at ss_cold. The redrawn cell reads -70.0 to -72.0 dB in ``make``, and its reference agrees at tt (-72.12 dB in the words, 0.25 dB and 0.039 LSB rms from the map); the other corners are not run on it (``madpas:agree:thd_sky130``). The swap_stuck and top_coupling entries, listed while the clean cell misses the row.
    * - M5 trnoise does not repeat under a fixed seed
      - The same deck with rndseed, .spiceinit or .options seed set to 7 gave 0.561 to 0.601 mV rms on three runs each in ngspice 45.
      - medium
@@ -91,4 +111,4 @@ Each row is a fault that was shown in the plan of ``madpas_dac2c`` before design
      - Closing the share switch draws 2.82 mV from two plates at 0 V and opening returns it within 0.04 uV. A dummy on the held plate and a floating bottom plate both act on charge that comes back anyway, and isolation puts a switch in series in both phases.
      - high
      - Bottom-plate isolation is dropped. Dummies stay only for the channel charge at the reading instant, which they cancel to first order. Each design attempt is judged by the share map's net error after opening and its reading-instant error.
-     - The share map's two parts, printed per corner by the thd bench (thd_carried_db and thd_reading_db). The switch redesign that uses them is not done yet (``madpas:study:switches_sky130``).
+     - The share map's two parts, printed per corner by the thd bench (thd_carried_db and thd_reading_db), which judged every attempt of the switch redesign (doc/design.rst, section Switch redesign after extraction). The dummies were not drawn, because by a hand calculation they only turn the reading-instant curvature 2 c x^2 into 2 c (x - d)^2 and add the same kind of error to every earlier share.

@@ -8,12 +8,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from madpas.benches import delta, settle
+from madpas.benches import delta, oxide, ratio, settle
 from madpas.model import dac
+from madpas.model.sequencer import HOLD, SETUP
+from test_ratio import synthetic_run, write_columns
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "benches"
 IDEAL_CELL = CASES / "delta_ideal_cell.sp"
+OXIDE_WAVE = ROOT / "tests" / "cases" / "oxide" / "hand_wave.txt"
 N = settle.BITS
 LSB = 1.0 / 2**N
 
@@ -177,6 +180,80 @@ def test_pattern_holds_every_code_with_both_swaps(tmp_path):
     assert path.name == "settle_pattern.sp"
 
 
+# setup and hold window of the pattern
+VDD = 1.8
+
+
+def read_sources(text):
+    """{source: (times, levels)} of a pattern file, {vdd} read as VDD."""
+    statements = {}
+    for line in text.splitlines():
+        if line.startswith("+"):
+            statements[name] += " " + line[1:]
+        else:
+            name = line.split()[0]
+            statements[name] = line
+    sources = {}
+    for name, statement in statements.items():
+        tokens = statement[statement.index("pwl(") + 4:statement.rindex(")")].split()
+        levels = [VDD if token == "{vdd}" else float(token) for token in tokens[1::2]]
+        sources[name] = (np.array(tokens[0::2], dtype=float), np.array(levels))
+    return sources
+
+
+def rising_edges(times, levels):
+    """50 % points of the rising clk ramps."""
+    rises = np.nonzero(np.diff(levels) > 0)[0]
+    return (times[rises] + times[rises + 1]) / 2
+
+
+def input_states(words):
+    bits, t = delta.pattern(words)
+    zeros = np.zeros((bits.shape[0], 1), dtype=bool)
+    return {
+        "vrst": np.hstack([~zeros, np.zeros_like(bits, dtype=bool)]).ravel(),
+        "vd": np.hstack([zeros, bits == 1]).ravel(),
+        "vswap": np.hstack([zeros, t == -1]).ravel(),
+    }
+
+
+def window_levels(sources, source, step):
+    """Levels just inside (step > 0) or just outside (step < 0) both limits of every window."""
+    edges = rising_edges(*sources["vclk"])
+    times, levels = sources[source]
+    return np.interp(edges - SETUP + step, times, levels), np.interp(edges + HOLD - step, times, levels)
+
+
+STEP = 1e-12
+
+
+@pytest.mark.parametrize("source", ["vrst", "vd", "vswap"])
+def test_settle_inputs_hold_their_values_only_inside_the_window(tmp_path, source):
+    [path] = settle.write_pattern(tmp_path)
+    sources = read_sources(path.read_text())
+    states = input_states(settle.WORDS)[source]
+    assert len(rising_edges(*sources["vclk"])) == states.size
+    assert states.any() and not states.all()
+
+    for step, expected in ((STEP, states), (-STEP, ~states)):
+        opening, closing = window_levels(sources, source, step)
+        assert np.array_equal(opening > VDD / 2, expected), (source, step)
+        assert np.array_equal(closing > VDD / 2, expected), (source, step)
+
+    edges = rising_edges(*sources["vclk"])
+    assert np.array_equal(np.interp(edges, *sources[source]), np.where(states, VDD, 0.0))
+
+
+@pytest.mark.parametrize("source", ["vrst", "vd", "vswap"])
+def test_delta_inputs_keep_their_values_through_the_period(tmp_path, source):
+    [path] = delta.write_pattern(tmp_path)
+    sources = read_sources(path.read_text())
+    states = input_states(delta.WORDS)[source]
+    for step in (STEP, -STEP):
+        opening, closing = window_levels(sources, source, step)
+        assert np.array_equal(opening > VDD / 2, states) and np.array_equal(closing > VDD / 2, states)
+
+
 def test_control_block_runs_past_the_last_share():
     text = (ROOT / "xschem" / "benches" / "settle.sch").read_text()
     stop = float(re.search(r"tran \S+ (\d+)n", text).group(1)) * 1e-9
@@ -212,6 +289,7 @@ def write_wave(path, columns, stop, last=None):
 
 
 def test_run_cut_short_fails(tmp_path):
+    shutil.copy(OXIDE_WAVE, tmp_path / oxide.WAVE)
     write_wave(tmp_path / settle.WAVE, ideal_wave(settle.WORDS), delta.share_end(len(settle.WORDS) - 1, N) - 1e-9)
     assert settle.main([str(tmp_path)]) == 1
 
@@ -220,10 +298,37 @@ def slow_share_wave():
     return ideal_wave(settle.WORDS, share_tau=25e-9 / 9.0, largest=((0, N), 2e-9))
 
 
-def test_whole_run_passes(tmp_path, capsys):
-    write_wave(tmp_path / settle.WAVE, slow_share_wave(), delta.run_end(settle.WORDS))
+def test_whole_run_passes(tmp_path, capsys, monkeypatch):
+    # The gates of a synthetic run follow the two rows of the hand wave, whose figures
+    # stay the largest because the synthetic gates swing only between the rails.
+    wave, gates = synthetic_run(settle.WORDS)
+    write_columns(tmp_path / settle.WAVE, wave, settle.NAMES)
+    hand = OXIDE_WAVE.read_text().rstrip("\n")
+    names = hand.split("\n", 1)[0].split()
+    later = gates["time"] > 1e-9
+    rows = np.column_stack([gates[name][later] for name in names])
+    rows = "\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows)
+    (tmp_path / oxide.WAVE).write_text(f"{hand}\n{rows}\n")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+
     assert settle.main([str(tmp_path)]) == 0
-    assert "error_lsb = " in capsys.readouterr().out
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith("error_lsb = ")
+    assert "oxide_v = 1.9" in lines and "oxide_share_p_v = 1.85" in lines
+    assert [line.split(" = ")[0] for line in lines if line.startswith("oxide_")] == oxide.names()
+    assert [line.split(" = ")[0] for line in lines[-len(ratio.names()):]] == ratio.names()
+
+
+@pytest.mark.parametrize("case, message", [
+    (None, f"{oxide.WAVE}: no such file"),
+    ("missing_node_wave.txt", "no column xss_h"),
+])
+def test_run_without_every_oxide_node_fails(tmp_path, capsys, case, message):
+    write_wave(tmp_path / settle.WAVE, slow_share_wave(), delta.run_end(settle.WORDS))
+    if case:
+        shutil.copy(OXIDE_WAVE.parent / case, tmp_path / oxide.WAVE)
+    assert settle.main([str(tmp_path)]) == 1
+    assert message in capsys.readouterr().err
 
 
 # A time that lost its last exponent digit (5.96e-0) reads as 5.96 s with float(), which
@@ -239,27 +344,48 @@ def test_time_outside_the_run_fails(tmp_path, capsys, last, message):
 
 
 # hand checks on an ideal cell with a resistor as switch
-def run_ideal(folder, rshare, rcharge, capacitance=1.2e-12):
+def delay(source, target, seconds):
+    if seconds == 0:
+        return f"v{target} {target} {source} 0"
+    return f"t{target} {source} 0 {target} 0 z0=50 td={seconds:g}\nr{target} {target} 0 50"
+
+
+def run_ideal(folder, rshare, rcharge, capacitance=1.2e-12, latch_delay=0.0, input_delay=0.0):
+    """The ideal cell reads its inputs through ideal latches that close as clk, delayed by latch_delay, crosses vdd / 2."""
     settle.write_pattern(folder)
     text = (ROOT / "xschem" / "benches" / "settle.sch").read_text()
-    control = re.search(r'C \{code_shown\.sym\}.*?value="(.*?)"\}', text, re.S).group(1)
+    control = re.search(r'C \{code_shown\.sym\}.*?value="(.*?)"\}', text, re.S).group(1).splitlines()
+
+    # The ideal cell has no switch gates, so its deck stops after the settle wave.
+    last = next(index for index, line in enumerate(control) if line.startswith(f"wrdata {settle.WAVE} "))
+    control = control[:last + 1] + [".endc"]
+
+    latches = [delay("clk", "clk_latch", latch_delay), "bopen open 0 v = u(0.5 * v(vdd) - v(clk_latch))"]
+    for node in ("rst", "d", "swap"):
+        latches += [delay(node, f"{node}_late", input_delay), f"s{node} {node}_late {node}_latched open 0 latch",
+                    f"c{node} {node}_latched 0 1f"]
     deck = "\n".join([
-        "settle bench on ideal capacitors with resistors as switches",
+        "settle bench on ideal capacitors with resistors as switches, behind ideal latches",
         f".include {IDEAL_CELL}",
         ".param vdd=1.8",
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
         "vref vref 0 1.0",
-        f"xdut vdd vss vref clk rst d swap out madpas_dac2c c11={capacitance} c12={capacitance} "
+        *latches,
+        ".model latch sw vt=0.5 vh=0.1 ron=1k roff=1e15",
+        f"xdut vdd vss vref clk rst_latched d_latched swap_latched out madpas_dac2c c11={capacitance} c12={capacitance} "
         f"rcharge={rcharge} rshare={rshare}",
-        control,
+        *control,
         ".end",
     ])
     (folder / "deck.sp").write_text(deck + "\n")
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    # Print ten digits as signoff does, because with ngspice's default of eight the short
+    # steps at a latch edge can put two points on one printed time.
+    (folder / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\n")
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)), check=False)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    assert not re.search(r"^\s*error", done.stdout + done.stderr, re.M | re.I), done.stdout[-2000:] + done.stderr[-2000:]
     return settle.figures(delta.read_wave(folder / settle.WAVE, settle.NAMES, delta.run_end(settle.WORDS)))
 
 
@@ -286,6 +412,23 @@ def test_hand_check_charge_settling(tmp_path):
     left = math.exp(-(24.9e-9 - 0.075e-9) / tau)
     expected = max(hand_error(code, 0.0, left) for code in settle.CODES)
     assert values["error_lsb"] == pytest.approx(expected, rel=0.1)
+
+
+# Inputs delayed past the setup limit, or latches that close past the hold limit, load the
+# complements, and the word error shows it. The 0.2 ns margins stay clear of the 0.1 ns
+# input edges and of the simulator's steps at the latch.
+@pytest.mark.parametrize("latch_delay, input_delay, taken", [
+    pytest.param(HOLD - 0.2e-9, 0.0, True, id="hold_met"),
+    pytest.param(HOLD + 0.2e-9, 0.0, False, id="hold_missed"),
+    pytest.param(0.0, SETUP - 0.2e-9, True, id="setup_met"),
+    pytest.param(0.0, SETUP + 0.2e-9, False, id="setup_missed"),
+])
+def test_capture_outside_the_window_shows_in_the_error(tmp_path, latch_delay, input_delay, taken):
+    values = run_ideal(tmp_path, rshare=100, rcharge=100, latch_delay=latch_delay, input_delay=input_delay)
+    if taken:
+        assert values["error_lsb"] < 0.01
+    else:
+        assert values["error_lsb"] > 10
 
 
 def test_an_unsettled_share_still_reports_its_error():

@@ -27,10 +27,13 @@ def lines(result):
     return (result.stdout + result.stderr).splitlines()
 
 
-def extracted_check(netlist, pending_file):
+# The cases sit at the limits without a load on out, so they run with OUT_LOAD=0
+# unless a test gives the load.
+def extracted_check(netlist, pending_file, out_load="0"):
+    load = [] if out_load is None else [f"OUT_LOAD={out_load}"]
     return subprocess.run(
         ["make", "--no-print-directory", "-C", str(ROOT), "extracted-check", "KIT=sky130",
-         f"PYTHON={sys.executable}", f"EXTRACTED={netlist}", f"PENDING={pending_file}"],
+         f"PYTHON={sys.executable}", f"EXTRACTED={netlist}", f"PENDING={pending_file}", *load],
         capture_output=True, text=True, timeout=120,
         env={**os.environ, "PDK_ROOT": str(CASES / "pdk")})
 
@@ -98,3 +101,11 @@ def test_missing_kit_fails(tmp_path):
     assert result.returncode != 0
     assert "cannot read the sky130 models" in result.stderr
     assert "extracted check failed (exit 2)" in lines(result)
+
+
+def test_load_on_out_reaches_the_check(tmp_path):
+    # C11 is 0.2 % over C12 in this case, and the default 3 fF on out brings it back within the limit
+    assert extracted_check(CASES / "limit_over_c11.spice", pending(tmp_path, False)).returncode != 0
+    result = extracted_check(CASES / "limit_over_c11.spice", pending(tmp_path, False), out_load=None)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert any("--out-load 3.0f" in line for line in lines(result))

@@ -262,3 +262,19 @@ def test_delta_just_past_its_limit(delta_abs_pct, over):
 
 def test_garbled_figure_fails_the_verdict():
     assert set(extracted.verdict({"delta_abs_pct": float("nan"), "cc_ff": float("nan")})) == {"delta", "cc"}
+
+
+# the following stage's input on out
+def test_out_load_adds_to_c12_only():
+    bare = printed(run("c11_larger.spice"))
+    loaded = printed(run("c11_larger.spice", "--out-load", "3f"))
+    assert loaded["c12_ff"] == pytest.approx(bare["c12_ff"] + 3, abs=1e-3)
+    assert loaded["c11_ff"] == pytest.approx(bare["c11_ff"], abs=1e-6)
+    assert loaded["cc_ff"] == pytest.approx(bare["cc_ff"], abs=1e-6)
+
+
+@pytest.mark.parametrize("load", ["-1f", "abc", "nan"])
+def test_bad_out_load_fails(load):
+    result = run("c11_larger.spice", "--out-load", load)
+    assert result.returncode == extracted.CANNOT_RUN
+    assert "out-load" in result.stderr or "load on out" in result.stderr, result.stderr

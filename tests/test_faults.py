@@ -105,7 +105,7 @@ def test_tenth_width_copy_is_clean_in_drc_and_lvs(tmp_path):
     assert built.returncode == 0, built.stdout[-2000:] + built.stderr[-2000:]
     assert "DRCCOUNT 0\n" in built.stdout, built.stdout[-2000:]
     netlist = (copy / "build" / "sky130" / "madpas_dac2c.spice").read_text()
-    assert re.search(r"^XMSN .* W=0\.43 .*nf=1\b", netlist, re.M), netlist
+    assert re.search(r"^XMSN .* W=0\.5 .*nf=1\b", netlist, re.M), netlist
 
     signoff = subprocess.run(
         ["signoff", "run", "signoff/dac2c_sky130.toml", "--only", "drc,lvs"],

@@ -11,7 +11,7 @@ sys.path.insert(0, str(SCRIPT.parent))
 import guard_ring  # noqa: E402
 
 NSDM = (93, 44)
-LABEL = {"li": (67, 5), "met1": (68, 5), "met4": (71, 5)}
+LABEL = {"li": (67, 5), "met1": (68, 5), "met3": (70, 5), "met4": (71, 5)}
 
 ARRAY_RING = (5, 5, 37, 25)
 SWITCH_RING = (48, 5, 60, 17)
@@ -71,6 +71,16 @@ class Drawing:
         self.box(guard_ring.LICON, 52.415, 10.915, 52.585, 11.085)
         self.box(guard_ring.LI, 51.5, 10.5, 53.5, 11.5)
         self.label("li", "top_a", 52.5, 11)
+
+    def small_mim(self, x1, y1, net="top_a", size=1.075):
+        x2, y2 = x1 + size, y1 + size
+        cx, cy = (x1 + x2) / 2, (y1 + y2) / 2
+        self.box(guard_ring.MET3, x1 - 0.14, y1 - 0.14, x2 + 0.14, y2 + 0.14)
+        self.label("met3", "vss", x1 - 0.07, cy)
+        self.box(guard_ring.CAPM, x1, y1, x2, y2)
+        self.box(guard_ring.VIA3, cx - 0.1, cy - 0.1, cx + 0.1, cy + 0.1)
+        self.box(guard_ring.MET4, cx - 0.3, cy - 0.3, cx + 0.3, cy + 0.3)
+        self.label("met4", net, cx, cy)
 
     def strap(self, right=48.5, name="vss"):
         self.box(guard_ring.MET1, 36.5, 14, right, 15)
@@ -144,6 +154,128 @@ def test_other_mim_outside_both_rings_fails(tmp_path):
     assert result["array"][0] is True
     assert result["switch"][0] is False
     assert result["switch"][1].endswith("1 of its shapes at (40,20;42,22) lie outside the closed ring (48,5;60,17)")
+
+
+# plate MIMs beside the switches (the load dummy on top_a)
+
+def test_plate_mim_inside_the_switch_ring_passes(tmp_path):
+    drawing = complete()
+    drawing.small_mim(50, 13.5)
+    result = run(drawing.write(tmp_path / "cell.gds"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.splitlines() == [
+        "array ring PASS closed p-tap ring (5,5;37,25) around 2 MIM units, tied to vss",
+        "switch ring PASS closed p-tap ring (48,5;60,17) around 1 plate switch gates and 1 plate MIMs, tied to vss",
+    ]
+
+
+def test_out_mim_beside_a_shifter_mim_inside_the_switch_ring_passes(tmp_path):
+    drawing = complete()
+    drawing.small_mim(50, 13.5, net="out")
+    drawing.box(guard_ring.CAPM, 56, 13.5, 57, 14.5)
+    passed, reason = verdicts(drawing, tmp_path)["switch"]
+    assert passed is True
+    assert "1 plate switch gates, 1 plate MIMs and 1 other MIMs" in reason
+
+
+def test_plate_mim_in_its_own_ring_inside_the_switch_ring_passes(tmp_path):
+    drawing = complete()
+    drawing.small_mim(51, 13.5)
+    drawing.ring((49.5, 12.2, 53.5, 15.8))
+    result = verdicts(drawing, tmp_path)
+    assert result["array"][0] is True
+    assert result["switch"] == (True, "closed p-tap ring (48,5;60,17) around 1 plate switch gates and 1 plate MIMs, tied to vss")
+
+
+def test_plate_mim_up_to_the_inner_edge_of_the_switch_ring_passes(tmp_path):
+    drawing = complete()
+    drawing.small_mim(49, 13.5)
+    result = verdicts(drawing, tmp_path)
+    assert result["array"] == (True, "closed p-tap ring (5,5;37,25) around 2 MIM units, tied to vss")
+    assert result["switch"][0] is True
+
+
+def test_plate_mim_one_grid_step_into_the_switch_ring_fails(tmp_path):
+    drawing = complete()
+    drawing.small_mim(48.995, 13.5)
+    result = verdicts(drawing, tmp_path)
+    assert result["array"][0] is False
+    assert result["array"][1].endswith("it overlaps the p-tap at (48.995,13.5;49,14.575)")
+
+
+def test_plate_mim_one_grid_step_outside_the_switch_ring_fails(tmp_path):
+    drawing = complete()
+    drawing.small_mim(46.92, 13.5)
+    result = verdicts(drawing, tmp_path)
+    assert result["array"][0] is False
+    assert result["array"][1].endswith(
+        "1 of its shapes at (46.92,13.5;47.995,14.575) lie outside the closed ring (5,5;37,25)")
+    assert result["switch"] == (True, "closed p-tap ring (48,5;60,17) around 1 plate switch gates, tied to vss")
+
+
+def test_plate_mim_outside_both_rings_fails(tmp_path):
+    drawing = complete()
+    drawing.small_mim(40, 20)
+    result = verdicts(drawing, tmp_path)
+    assert result["array"][0] is False
+    assert result["array"][1].endswith(
+        "1 of its shapes at (40,20;41.075,21.075) lie outside the closed ring (5,5;37,25)")
+    assert result["switch"][0] is True
+
+
+def test_vss_mim_inside_the_switch_ring_is_an_array_unit(tmp_path):
+    drawing = complete()
+    drawing.small_mim(50, 13.5, net="vss")
+    result = verdicts(drawing, tmp_path)
+    assert result["array"][0] is False
+    assert result["array"][1].startswith("3 MIM units")
+    assert result["switch"][0] is True
+
+
+def test_plate_mim_inside_an_open_switch_ring_fails(tmp_path):
+    drawing = Drawing()
+    drawing.array()
+    drawing.switch()
+    drawing.small_mim(50, 13.5)
+    drawing.ring(ARRAY_RING)
+    drawing.ring(SWITCH_RING, cut=(54, 16, 55, 17))
+    drawing.strap()
+    result = verdicts(drawing, tmp_path)
+    assert result["array"][0] is False
+    assert result["switch"][0] is False
+    assert "open (a gap)" in result["switch"][1]
+
+
+@pytest.mark.parametrize("inner_first", [True, False])
+def test_plate_mim_between_the_switch_ring_and_an_outer_ring_fails(tmp_path, inner_first):
+    drawing = Drawing()
+    drawing.array()
+    drawing.switch()
+    drawing.small_mim(45.5, 13.5)
+    drawing.ring(ARRAY_RING)
+    rings = [SWITCH_RING, (44, 1, 64, 21)]
+    for ring in rings if inner_first else rings[::-1]:
+        drawing.ring(ring)
+    drawing.strap()
+    result = verdicts(drawing, tmp_path)
+    assert result["array"][0] is False
+    assert result["array"][1].endswith(
+        "1 of its shapes at (45.5,13.5;46.575,14.575) lie outside the closed ring (5,5;37,25)")
+    assert result["switch"] == (True, "closed p-tap ring (48,5;60,17) around 1 plate switch gates, tied to vss")
+
+
+def test_one_ring_around_both_and_a_plate_mim_fails(tmp_path):
+    drawing = Drawing()
+    drawing.array()
+    drawing.switch()
+    drawing.small_mim(50, 13.5)
+    drawing.ring((3, 3, 62, 27))
+    drawing.box(guard_ring.MET1, 40, 3, 41, 14.5)
+    drawing.label("met1", "vss", 40.5, 10)
+    result = verdicts(drawing, tmp_path)
+    for name in ("array", "switch"):
+        assert result[name][0] is False
+        assert "one ring holds both" in result[name][1]
 
 
 # closure

@@ -90,7 +90,7 @@ def test_unit_count_off_the_pattern_stops_the_layout(tmp_path):
 
 
 def test_switch_too_wide_for_its_row_stops_the_layout(tmp_path):
-    folder = layout_copy(tmp_path, {"set P(share_n.w) 0.43\n": "set P(share_n.w) 2.0\n"})
+    folder = layout_copy(tmp_path, {"set P(share_n.w) 0.5\n": "set P(share_n.w) 2.0\n"})
     result = magic("madpas_dac2c.tcl", folder)
     assert result.returncode != 0
     assert "LAYOUT ERROR: switch block" in result.stdout

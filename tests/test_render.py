@@ -24,7 +24,7 @@ def test_committed_views_match_the_parameter_file():
 def test_parameters_reach_layout_and_schematic(tmp_path):
     root = copy_project(tmp_path)
     toml = root / "params" / "sky130.toml"
-    toml.write_text(toml.read_text().replace("[share_n]\nw = 0.43", "[share_n]\nw = 0.53"))
+    toml.write_text(toml.read_text().replace("[share_n]\nw = 0.5\n", "[share_n]\nw = 0.53\n"))
     files = render.render("sky130", root)
     assert "set P(share_n.w) 0.53\n" in files["layout/sky130/params.tcl"]
     share = [line for line in files["xschem/sky130/madpas_dac2c.sch"].splitlines() if "name=MSN " in line]

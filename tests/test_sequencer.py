@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from madpas.model.sequencer import pwl_sources
+from madpas.model.sequencer import HOLD, SETUP, WINDOW, pwl_sources
 
 CASES = Path(__file__).resolve().parent / "cases" / "sequencer"
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -170,6 +170,41 @@ def test_bad_input_raises(bits, t, arguments):
 def test_fastest_clock_within_hold():
     text = pwl_sources(GOOD_BITS, GOOD_T, LIMIT_FA * 0.999)
     assert len(parse_sources(text)) == 4
+
+
+# setup and hold window
+
+# At 20 MHz with 0.1 ns edges each side of the window must stay below 24.9 ns.
+@pytest.mark.parametrize(
+    "window, message",
+    [
+        pytest.param((0.0, HOLD), "setup of the window", id="setup_zero"),
+        pytest.param((SETUP, 0.0), "hold of the window", id="hold_zero"),
+        pytest.param((-SETUP, HOLD), "setup of the window", id="setup_negative"),
+        pytest.param((SETUP, float("nan")), "hold of the window", id="hold_nan"),
+        pytest.param((True, HOLD), "setup of the window", id="setup_bool"),
+        pytest.param((SETUP,), "pair", id="one_value"),
+        pytest.param("0.5n 1n", "pair", id="text"),
+        pytest.param((30e-9, 20e-9), "not shorter than the clock period", id="as_wide_as_period"),
+        pytest.param((30e-9, 25e-9), "not shorter than the clock period", id="wider_than_period"),
+        pytest.param((24.9e-9, HOLD), "must each stay below", id="setup_meets_period_start"),
+        pytest.param((SETUP, 24.9e-9), "must each stay below", id="hold_meets_period_start"),
+    ],
+)
+def test_garbled_window_raises(window, message):
+    with pytest.raises(ValueError, match=message):
+        pwl_sources(GOOD_BITS, GOOD_T, 20e6, window=window)
+
+
+def test_widest_window_that_fits():
+    sources = parse_sources(pwl_sources(GOOD_BITS, GOOD_T, 20e6, window=(24.89e-9, 24.89e-9)))
+    for _, points in sources.values():
+        times = [time for time, _ in points]
+        assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+
+def test_window_constants():
+    assert WINDOW == (SETUP, HOLD) == (0.5e-9, 1e-9)
 
 
 # ngspice reads the text

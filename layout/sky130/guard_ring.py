@@ -229,22 +229,43 @@ def check(layout, top):
         for name in (*PLATES, GROUND):
             units += nets.shapes(name, nets.capm)
         units.merge()
+
+        touching = nets.shapes("top_a", nets.sd) + nets.shapes("out", nets.sd) + \
+            nets.shapes("top_a", nets.poly_wire) + nets.shapes("out", nets.poly_wire)
+        gates = (flat(top, DIFF) & flat(top, POLY)).merged().interacting(touching)
+
+        # The load dummy on top_a sits beside the plate switches, so plate
+        # MIMs inside the switch ring count with the switch block.
+        plate_mims = db.Region()
+        switch_holes = enclosing_holes(ptap, gates) if not gates.is_empty() else []
+        if switch_holes:
+            plates = db.Region()
+            for name in PLATES:
+                plates += nets.shapes(name, nets.capm)
+            plate_mims = plates.merged().inside(db.Region(switch_holes[0][3]))
+
+        # A switch ring that takes every unit is one ring around both. The
+        # units then stay with the array, so the shared ring test below fails it.
+        if not plate_mims.is_empty() and not (units - plate_mims).is_empty():
+            units -= plate_mims
+        else:
+            plate_mims = db.Region()
         regions["array"] = (units, f"{units.count()} MIM units") if not units.is_empty() else \
             (None, "no MIM shape (capm 89/44) on top_a, out or vss")
 
         # The shifter capacitors are MIMs on other nets, and the switch ring
         # must hold them as well, so that no MIM of the cell is left unguarded.
-        touching = nets.shapes("top_a", nets.sd) + nets.shapes("out", nets.sd) + \
-            nets.shapes("top_a", nets.poly_wire) + nets.shapes("out", nets.poly_wire)
-        gates = (flat(top, DIFF) & flat(top, POLY)).merged().interacting(touching)
-        others = flat(top, CAPM).merged() - units
+        others = flat(top, CAPM).merged() - units - plate_mims
         if gates.is_empty():
             regions["switch"] = (None, "no transistor with a terminal on top_a or out")
         else:
-            what = f"{gates.count()} plate switch gates"
+            parts = [f"{gates.count()} plate switch gates"]
+            if not plate_mims.is_empty():
+                parts.append(f"{plate_mims.count()} plate MIMs")
             if not others.is_empty():
-                what += f" and {others.count()} other MIMs"
-            regions["switch"] = (gates + others, what)
+                parts.append(f"{others.count()} other MIMs")
+            what = ", ".join(parts[:-1]) + " and " + parts[-1] if len(parts) > 1 else parts[0]
+            regions["switch"] = (gates + others + plate_mims, what)
 
     # innermost closed p-tap ring of each region
     rings = {}

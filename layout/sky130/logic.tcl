@@ -27,7 +27,7 @@ proc logic_kind {kind} {
         dly   {return {{vss y} {a} {vdd y} {a} delay_n delay_p}}
         nor2  {return {{vss y vss} {a b} {vdd - y} {a b} logic_n logic_p}}
         nor3  {return {{vss y vss y} {a b c} {vdd - - y} {a b c} logic_n logic_p}}
-        nand2 {return {{y - vss} {a b} {vdd y vdd} {a b} logic_n logic_p}}
+        nand2 {return {{y - vss} {a b} {vdd y vdd} {a b} driver_n driver_p}}
         latch_n {return {{d s q vss qn} {en en_n qn s} {} {} logic_n logic_p}}
         latch_p {return {{} {} {d s q vdd qn} {en_n en qn s} logic_n logic_p}}
     }
@@ -287,13 +287,13 @@ proc logic_cells {pair} {
         {nand2 xa {a phi_a b ca y xa}}
         {nor2 ta {a dl b sl y t_a}}
         {nor2 za {a rl b t_a y za_n}}
-        {nor2 gza {a phi_a_n b za_n y gz_a}}
+        {nor2 gza {a a1 b za_n y gz_a}}
         {drv dya {a phi_b y ya}}
         {drv dys {a phi_a y ys}}
         {drv dxs {a phi_b y xs}}
-        {drv dsn {a phi_b_n y sn}}
+        {drv dsn {a b1 y sn}}
         {drv dyb {a phi_b y yb}}
-        {nor2 gzb {a phi_a_n b zb_n y gz_b}}
+        {nor2 gzb {a a1 b zb_n y gz_b}}
         {nor2 zb {a rl b t_b y zb_n}}
         {nor2 tb {a dl b sl_n y t_b}}
         {nand2 xb {a phi_a b cb y xb}}

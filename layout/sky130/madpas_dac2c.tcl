@@ -55,6 +55,9 @@ set gap 1.5
 set y_switch [grid [expr {$logic_height + $gap}]]
 set switch_height [lindex [dict get $ports top_a] 4]
 set y_array [grid [expr {$y_switch + $switch_height}]]
+lassign [dict get $ports vss] layer sx1
+lassign [dict get $ports vref] layer rx1 ry1 rx2
+puts [format "SWITCH BOX %.3f,%.3f,%.3f,%.3f" [expr {$axis + $sx1}] $y_switch [expr {$axis + $rx2}] $y_array]
 
 cellname create madpas_dac2c_tree
 load madpas_dac2c_tree

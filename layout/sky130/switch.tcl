@@ -373,10 +373,10 @@ proc switch_fit {} {
         {$P(vref_p.nf) * ($P(vref_p.l) + 0.35) <= 5.0}
         {$P(share_p.nf) == $P(share_n.nf) && $P(share_p.l) == $P(share_n.l) && $P(share_n.nf) >= 1}
         {($P(share_n.nf) + 1) / 2 * ($P(share_n.l) + 0.35) <= 2.5}
-        {$P(load_n.w) <= 1.0 && $P(load_n.l) <= 0.5 && $P(load_n.nf) == 1}
+        {$P(load_c.w) >= 1.0 && $P(load_c.w) <= 2.0 && $P(load_c.l) >= 1.0 && $P(load_c.l) <= 2.0}
         {$P(keeper_p.w) <= 0.6 && $P(keeper_p.l) <= 0.15}
-        {$P(cg_vref.w) <= 4.2 && $P(cg_vref.l) <= 4.2 && $P(cg_vref.l) >= 1.5}
-        {$P(cg_share.w) <= 3.4 && $P(cg_share.l) <= 3.4 && $P(cg_share.l) >= 1.2}
+        {$P(cg_vref.w) <= 9.0 && $P(cg_vref.l) <= 9.0 && $P(cg_vref.l) >= 1.5}
+        {$P(cg_share.w) <= 9.0 && $P(cg_share.l) <= 9.0 && $P(cg_share.l) >= 1.2}
         {$P(ch.w) <= 2.4 && $P(ch.l) <= 2.4 && $P(ch.l) >= 1.0}
     }
     foreach check $checks {
@@ -391,12 +391,19 @@ proc switch_draw {} {
     switch_fit
     set ::switch_cuts {}
     set ::switch_sign 1
+    # a tall share shifter lifts the switch rows, because unrelated met3 keeps 1.34 um from a MIM
+    set lift [switch_snap [expr {max(0.0, $P(cg_share.l) - 3.4)}]]
+    set ::switch_lift $lift
     array set ::switch_y {p 13.2 n 9.6 top 14.3 bot 8.5 vn 10.9 tap 15.1 mida 10.75 midb 12.5}
+    foreach key [array names ::switch_y] {
+        set ::switch_y($key) [expr {$::switch_y($key) + $lift}]
+    }
     set ::switch_y(mid) $::switch_y(mida)
-    array set ::switch_ring {x -21.0 y1 0.6 y2 16.4}
+    array set ::switch_in {x -16.3 y -14.3 z -12.3}
+    set ring [switch_snap [expr {max(21.0, -$::switch_in(y) + 3.1 + $P(cg_vref.w) + 1.7)}]]
+    array set ::switch_ring [list x -$ring y1 0.6 y2 [expr {16.4 + $lift}]]
     set ::switch_strap -4.3
     set ::switch_pitch(share) [expr {$P(share_n.l) + 0.35}]
-    array set ::switch_in {x -14.0 y -12.0 z -10.0}
 
     # side A, then side B as its mirror image
     set info [switch_side]
@@ -439,7 +446,7 @@ proc switch_draw {} {
         switch_center metal3 $x $y 0.5 0.5
     }
     # vss spine on the axis between the two plates' columns and buses
-    switch_vwire metal2 0 9.0 [expr {$::switch_y(top) + 0.25}] 0.3
+    switch_vwire metal2 0 [expr {9.0 + $lift}] [expr {$::switch_y(top) + 0.25}] 0.3
     switch_vwire metal1 0 [expr {$::switch_y(p) + 0.05}] [expr {$::switch_y(top) + 0.25}] 0.26
     switch_stack 0 $::switch_y(top) 1 4
     foreach y [list [expr {$ya - 0.65}] [expr {$yb + 0.7}]] {
@@ -452,71 +459,79 @@ proc switch_draw {} {
         switch_cut via3 [expr {$x - 0.16}] [expr {$ys - 0.16}] [expr {$x + 0.16}] [expr {$ys + 0.16}]
     }
 
-    # load dummy on top_a
-    set pl [expr {$P(load_n.l) + 0.35}]
-    set xl0 [expr {$x0 - 1.5 - $P(load_n.nf) * $pl}]
-    set xs [switch_strip n $xl0 $yn $P(load_n.w) $P(load_n.l) $P(load_n.nf) $pl below]
-    foreach x $xs {
-        switch_column $x [expr {$yn + $P(load_n.w) / 2.0}] $::switch_y(vn) 1
-    }
-    switch_hwire locali [expr {$xl0 + 0.1}] [expr {[lindex $xs end] - 0.1}] $ybn 0.17
-    set xlg [expr {$xl0 + $pl / 2.0}]
-    switch_column $xlg $ybn $::switch_y(bot) 1
-    switch_hwire metal2 [expr {$xlg - 0.17}] [expr {$x0 + $pitch}] $::switch_y(bot) 0.34
+    # load dummy on top_a: a small MIM, linear unlike the input gate on out that it matches
+    set bot $::switch_y(bot)
+    set dw $P(load_c.w)
+    set dl $P(load_c.l)
+    set xd2 [expr {$::switch_in(x) - 0.225}]
+    set xd1 [expr {$xd2 - $dw}]
+    set yd1 [expr {$bot - $dl / 2.0}]
+    set xstub [expr {$xd2 + 1.34 + 0.4}]
+    set dregion [switch_mim $xd1 $yd1 $dw $dl]
+    switch_hwire metal4 [expr {[lindex $dregion 2] - 0.2}] [expr {$xstub + 0.25}] $bot 0.4
+    switch_stack $xstub $bot 2 4
+    switch_hwire metal2 [expr {$xstub - 0.17}] [expr {$x0 + $pitch}] $bot 0.34
+    set xv [expr {$xd1 - 0.14 + 0.25}]
+    set vn $::switch_y(vn)
+    switch_rect metal3 [expr {$xd1 - 0.14}] $yd1 [expr {$xd1 + 0.36}] [expr {$vn + 0.25}]
+    switch_center metal2 $xv $vn 0.4 0.4
+    switch_cut via2 [expr {$xv - 0.14}] [expr {$vn - 0.14}] [expr {$xv + 0.14}] [expr {$vn + 0.14}]
 
-    # matching stub on out for the load dummy's gate wiring
+    # matching stub on out: the same wiring without the capacitor
     set ::switch_sign -1
-    switch_vwire metal1 $xlg [expr {$::switch_y(bot) - 0.16}] [expr {$ybn + 0.16}] 0.23
-    switch_center metal1 $xlg $::switch_y(bot) 0.32 0.32
-    switch_cut via1 [expr {$xlg - 0.13}] [expr {$::switch_y(bot) - 0.13}] [expr {$xlg + 0.13}] [expr {$::switch_y(bot) + 0.13}]
-    switch_hwire metal2 [expr {$xlg - 0.17}] [expr {$x0 + $pitch}] $::switch_y(bot) 0.34
+    switch_rect metal4 [lindex $dregion 0] [lindex $dregion 1] [lindex $dregion 2] [lindex $dregion 3]
+    switch_hwire metal4 [expr {[lindex $dregion 2] - 0.2}] [expr {$xstub + 0.25}] $bot 0.4
+    switch_stack $xstub $bot 2 4
+    switch_hwire metal2 [expr {$xstub - 0.17}] [expr {$x0 + $pitch}] $bot 0.34
     set ::switch_sign 1
 
     # gs from the share gates down the axis to its shifter
     switch_cut mcon -0.085 [expr {$ybp - 0.085}] 0.085 [expr {$ybp + 0.085}]
-    switch_vwire metal1 0 8.44 [expr {$ybp + 0.16}] 0.26
-    switch_stack 0 8.6 1 4
-    switch_vwire metal4 0 5.4 8.6 0.4
+    switch_vwire metal1 0 [expr {8.44 + $lift}] [expr {$ybp + 0.16}] 0.26
+    switch_stack 0 [expr {8.6 + $lift}] 1 4
+    switch_vwire metal4 0 [expr {2.2 + $P(cg_share.l)}] [expr {8.6 + $lift}] 0.4
 
     # sn into both ends of the share nfet bar, so that each plate crosses it once
     foreach ::switch_sign {1 -1} {
         switch_stack 3.6 $ybn 1 2
         switch_cut mcon 3.515 [expr {$ybn - 0.085}] 3.685 [expr {$ybn + 0.085}]
-        switch_rect metal2 3.4 8.85 3.8 [expr {$ybn + 0.2}]
-        switch_stack 3.6 9.05 2 3
-        switch_vwire metal3 3.6 7.4 9.3 0.4
+        switch_rect metal2 3.4 [expr {8.85 + $lift}] 3.8 [expr {$ybn + 0.2}]
+        switch_stack 3.6 [expr {9.05 + $lift}] 2 3
+        switch_vwire metal3 3.6 [expr {7.4 + $lift}] [expr {9.3 + $lift}] 0.4
     }
     set ::switch_sign 1
-    switch_vwire metal3 2.0 0 1.0 0.4
-    switch_rect metal3 1.8 0.6 3.8 1.0
-    switch_vwire metal3 3.6 0.6 7.8 0.4
-    switch_hwire metal3 -3.8 3.8 7.6 0.4
 
-    # share shifter
+    # share shifter: its coupling capacitor on the axis, the rest beside it, sn past its right edge
     set cg $P(cg_share.w)
     set ch $P(ch.w)
-    set cgregion [switch_mim [expr {-$cg / 2.0}] 2.6 $cg $P(cg_share.l)]
-    set chregion [switch_mim [expr {-3.2 - $ch}] 2.6 $ch $P(ch.l)]
+    set cgx [expr {-$cg / 2.0}]
+    set chx2 [expr {min(-3.2, $cgx - 1.48)}]
+    set xys [switch_snap [expr {$chx2 - $ch / 2.0}]]
+    set xsn [switch_snap [expr {-$cgx + 1.75}]]
+    set xk [switch_snap [expr {$xsn + 0.2}]]
+    switch_vwire metal3 $xsn 0 [expr {7.8 + $lift}] 0.4
+    switch_hwire metal3 -3.8 [expr {$xsn + 0.2}] [expr {7.6 + $lift}] 0.4
+    set cgregion [switch_mim $cgx 2.6 $cg $P(cg_share.l)]
+    set chregion [switch_mim [expr {$chx2 - $ch}] 2.6 $ch $P(ch.l)]
     switch_vwire metal3 0 0 2.7 0.4
-    switch_vwire metal3 -2.0 0 1.0 0.4
-    switch_rect metal3 -4.4 0.6 -1.8 1.0
-    switch_vwire metal3 -4.2 0.6 2.7 0.4
-    lassign [switch_keeper 4.0 2.6] xg yg xh yh yt
+    switch_vwire metal3 $xys 0 2.7 0.4
+    lassign [switch_keeper $xk 2.6] xg yg xh yh yt
     switch_hwire metal4 [expr {[lindex $cgregion 2] - 0.2}] $xg $yg 0.4
-    switch_hwire metal4 -4.2 $xh 2.1 0.4
-    switch_vwire metal4 -4.2 1.9 3.0 0.4
+    switch_hwire metal4 $xys $xh 2.1 0.4
+    switch_vwire metal4 $xys 1.9 3.0 0.4
 
     # vref: keeper line, pad, riser and the n-well tap of the switch row
-    set ring 21.0
-    switch_hwire metal2 -9.7 20.2 $yt 0.34
-    switch_rect metal3 19.4 0 21.6 2.2
-    switch_cut via2 19.86 [expr {$yt - 0.14}] 20.14 [expr {$yt + 0.14}]
-    switch_vwire metal3 20.9 1.0 15.35 0.4
-    switch_stack 20.9 15.1 2 3
-    switch_hwire metal2 10.2 20.9 15.1 0.34
-    switch_cut via1 10.27 14.97 10.53 15.23
-    set yt 15.1
-    switch_rect nwell -10.95 12.55 10.95 15.7
+    set riser [expr {$ring - 0.1}]
+    set ytap [expr {15.1 + $lift}]
+    switch_hwire metal2 [expr {$::switch_in(z) + 1.3}] [expr {$ring - 0.8}] $yt 0.34
+    switch_rect metal3 [expr {$ring - 1.6}] 0 [expr {$ring + 0.6}] 2.2
+    switch_cut via2 [expr {$ring - 1.14}] [expr {$yt - 0.14}] [expr {$ring - 0.86}] [expr {$yt + 0.14}]
+    switch_vwire metal3 $riser 1.0 [expr {$ytap + 0.25}] 0.4
+    switch_stack $riser $ytap 2 3
+    switch_hwire metal2 10.2 $riser $ytap 0.34
+    switch_cut via1 10.27 [expr {$ytap - 0.13}] 10.53 [expr {$ytap + 0.13}]
+    set yt $ytap
+    switch_rect nwell -10.95 [expr {12.55 + $lift}] 10.95 [expr {15.7 + $lift}]
     switch_rect nsubdiff -10.4 [expr {$yt - 0.215}] 10.4 [expr {$yt + 0.215}]
     switch_rect locali -10.4 [expr {$yt - 0.215}] 10.4 [expr {$yt + 0.215}]
     switch_rect metal1 -10.6 [expr {$yt - 0.3}] 10.6 [expr {$yt + 0.3}]
@@ -524,25 +539,29 @@ proc switch_draw {} {
     switch_cut mcon -10.25 [expr {$yt - 0.085}] 10.25 [expr {$yt + 0.085}]
 
     # vss: ring, pad and the top shield
-    switch_ring -$ring 0.6 $ring 16.4
-    switch_rect metal3 -21.6 0 -19.4 2.2
-    switch_stack -21.0 1.5 1 3
-    switch_rect metal4 -0.4 14.05 0.4 17.0
-    switch_stack 0 16.4 1 4
+    set ytop [expr {17.0 + $lift}]
+    switch_ring -$ring 0.6 $ring [expr {16.4 + $lift}]
+    switch_rect metal3 [expr {-$ring - 0.6}] 0 [expr {-$ring + 1.6}] 2.2
+    switch_stack -$ring 1.5 1 3
+    switch_rect metal4 -0.4 [expr {14.05 + $lift}] 0.4 $ytop
+    switch_stack 0 [expr {16.4 + $lift}] 1 4
 
     # plate exits at the top edge
     switch_stack -2.0 $::switch_y(top) 2 4
     switch_stack 2.0 $::switch_y(top) 2 4
-    switch_rect metal4 -2.6 14.05 -1.4 17.0
-    switch_rect metal4 1.4 14.05 2.6 17.0
+    switch_rect metal4 -2.6 [expr {14.05 + $lift}] -1.4 $ytop
+    switch_rect metal4 1.4 [expr {14.05 + $lift}] 2.6 $ytop
 
     switch_flush
 
+    set yport [expr {$ytop - 0.4}]
     set ::switch_ports [dict create \
-        top_a {metal4 -2.6 16.6 -1.4 17.0} out {metal4 1.4 16.6 2.6 17.0} \
-        vss {metal3 -21.6 0 -19.4 2.2} vref {metal3 19.4 0 21.6 2.2} \
-        xa {metal3 -14.2 0 -13.8 0.4} ya {metal3 -12.2 0 -11.8 0.4} gz_a {metal3 -10.2 0 -9.8 0.4} \
-        ys {metal3 -2.2 0 -1.8 0.4} xs {metal3 -0.2 0 0.2 0.4} sn {metal3 1.8 0 2.2 0.4} \
-        gz_b {metal3 9.8 0 10.2 0.4} yb {metal3 11.8 0 12.2 0.4} xb {metal3 13.8 0 14.2 0.4}]
+        top_a [list metal4 -2.6 $yport -1.4 $ytop] out [list metal4 1.4 $yport 2.6 $ytop] \
+        vss [list metal3 [expr {-$ring - 0.6}] 0 [expr {-$ring + 1.6}] 2.2] \
+        vref [list metal3 [expr {$ring - 1.6}] 0 [expr {$ring + 0.6}] 2.2] \
+        xa {metal3 -16.5 0 -16.1 0.4} ya {metal3 -14.5 0 -14.1 0.4} gz_a {metal3 -12.5 0 -12.1 0.4} \
+        ys [list metal3 [expr {$xys - 0.2}] 0 [expr {$xys + 0.2}] 0.4] xs {metal3 -0.2 0 0.2 0.4} \
+        sn [list metal3 [expr {$xsn - 0.2}] 0 [expr {$xsn + 0.2}] 0.4] \
+        gz_b {metal3 12.1 0 12.5 0.4} yb {metal3 14.1 0 14.5 0.4} xb {metal3 16.1 0 16.5 0.4}]
     return $::switch_ports
 }

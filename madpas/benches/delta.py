@@ -41,10 +41,10 @@ def pattern(words):
     return bits, t
 
 
-def write_sources(path, words):
+def write_sources(path, words, window=None):
     bits, t = pattern(words)
     path = Path(path)
-    path.write_text(pwl_sources(bits, t, FA))
+    path.write_text(pwl_sources(bits, t, FA, window=window))
     return path
 
 

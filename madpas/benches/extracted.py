@@ -299,7 +299,10 @@ def capacitors(path, mim, cell=CELL, units=None):
 
 # figures
 
-def figures(elements, plates=PLATES, grounds=GROUNDS):
+def figures(elements, plates=PLATES, grounds=GROUNDS, out_load=0.0):
+    """C11 and C12 to the AC grounds, delta and Cc; out_load is the following stage's input on C12."""
+    if not (math.isfinite(out_load) and out_load >= 0):
+        raise NetlistError(f"the load on {plates[1]} must be a capacitance of at least 0 F (got {out_load})")
     plate_a, plate_b = plates
     touched = {node for first, second, _ in elements for node in (first, second)}
     for plate in plates:
@@ -323,7 +326,7 @@ def figures(elements, plates=PLATES, grounds=GROUNDS):
             else:
                 to_other[plate] += value
 
-    c11, c12 = to_ground[plate_a], to_ground[plate_b]
+    c11, c12 = to_ground[plate_a], to_ground[plate_b] + out_load
     if c11 + c12 <= 0:
         raise NetlistError("the plates have no capacitance to an AC ground")
     delta = (c11 - c12) / (c11 + c12)
@@ -367,13 +370,15 @@ def main(argv=None):
     parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", ""))
     parser.add_argument("--delta-max-pct", type=float, default=DELTA_MAX_PCT)
     parser.add_argument("--cc-max-ff", type=float, default=CC_MAX_FF)
+    parser.add_argument("--out-load", default="0", metavar="FARADS",
+                        help="input capacitance of the following stage on out, which the cell's load dummy matches")
     args = parser.parse_args(argv)
 
     try:
         mim = mim_model(args.pdk_root)
         elements = capacitors(args.netlist, mim, args.cell.lower())
         grounds = GROUNDS + tuple(net.lower() for net in args.ground)
-        result = figures(elements, grounds=grounds)
+        result = figures(elements, grounds=grounds, out_load=number(args.out_load, "--out-load"))
     except NetlistError as error:
         print(f"extracted: error: {error}", file=sys.stderr)
         return CANNOT_RUN

@@ -6,9 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-from madpas.benches import run_post
+from madpas.benches import oxide, ratio, run_post, signoff_vdd
 from madpas.benches.delta import (BITS, EARLY, LSB_CODES, BenchError, charge_end, read_wave, run_end, sample,
                                   share_end, write_sources)
+from madpas.model.sequencer import WINDOW
 
 # The largest share steps come from a lone MSB after zeros (512) and from zeros after
 # ones (511). 768 ends its last share next to the peak Ron of the share gate, 1023
@@ -22,8 +23,10 @@ NAMES = ("vref", "top_a", "out")
 THRESHOLD_LSB = 0.25
 
 
+# Every input holds its value only inside the setup and hold window of the cell and its
+# complement outside, so a capture outside the window loads the wrong bit into error_lsb.
 def write_pattern(folder):
-    return [write_sources(Path(folder) / "settle_pattern.sp", WORDS)]
+    return [write_sources(Path(folder) / "settle_pattern.sp", WORDS, window=WINDOW)]
 
 
 # residuals of one word
@@ -135,13 +138,20 @@ def figures(wave, words=WORDS):
 
 
 def report(values):
-    names = ("error_lsb", "worst_code", "worst_swap", "settle_ns", "step_v", "share_settled")
+    names = ("error_lsb", "worst_code", "worst_swap", "settle_ns", "step_v", "share_settled", *oxide.names(),
+             *ratio.names())
     return "\n".join(f"{name} = {values[name]:.8g}" for name in names if name in values)
+
+
+def post(folder):
+    end = run_end(WORDS)
+    wave, gates = read_wave(folder / WAVE, NAMES, end), oxide.read(folder, end)
+    return {**figures(wave), **oxide.figures(gates), **ratio.figures(wave, gates, signoff_vdd(), WORDS)}
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    return run_post("settle", argv, lambda folder: figures(read_wave(folder / WAVE, NAMES, run_end(WORDS))), report)
+    return run_post("settle", argv, post, report)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -12,7 +12,20 @@ inputs:
 	mkdir -p ../../build/study/sky130
 	python3 -B inputs.py | tee ../../build/study/sky130/inputs.txt
 
+# nominal and short MIM unit at tt, for the c12_short fault
+MIM_SHORT := ../../build/study/sky130/mim_short
+mim_short:
+	rm -rf $(MIM_SHORT)
+	mkdir -p $(MIM_SHORT)
+	cp mim_short.sp $(MIM_SHORT)
+	python3 -B -c 'import sys, pathlib, corners, simulate; \
+		folder = pathlib.Path(sys.argv[1]); \
+		(folder / "header.spice").write_text(corners.header("tt")); \
+		names = ["cunit", "cabove", "cshort", "above_percent", "short_percent"]; \
+		figures = simulate.figures_from_log(simulate.ngspice(folder, "mim_short.sp"), names, folder); \
+		print("\n".join(f"{name} = {figures[name]:.6g}" for name in names))' $(MIM_SHORT) | tee $(MIM_SHORT)/mim_short.txt
+
 clean:
 	rm -rf ../../build/study/sky130
 
-.PHONY: all inputs clean
+.PHONY: all inputs mim_short clean

@@ -34,7 +34,7 @@ C {lab_pin.sym} -300 130 0 0 {name=l_vswap_m sig_type=std_logic lab=0}
 C {vsource.sym} 300 100 0 0 {name=vmid value="dc 0.5" savecurrent=false}
 C {lab_pin.sym} 300 70 0 0 {name=l_vmid_p sig_type=std_logic lab=mid}
 C {lab_pin.sym} 300 130 0 0 {name=l_vmid_m sig_type=std_logic lab=0}
-C {res.sym} 200 30 0 0 {name=rmid value="10Meg noisy=0" m=1}
+C {res.sym} 200 30 0 0 {name=rmid value="1Meg noisy=0" m=1}
 C {lab_pin.sym} 200 0 0 0 {name=l_rmid_p sig_type=std_logic lab=out}
 C {lab_pin.sym} 200 60 0 0 {name=l_rmid_m sig_type=std_logic lab=mid}
 C {isource.sym} 400 30 0 0 {name=iprobe value="dc 0 ac 1"}
@@ -43,7 +43,9 @@ C {lab_pin.sym} 400 60 0 0 {name=l_iprobe_m sig_type=std_logic lab=out}
 C {code_shown.sym} -400 250 0 0 {name=control only_toplevel=true value="
 .param phase_a=0
 * The rst latch holds through phi_a, so a DC point in phi_a needs this hint to find it set.
-.nodeset v(xdut.xlr.s)=\{vdd\}
+* Its node is xlr.s in the schematic and xlr_s after extraction, and ngspice ignores the absent one.
+.nodeset v(xdut.xlr.s)=\{vdd\} v(xdut.xlr_s)=\{vdd\}
+.ic v(xdut.xlr.s)=\{vdd\} v(xdut.xlr_s)=\{vdd\}
 .control
 * share state
 op
@@ -58,6 +60,9 @@ wrdata noise_share_ac.txt vm(out)
 * charge state, both plates on vss as in the reset clock
 alterparam phase_a=1
 reset
+* A Newton or gmin-stepped point can leave the rst latch in either state, so the charge
+* state takes its point from a short transient that starts from the .ic above.
+optran 0 0 0 0.1n 100n 0
 op
 wrdata noise_charge_op.txt v(xdut.sn) v(xdut.gz_a) v(xdut.gz_b) v(xdut.top_a) v(out)
 noise v(xdut.top_a) vd dec 20 1m 1T

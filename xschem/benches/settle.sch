@@ -6,7 +6,8 @@ V {}
 S {}
 E {}
 T {settle bench, out loaded by the buffer gate and 1 fF of wire} -600 -300 0 0 0.4 0.4 {}
-T {xschem sees clk, rst, d and swap driven only through the 0 A sources. The PWL sources are in the included pattern.} -600 480 0 0 0.3 0.3 {}
+T {xschem sees clk, rst, d and swap driven only through the 0 A sources. The PWL sources are in the included pattern,
+which holds each input at its value only inside the setup and hold window around the rising clk edge.} -600 480 0 0 0.3 0.3 {}
 C {vsource.sym} -600 400 0 0 {name=vdd value="\{vdd\}" savecurrent=false}
 C {lab_pin.sym} -600 370 0 0 {name=l_vdd_p sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -600 430 0 0 {name=l_vdd_m sig_type=std_logic lab=0}
@@ -54,4 +55,15 @@ let out = v(out)
 set wr_singlescale
 set wr_vecnames
 wrdata settle_wave.txt vref top_a out
+let vss = v(vss)
+let ga = v(xdut.ga)
+let gb = v(xdut.gb)
+let gs = v(xdut.gs)
+let sn = v(xdut.sn)
+let gz_a = v(xdut.gz_a)
+let gz_b = v(xdut.gz_b)
+let xsa_h = v(xdut.xsa_h)
+let xsb_h = v(xdut.xsb_h)
+let xss_h = v(xdut.xss_h)
+wrdata oxide_wave.txt vref vss top_a out ga gb gs sn gz_a gz_b xsa_h xsb_h xss_h
 .endc"}

@@ -26,8 +26,8 @@
 {{ cell("nor2", "Xtb", 300, 1000, a="dl", b="sl_n", y="t_b", vdd="vdd", vss="vss") }}
 {{ cell("nor2", "Xza", 500, 800, a="rl", b="t_a", y="za_n", vdd="vdd", vss="vss") }}
 {{ cell("nor2", "Xzb", 500, 1000, a="rl", b="t_b", y="zb_n", vdd="vdd", vss="vss") }}
-{{ cell("nor2", "Xgza", 700, 800, a="phi_a_n", b="za_n", y="gz_a", vdd="vdd", vss="vss") }}
-{{ cell("nor2", "Xgzb", 700, 1000, a="phi_a_n", b="zb_n", y="gz_b", vdd="vdd", vss="vss") }}
+{{ cell("nor2", "Xgza", 700, 800, a="a1", b="za_n", y="gz_a", vdd="vdd", vss="vss") }}
+{{ cell("nor2", "Xgzb", 700, 1000, a="a1", b="zb_n", y="gz_b", vdd="vdd", vss="vss") }}
 {{ cell("nand2", "Xxa", 500, 400, a="phi_a", b="ca", y="xa", vdd="vdd", vss="vss") }}
 {{ cell("nand2", "Xxb", 500, 600, a="phi_a", b="cb", y="xb", vdd="vdd", vss="vss") }}
 
@@ -36,7 +36,7 @@
 {{ cell("drv", "Xdys", 1300, 550, a="phi_a", y="ys", vdd="vdd", vss="vss") }}
 {{ cell("drv", "Xdya", 1300, 700, a="phi_b", y="ya", vdd="vdd", vss="vss") }}
 {{ cell("drv", "Xdyb", 1300, 850, a="phi_b", y="yb", vdd="vdd", vss="vss") }}
-{{ cell("drv", "Xdsn", 1300, 1000, a="phi_b_n", y="sn", vdd="vdd", vss="vss") }}
+{{ cell("drv", "Xdsn", 1300, 1000, a="b1", y="sn", vdd="vdd", vss="vss") }}
 
 {#- shifters #}
 {{ cell("shifter_vref", "Xsa", 1600, 400, x="xa", y="ya", g="ga", vref="vref") }}
@@ -52,7 +52,7 @@
 {{ device("pfet", "MSP", 2200, 800, share_p.w * share_p.nf, share_p.l, share_p.nf, d="top_a", g="gs", s="out", b="vref") }}
 
 {#- load dummy on top_a, matching the input on out #}
-{{ device("nfet", "MLD", 2000, 1000, load_n.w * load_n.nf, load_n.l, load_n.nf, d="vss", g="top_a", s="vss", b="vss") }}
+{{ device("cap", "CLD", 2000, 1000, load_c.w, load_c.l, c0="top_a", c1="vss") }}
 
 {#- plate capacitors, top plate first #}
 {%- for index in range(1, unit.count + 1) %}

@@ -6,12 +6,12 @@ XMN y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 XMP y a vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
 .ends
 .subckt drv a y vdd vss
-XMN y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
-XMP y a vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
+XMN y a vss vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 nf=1
 .ends
 .subckt dly a y vdd vss
-XMN y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2.2 nf=1
-XMP y a vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2.2 nf=1
+XMN y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1.2 nf=1
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1.2 nf=1
 .ends
 .subckt nor2 a b y vdd vss
 XMNA y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
@@ -28,10 +28,10 @@ XMPB m2 b m1 vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
 XMPC y c m2 vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
 .ends
 .subckt nand2 a b y vdd vss
-XMNA y a m vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
-XMNB m b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
-XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
-XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
+XMNA y a m vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1
+XMNB m b vss vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1
+XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 nf=1
+XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 nf=1
 .ends
 .subckt latch d q qn en en_n vdd vss
 XMN1 d en s vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
@@ -64,14 +64,14 @@ Xta   dl sl t_a vdd vss nor2
 Xtb   dl sl_n t_b vdd vss nor2
 Xza   rl t_a za_n vdd vss nor2
 Xzb   rl t_b zb_n vdd vss nor2
-Xgza  phi_a_n za_n gz_a vdd vss nor2
-Xgzb  phi_a_n zb_n gz_b vdd vss nor2
+Xgza  a1 za_n gz_a vdd vss nor2
+Xgzb  a1 zb_n gz_b vdd vss nor2
 Xxa   phi_a ca xa vdd vss nand2
 Xxb   phi_a cb xb vdd vss nand2
 Xdxs  phi_b xs vdd vss drv
 Xdys  phi_a ys vdd vss drv
 Xdya  phi_b ya vdd vss drv
 Xdyb  phi_b yb vdd vss drv
-Xdsn  phi_b_n sn vdd vss drv
+Xdsn  b1 sn vdd vss drv
 .ends
 .end
