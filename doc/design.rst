@@ -511,7 +511,7 @@ phase that the switch's gate is on (sn above vdd / 2, ga below vref - 0.5 V, gz_
 vdd / 2). These figures replace the switch study's, whose tables above were made for
 the first cell with 20 fF of assumed plate wiring.
 
-.. table:: Settling figures of the final cell (``make``, settle bench after extraction)
+.. table:: Settling figures of the final cell (settle bench after extraction, fresh-clone CI run of commit 94af8ab)
 
    ===========================  ========  ========  ========  ========
    Figure                       tt        ss        ss_cold   ff
@@ -590,11 +590,31 @@ legal, and the dummies for the reading-instant charge were not tried (section Du
 below). The THD row stays open with the figures of the final cell
 (``dac2c_sky130:spec:thd*``).
 
-The transistor-level reference (``make thd-reference CORNER=tt JOBS=4``, 2048 words in
-64 chunks, about 35 minutes on four cores) agrees with the final cell's map at tt. The
-words read -72.12 dB and the map -71.87 dB (second harmonic -72.77 and -73.02 dB, third
--81.98 and -78.98 dB), and the words differ from the map's by 0.039 LSB rms and at most
-0.155 LSB. The other corners were not run on the redrawn cell.
+The transistor-level reference (``make thd-reference CORNER=... JOBS=...``, 2048 words
+in 64 chunks each) agrees with the final cell's map at every corner. It was run by hand
+on the committed cell, one corner after the other with three or four jobs, 35 to
+70 minutes a corner, and is not part of CI.
+
+.. table:: Reference against the map on the redrawn cell (``make thd-reference``)
+
+   ==========================  ===========  ===========  ===========  ===========
+   Figure                      tt           ss           ss_cold      ff
+   ==========================  ===========  ===========  ===========  ===========
+   THD of the words            -72.12 dB    -71.73 dB    -70.76 dB    -70.31 dB
+   THD of the map's words      -71.87 dB    -72.10 dB    -70.64 dB    -70.03 dB
+   map less reference          +0.25 dB     -0.37 dB     +0.12 dB     +0.28 dB
+   second harmonic, words      -72.77 dB    -77.55 dB    -70.97 dB    -72.43 dB
+   second harmonic, map        -73.02 dB    -76.86 dB    -71.00 dB    -71.79 dB
+   third harmonic, words       -81.98 dB    -73.92 dB    -99.67 dB    -74.90 dB
+   third harmonic, map         -78.98 dB    -74.63 dB    -89.50 dB    -75.17 dB
+   word error rms              0.039 LSB    0.024 LSB    0.039 LSB    0.044 LSB
+   word error, largest         0.155 LSB    0.140 LSB    0.142 LSB    0.187 LSB
+   verdict                     agrees       agrees       agrees       agrees
+   ==========================  ===========  ===========  ===========  ===========
+
+The map is taken at the cell's own delta here, so its THD differs slightly from the
+bench's thd_db at delta_eval. Now that every share settles, the map holds at ss_cold as
+well, where the first cell disagreed.
 
 Dummies
 ~~~~~~~
@@ -618,7 +638,7 @@ through ``python3 -m madpas.benches.oxide check`` (tests/test_oxide.py), because
 signoff does not judge device voltages. The negative levels come from vref less a
 fraction k < 1 of vdd, so a switch PMOS sees at most k vdd (1.90 V at ff) once settled.
 
-.. table:: Largest |Vg - V| over the settle bench (``make``), limit 1.98 V
+.. table:: Largest |Vg - V| over the settle bench (fresh-clone CI run of commit 94af8ab), limit 1.98 V
 
    ========  ========  ========  ========
    tt        ss        ss_cold   ff
@@ -791,7 +811,7 @@ power        17 words of seed-20 random codes and swaps, the first a lead-in; en
 thd          a command rather than a deck: schedule check and share map on the extracted cell, then the loop with the map (section THD bench)
 ===========  ===================================================================
 
-.. table:: Figures per corner of the redrawn cell (``make``; noise from ``signoff sim signoff/dac2c_sky130.toml noise`` at each corner after the fix of its charge-state point below)
+.. table:: Figures per corner of the redrawn cell, from the fresh-clone CI run of commit 94af8ab (``CI=true HOME=$(mktemp -d) bash .ci/run`` on two cores, 38.8 min)
 
    ========================  ===========  ===========  ===========  ===========  ==========
    Figure                    tt           ss           ss_cold      ff           Row
@@ -818,7 +838,7 @@ to 0.165 LSB elsewhere, delta 0.019 to 0.026 %, noise as now and power 25.2 to
 average: at 0.5 V that gate is 2.6 fF at tt and 2.1 fF at ss_cold (ngspice AC runs of
 the gate alone). Power rose with the wider drivers and the larger Cg.
 
-In that ``make`` run the noise bench failed at ss and ff. At ss the 10 MOhm resistor
+In the first ``make`` run of the redrawn cell the noise bench failed at ss and ff. At ss the 10 MOhm resistor
 that sets the share state's DC point let the leakage of the larger vref PMOS lift the
 plates to 0.64 V, so the resistor is now 1 MOhm. At ff the DC point of the charge state
 came out with the rst latch cleared, so the vss switch of out was off. The latch holds
@@ -989,8 +1009,8 @@ map against -80 dB in the words). There the shares do not settle, so a share dep
 on the whole state of both plates and of the charge phase before it, which 17 levels
 per plate and rail cannot hold. The agreement is therefore met at tt and ff and missed
 at ss_cold, where the thd bench's figure is a loop estimate that the cell does not
-confirm word by word. ``madpas:agree:thd_sky130`` stays open for ss_cold until a cell
-that settles there is run again.
+confirm word by word. The redrawn cell settles there, and its reference agrees at all
+four corners (section Switch redesign after extraction).
 
 Faults
 ~~~~~~
@@ -998,7 +1018,7 @@ Faults
 The faults are patches in tests/faults/ that signoff applies to copies.
 
 ==================  ==========================  =====================================
-Fault               Must fail                   Result in the ``make`` run of the redrawn cell
+Fault               Must fail                   Result in the CI run of commit 94af8ab
 ==================  ==========================  =====================================
 share_open          lvs                         caught
 c12_short           spec:delta                  caught, 0.490 to 0.553 % at the four corners

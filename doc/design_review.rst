@@ -96,7 +96,7 @@ Each row is a fault that was shown in the plan of ``madpas_dac2c`` before design
      - 2048 first-order-shaped words through the extracted cell at tt read -65.5 dB in-band THD, mostly second harmonic, and the part that flips with the swap only -99 dB. The loop fed with the delta bench's a_plus and a_minus read -58.1 dB with the wrong harmonic, and fed with delta alone -101.3 dB.
      - high
      - The thd bench runs the loop with a share map measured on the extracted cell at every corner, and the map is held against a transistor-level reference within 2 dB and 0.1 LSB rms per word. The switches were redesigned against settling and this error together (finding R5).
-     - The thd bench (madpas/benches/thd.py) at the four locked corners in CI: thd_db -65.45 dB at tt and -48.37 to -71.19 dB at the other corners, pending as ``dac2c_sky130:spec:thd*`` (doc/design.rst, section THD bench). The reference (``make thd-reference``) agreed on the first cell at tt (-65.54 dB in the words, 0.11 dB and 0.030 LSB rms from the map) and ff, and not at ss_cold. The redrawn cell reads -70.0 to -72.0 dB in ``make``, and its reference agrees at tt (-72.12 dB in the words, 0.25 dB and 0.039 LSB rms from the map); the other corners are not run on it (``madpas:agree:thd_sky130``). The swap_stuck and top_coupling entries, listed while the clean cell misses the row.
+     - The thd bench (madpas/benches/thd.py) at the four locked corners in CI: thd_db -65.45 dB at tt and -48.37 to -71.19 dB at the other corners, pending as ``dac2c_sky130:spec:thd*`` (doc/design.rst, section THD bench). The reference (``make thd-reference``) agreed on the first cell at tt (-65.54 dB in the words, 0.11 dB and 0.030 LSB rms from the map) and ff, and not at ss_cold. The redrawn cell reads -70.0 to -72.0 dB in ``make``, and its reference, run by hand outside CI, agrees at every corner (within 0.37 dB and 0.044 LSB rms per word, doc/design.rst, section Switch redesign after extraction). The swap_stuck and top_coupling entries, listed while the clean cell misses the row.
    * - M5 trnoise does not repeat under a fixed seed
      - The same deck with rndseed, .spiceinit or .options seed set to 7 gave 0.561 to 0.601 mV rms on three runs each in ngspice 45.
      - medium
