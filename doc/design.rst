@@ -1033,8 +1033,15 @@ at least 1 % smaller in capacitance (``make -C study/sky130 mim_short``, tt):
 102.245 fF for a 7 x 7 um unit, 101.244 fF (-0.98 %) at 6.93 um and 101.173 fF
 (-1.05 %) at 6.925 um. The kit model adds 0.15 um to each side before taking the area,
 so 1 % in length is less than 1 % in capacitance. The first cell's patch drew 6.93 um,
-which LVS accepted. The swap_stuck and top_coupling runs below were made on the first
-cell and were not repeated on the redrawn one.
+which LVS accepted.
+
+The swap_stuck and top_coupling runs below were made on the first cell. On the redrawn
+cell we repeated them at tt by hand, each patch applied to a clone and built with
+``make layout netlist``, ``signoff extract`` and ``signoff sim signoff/dac2c_sky130.toml
+thd --corner tt``. With swap_stuck the bench again stops in its schedule check ("words 1
+and 2 both charged top_a in bit 1"). With top_coupling the extracted Cc rises from 0.58
+to 1.55 fF, the map's coupling from 442 to 1192 ppm and thd_db from -71.80 to
+-67.44 dB, while thd_flip_db stays at -92.0 dB.
 
 signoff does not simulate a fault whose row already fails on the clean cell, so we ran
 the two THD faults ourselves. With swap_stuck.patch applied to a copy, the thd bench at
