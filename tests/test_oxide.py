@@ -8,7 +8,21 @@ from madpas.benches import oxide
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "oxide"
-RUNS = CASES / "runs"
+# The run folders are kept as post.txt, because .gitignore hides logs, and are copied
+# to post.log, the name signoff writes, before the tests read them.
+STORED_RUNS = CASES / "runs"
+RUNS = None
+
+
+@pytest.fixture(scope="module", autouse=True)
+def run_folders(tmp_path_factory):
+    global RUNS
+    RUNS = tmp_path_factory.mktemp("oxide_runs")
+    for stored in STORED_RUNS.rglob("post.txt"):
+        target = RUNS / stored.parent.relative_to(STORED_RUNS) / "post.log"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(stored.read_text())
+    return RUNS
 END = 1e-6
 
 
