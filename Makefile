@@ -16,7 +16,7 @@ endif
 BENCHES := delta settle noise power
 PATTERNS := delta settle power
 
-.PHONY: all setup render layout netlist benches checks extracted-check oxide-check signoff picture test study thd-reference trnoise-cell clean
+.PHONY: all setup render layout netlist benches checks extracted-check oxide-check ratio-check signoff picture test study thd-reference trnoise-cell clean
 
 all: signoff
 
@@ -67,11 +67,16 @@ checks: layout
 	signoff extract signoff/dac2c_$(KIT).toml
 	$(MAKE) --no-print-directory extracted-check
 
+# Sets listed=1 when the pending row $(1) stands. A row with its key and no reason
+# fails as garbled, because the grep for key and reason would read it as not listed.
+pending_row = test -r $(PENDING) || { echo "cannot read $(PENDING)"; exit 1; }; \
+	if grep -Eq '^$(1)[[:space:]]*$$' $(PENDING); then echo "garbled row in $(PENDING): $(1) gives no reason"; exit 1; fi; \
+	listed=0; grep -q '^$(1)[[:space:]]' $(PENDING) && listed=1
+
 # The pending row stands for Cc alone (exit 3 of extracted.py). A delta over
 # its limit (exit 1) or a netlist that cannot be read fails, listed or not.
 extracted-check:
-	test -r $(PENDING) || { echo "cannot read $(PENDING)"; exit 1; }
-	listed=0; grep -q '^$(PENDING_EXTRACTED)[[:space:]]' $(PENDING) && listed=1; \
+	$(call pending_row,$(PENDING_EXTRACTED)); \
 	status=0; $(PYTHON) -m madpas.benches.extracted $(EXTRACTED) --out-load $(OUT_LOAD) || status=$$?; \
 	case $$status,$$listed in \
 	0,0) ;; \
@@ -84,15 +89,18 @@ extracted-check:
 signoff: layout netlist benches checks
 	$(PYTHON) -m madpas signoff --kit $(KIT) 2>&1 | tee build/signoff-$(KIT).txt
 	$(MAKE) --no-print-directory oxide-check
+	$(MAKE) --no-print-directory ratio-check
+
+# settle runs of the last sign-off and the corners they were run at
+LIMITS_FILE := signoff/dac2c_$(KIT).limits.toml
+SETTLE_RUNS := build/signoff/dac2c_$(KIT)/spec/settle
 
 # Gate-oxide voltage of every switch from the settle bench's runs, which signoff does not
 # judge. A miss stays open only while its pending row stands; an unreadable run fails.
 PENDING_OXIDE := madpas:study:switches_$(KIT)
 oxide-check:
-	test -r $(PENDING) || { echo "cannot read $(PENDING)"; exit 1; }
-	listed=0; grep -q '^$(PENDING_OXIDE)[[:space:]]' $(PENDING) && listed=1; \
-	status=0; $(PYTHON) -m madpas.benches.oxide check --limits signoff/dac2c_$(KIT).limits.toml \
-		--runs build/signoff/dac2c_$(KIT)/spec/settle || status=$$?; \
+	$(call pending_row,$(PENDING_OXIDE)); \
+	status=0; $(PYTHON) -m madpas.benches.oxide check --limits $(LIMITS_FILE) --runs $(SETTLE_RUNS) || status=$$?; \
 	case $$status,$$listed in \
 	0,0) ;; \
 	0,1) echo "nothing fails under $(PENDING_OXIDE): remove the row"; exit 1 ;; \
@@ -101,15 +109,29 @@ oxide-check:
 	*) echo "oxide check failed (exit $$status)"; exit 1 ;; \
 	esac
 
+# t_phase / tau of every switch class from the same runs, which signoff does not judge
+# either. The cell meets it, so no pending row covers a miss.
+ratio-check:
+	status=0; $(PYTHON) -m madpas.benches.ratio check --limits $(LIMITS_FILE) --runs $(SETTLE_RUNS) || status=$$?; \
+	test $$status = 0 || { echo "ratio check failed (exit $$status)"; exit 1; }
+
 # Transistor-level reference of the thd bench, outside CI (about 2 core-hours a corner):
 # make thd-reference CORNER=tt JOBS=4
 CORNER ?= tt
 JOBS ?= 2
-THD_RUN := build/signoff/dac2c_$(KIT).sim.thd/spec/thd/$(CORNER)
+THD_SIM := build/signoff/dac2c_$(KIT).sim.thd
+THD_RUN := $(THD_SIM)/spec/thd/$(CORNER)
 THD_REFERENCE := build/thd-reference/$(CORNER)
-# signoff sim exits 1 when the row misses, so the bench's own output decides here
+# signoff sim exits 1 when a run fails and also when the row only misses, so after exit 1
+# the bench's own log decides. The folder is emptied first, because signoff can stop
+# before it empties it and leave an earlier corner's log there.
 thd-reference: layout netlist
-	signoff sim signoff/dac2c_$(KIT).toml thd --corner $(CORNER) || true
+	rm -rf $(THD_SIM)
+	status=0; signoff sim signoff/dac2c_$(KIT).toml thd --corner $(CORNER) || status=$$?; \
+	case $$status in \
+	0|1) ;; \
+	*) echo "signoff sim failed (exit $$status) at $(CORNER)"; exit 1 ;; \
+	esac
 	grep -q '^thd_db = ' $(THD_RUN)/command.log || { echo "the thd bench gave no figures at $(CORNER)"; exit 1; }
 	rm -rf $(THD_REFERENCE) && mkdir -p $(THD_REFERENCE) && cp -r $(THD_RUN) $(THD_REFERENCE)/bench
 	$(PYTHON) -m madpas.benches.thd_reference $(THD_REFERENCE)/bench --kit $(KIT) --jobs $(JOBS) --out $(THD_REFERENCE)

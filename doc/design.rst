@@ -570,9 +570,10 @@ What the attempts show:
   linearly, and thd_reading_db at tt went from -73.6 to -88.5 dB (P1).
 - The nfet gate dummy on top_a was the largest in-cell term. Swapping it for a linear
   capacitor gained about 4 dB at every corner (P1 to P1d, A1 to A2).
-- Wider share fingers cost THD at ss_cold through the reading instant (-79.9 dB in P1d,
-  -71.6 dB with the share PMOS at 0.6 um in P4), so the share switch was widened only as
-  far as settling needs (0.5 um, A4).
+- Wider share fingers cost THD through the reading instant. At tt thd_reading_db went
+  from -84.9 dB in P1d to -77.8 dB with the share PMOS at 0.6 um in P4, and thd_db at
+  ss_cold from -72.5 to -67.7 dB, so the share switch was widened only as far as settling
+  needs (0.5 um, the final run).
 - The remaining figure is set by two things that the swap cannot shape. Copies of the
   A2 netlist were run with the plate coupling Cc removed, with a linear 3 fF on out in
   place of the following stage's nfet gate, and with both. At ff they read -71.0,

@@ -298,18 +298,40 @@ def slow_share_wave():
     return ideal_wave(settle.WORDS, share_tau=25e-9 / 9.0, largest=((0, N), 2e-9))
 
 
-def test_whole_run_passes(tmp_path, capsys, monkeypatch):
-    # The gates of a synthetic run follow the two rows of the hand wave, whose figures
-    # stay the largest because the synthetic gates swing only between the rails.
+def write_run(folder, keepers=None):
+    """Settle and oxide waves of a synthetic run, the keeper columns renamed as in keepers.
+
+    The gates follow the two rows of the hand wave, whose figures stay the largest
+    because the synthetic gates swing only between the rails.
+    """
     wave, gates = synthetic_run(settle.WORDS)
-    write_columns(tmp_path / settle.WAVE, wave, settle.NAMES)
-    hand = OXIDE_WAVE.read_text().rstrip("\n")
-    names = hand.split("\n", 1)[0].split()
+    write_columns(folder / settle.WAVE, wave, settle.NAMES)
+    hand = OXIDE_WAVE.read_text().rstrip("\n").split("\n")
+    names = hand[0].split()
     later = gates["time"] > 1e-9
     rows = np.column_stack([gates[name][later] for name in names])
     rows = "\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows)
-    (tmp_path / oxide.WAVE).write_text(f"{hand}\n{rows}\n")
+    header = " ".join((keepers or {}).get(name, name) for name in names)
+    (folder / oxide.WAVE).write_text("\n".join([header, *hand[1:], rows]) + "\n")
+    return folder
+
+
+SCHEMATIC_KEEPERS = {"xsa_h": "xdut.xsa.h", "xsb_h": "xdut.xsb.h", "xss_h": "xdut.xss.h"}
+
+
+@pytest.mark.parametrize("keepers, cells", [
+    (None, None),
+    (None, "cells_extracted.spice"),
+    (SCHEMATIC_KEEPERS, None),
+    (SCHEMATIC_KEEPERS, "cells_schematic.spice"),
+])
+def test_whole_run_passes(tmp_path, capsys, monkeypatch, keepers, cells):
+    write_run(tmp_path, keepers)
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    if cells:
+        monkeypatch.setenv("SIGNOFF_NETLIST", str(OXIDE_WAVE.parent / cells))
+    else:
+        monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
 
     assert settle.main([str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
@@ -317,6 +339,23 @@ def test_whole_run_passes(tmp_path, capsys, monkeypatch):
     assert "oxide_v = 1.9" in lines and "oxide_share_p_v = 1.85" in lines
     assert [line.split(" = ")[0] for line in lines if line.startswith("oxide_")] == oxide.names()
     assert [line.split(" = ")[0] for line in lines[-len(ratio.names()):]] == ratio.names()
+
+
+@pytest.mark.parametrize("keepers, cells, message", [
+    (None, "cells_schematic.spice", "keeper nodes of the extracted cell in a run on the schematic cell"),
+    (SCHEMATIC_KEEPERS, "cells_extracted.spice", "keeper nodes of the schematic cell in a run on the extracted cell"),
+    ({"xsa_h": "xdut.xsa.h"}, None, "keeper nodes of both the extracted and the schematic cell"),
+    ({"xsa_h": "ha", "xsb_h": "hb", "xss_h": "hs"}, None, "no keeper node of either netlist"),
+])
+def test_run_with_the_wrong_keeper_names_fails(tmp_path, capsys, monkeypatch, keepers, cells, message):
+    write_run(tmp_path, keepers)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    if cells:
+        monkeypatch.setenv("SIGNOFF_NETLIST", str(OXIDE_WAVE.parent / cells))
+    else:
+        monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert settle.main([str(tmp_path)]) == 1
+    assert message in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("case, message", [
@@ -341,6 +380,48 @@ def test_time_outside_the_run_fails(tmp_path, capsys, last, message):
     write_wave(tmp_path / settle.WAVE, slow_share_wave(), 5.96e-6, last)
     assert settle.main([str(tmp_path)]) == 1
     assert message in capsys.readouterr().err
+
+
+# the deck on a flat and a hierarchical cell
+def control_block():
+    text = (ROOT / "xschem" / "benches" / "settle.sch").read_text()
+    return re.search(r'C \{code_shown\.sym\}.*?value="(.*?)"\}', text, re.S).group(1)
+
+
+def run_deck(folder, deck):
+    (folder / "deck.sp").write_text(deck + "\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)), check=False)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log[-2000:]
+    assert not re.search(r"^\s*error", log, re.M | re.I), log[-2000:]
+
+
+@pytest.mark.parametrize("cell, netlist", [
+    ("settle_flat_cell.sp", "extracted"),
+    ("settle_hierarchical_cell.sp", "schematic"),
+])
+def test_deck_writes_the_keeper_nodes_of_either_netlist(tmp_path, cell, netlist):
+    settle.write_pattern(tmp_path)
+    run_deck(tmp_path, "\n".join([
+        "settle bench control block on a cell of resistors",
+        f".include {CASES / cell}",
+        ".param vdd=1.8",
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        "vref vref 0 1.0",
+        "xdut vdd vss vref clk rst d swap out madpas_dac2c",
+        control_block(),
+        ".end",
+    ]))
+    end = delta.run_end(settle.WORDS)
+    header = (tmp_path / oxide.WAVE).read_text().split("\n", 1)[0].split()
+    assert oxide.wave_netlist(tmp_path / oxide.WAVE, header) == netlist
+    gates = oxide.read(tmp_path, end, netlist=netlist)
+    for node, level in {"xsa_h": 0.5, "xsb_h": 0.75, "xss_h": 0.25, "ga": 1.0, "sn": 1.8, "gz_a": 0.0}.items():
+        assert np.allclose(gates[node], level, atol=1e-6), node
+    assert set(delta.read_wave(tmp_path / settle.WAVE, settle.NAMES, end)) == {"time", *settle.NAMES}
 
 
 # hand checks on an ideal cell with a resistor as switch

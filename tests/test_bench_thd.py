@@ -10,8 +10,11 @@ from madpas.model import dac, loop, sharemap
 CASES = __import__("pathlib").Path(__file__).parent / "cases" / "thd"
 
 
-def ideal_wave(bits, t, stuck=False, vref=1.0):
-    """Plate levels of a perfect cell at the instants the bench reads, lead-in word at position 0."""
+def ideal_wave(bits, t, stuck=False, vref=1.0, word_offset=0.0):
+    """Plate levels of a perfect cell at the instants the bench reads, lead-in word at position 0.
+
+    word_offset moves out at the end of every word's last share, where the word is read.
+    """
     points = [(0.0, 0.0, 0.0)]
     for word in range(bits.shape[0]):
         position = word + 1
@@ -23,7 +26,7 @@ def ideal_wave(bits, t, stuck=False, vref=1.0):
             a, out = (rail, v) if charged_a else (v, rail)
             points.append((timing.charge_end(position, k) - timing.EARLY, a, out))
             v = (rail + v) / 2
-            points.append((timing.share_end(position, k) - timing.EARLY, v, v))
+            points.append((timing.share_end(position, k) - timing.EARLY, v, v + word_offset * (k == thd.BITS)))
     stop = thd.run_stop(bits.shape[0])
     points.append((stop, 0.0, 0.0))
     table = np.array(points)
@@ -366,3 +369,47 @@ def test_build_map_of_a_perfect_cell():
     share_map, points, residual, smoothing, error = thd.build_map(perfect_points(), check, 0.0)
     assert smoothing == 0.0 and error < 1e-6
     assert points["level"].size == perfect_points()["level"].size + bits.size
+
+
+# the map held against the schedule words
+@pytest.mark.parametrize("error", [0.0, 0.099, 0.1])
+def test_map_error_within_the_limit(error):
+    assert thd.check_map_error(error) == error
+
+
+@pytest.mark.parametrize("error", [0.101, 5.0, math.nan, math.inf])
+def test_map_error_over_the_limit_fails(error):
+    with pytest.raises(BenchError, match="misses the schedule words"):
+        thd.check_map_error(error)
+
+
+def bench_with_words_off(monkeypatch, tmp_path, offset_lsb):
+    """The command on a perfect cell whose schedule words are read offset_lsb off, without ngspice or the loop."""
+    def simulate(name, bits, t, *rest):
+        return ideal_wave(bits, t, word_offset=offset_lsb * thd.LSB if name == "schedule" else 0.0)
+
+    monkeypatch.setattr(thd, "simulate", simulate)
+    monkeypatch.setattr(thd, "mismatch_sigma", lambda netlist, pdk_root: 1e-4)
+    monkeypatch.setattr(thd, "loop_figures", lambda share_map, delta_eval: {name: -80.0 for name in thd.ORDER[:9]})
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    return thd.main(["--kit", "sky130"])
+
+
+@pytest.mark.parametrize("offset", [0.101, -0.101, 5.0])
+def test_bench_fails_a_map_that_misses_the_words(monkeypatch, capsys, tmp_path, offset):
+    assert bench_with_words_off(monkeypatch, tmp_path, offset) == 1
+    printed = capsys.readouterr()
+    assert f"misses the schedule words by {abs(offset):.3g} LSB rms, over 0.1 LSB" in printed.err
+    assert "thd_db" not in printed.out
+
+
+@pytest.mark.parametrize("offset", [0.099, -0.099])
+def test_bench_takes_a_map_within_the_limit(monkeypatch, capsys, tmp_path, offset):
+    assert bench_with_words_off(monkeypatch, tmp_path, offset) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["map_check_lsb"]) == pytest.approx(0.099, abs=1e-6)

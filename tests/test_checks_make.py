@@ -109,3 +109,120 @@ def test_load_on_out_reaches_the_check(tmp_path):
     result = extracted_check(CASES / "limit_over_c11.spice", pending(tmp_path, False), out_load=None)
     assert result.returncode == 0, result.stdout + result.stderr
     assert any("--out-load 3.0f" in line for line in lines(result))
+
+
+# pending rows with their key alone
+@pytest.mark.parametrize("row", [ROW, f"{ROW}   \t"])
+@pytest.mark.parametrize("name", ["coupling_over.spice", "coupling_under.spice"])
+def test_row_without_a_reason_is_garbled(tmp_path, name, row):
+    path = tmp_path / "pending"
+    path.write_text(OTHER_ROWS + row + "\n")
+    result = extracted_check(CASES / name, path)
+    assert result.returncode != 0
+    assert f"garbled row in {path}: {ROW} gives no reason" in lines(result)
+
+
+# the gate-oxide check over the settle runs
+GATES = ROOT / "tests" / "cases" / "checks_make"
+OXIDE_ROW = "madpas:study:switches_sky130"
+
+
+def oxide_pending(folder, row):
+    path = folder / "pending"
+    path.write_text(OTHER_ROWS + (row + "\n" if row else ""))
+    return path
+
+
+def settle_gate(target, runs, pending_file=None, limits=GATES / "limits.toml"):
+    paths = [f"PENDING={pending_file}"] if pending_file else []
+    return subprocess.run(
+        ["make", "--no-print-directory", "-C", str(ROOT), target, "KIT=sky130", f"PYTHON={sys.executable}",
+         f"LIMITS_FILE={limits}", f"SETTLE_RUNS={runs}", *paths],
+        capture_output=True, text=True, timeout=120)
+
+
+LISTED = f"{OXIDE_ROW}   the share shifter's keeper reads over 1.98 V at ff"
+
+# (runs, row listed, make passes)
+OXIDE_PATHS = [
+    ("over", True, True),
+    ("over", False, False),
+    ("at_limit", True, False),
+    ("at_limit", False, True),
+]
+
+
+@pytest.mark.parametrize("runs, listed, passes", OXIDE_PATHS)
+def test_oxide_row_covers_a_miss_alone(tmp_path, runs, listed, passes):
+    result = settle_gate("oxide-check", GATES / "runs" / runs, oxide_pending(tmp_path, LISTED if listed else ""))
+    assert (result.returncode == 0) == passes, result.stdout + result.stderr
+    expected = {
+        ("over", True): f"open: a gate-oxide voltage over its rating, {OXIDE_ROW} is pending",
+        ("over", False): f"a gate-oxide voltage over its rating and {OXIDE_ROW} is not pending",
+        ("at_limit", True): f"nothing fails under {OXIDE_ROW}: remove the row",
+        ("at_limit", False): "ff: ok: oxide_v = 1.98 V on shifter_share_mh, limit 1.98 V",
+    }
+    assert expected[runs, listed] in lines(result)
+
+
+@pytest.mark.parametrize("listed", [True, False])
+@pytest.mark.parametrize("runs", ["unreadable", "garbled"])
+def test_oxide_run_that_cannot_be_read_fails(tmp_path, runs, listed):
+    result = settle_gate("oxide-check", GATES / "runs" / runs, oxide_pending(tmp_path, LISTED if listed else ""))
+    assert result.returncode != 0
+    assert "oxide check failed (exit 2)" in lines(result)
+
+
+def test_oxide_limits_that_cannot_be_read_fail(tmp_path):
+    result = settle_gate("oxide-check", GATES / "runs" / "over", oxide_pending(tmp_path, LISTED),
+                         limits=tmp_path / "limits.toml")
+    assert result.returncode != 0
+    assert "oxide check failed (exit 2)" in lines(result)
+
+
+def test_oxide_longer_key_is_not_our_row(tmp_path):
+    result = settle_gate("oxide-check", GATES / "runs" / "over", oxide_pending(tmp_path, f"{OXIDE_ROW}_old   an older row"))
+    assert result.returncode != 0
+    assert f"a gate-oxide voltage over its rating and {OXIDE_ROW} is not pending" in lines(result)
+
+
+@pytest.mark.parametrize("row", [OXIDE_ROW, f"{OXIDE_ROW}  "])
+@pytest.mark.parametrize("runs", ["over", "at_limit"])
+def test_oxide_row_without_a_reason_is_garbled(tmp_path, runs, row):
+    path = oxide_pending(tmp_path, row)
+    result = settle_gate("oxide-check", GATES / "runs" / runs, path)
+    assert result.returncode != 0
+    assert f"garbled row in {path}: {OXIDE_ROW} gives no reason" in lines(result)
+
+
+def test_oxide_missing_pending_file_fails(tmp_path):
+    result = settle_gate("oxide-check", GATES / "runs" / "over", tmp_path / "pending")
+    assert result.returncode != 0
+    assert f"cannot read {tmp_path / 'pending'}" in lines(result)
+
+
+# the t_phase / tau check over the same runs, which no pending row covers
+RATIO = ROOT / "tests" / "cases" / "ratio"
+
+
+@pytest.mark.parametrize("runs, status", [("at", 0), ("past", 1), ("missing_corner", 2), ("garbled", 2)])
+def test_ratio_gate(runs, status):
+    result = settle_gate("ratio-check", RATIO / "runs" / runs, limits=RATIO / "limits.toml")
+    assert (result.returncode == 0) == (status == 0), result.stdout + result.stderr
+    if status:
+        assert f"ratio check failed (exit {status})" in lines(result)
+    if runs == "past":
+        assert "ff: miss: ratio_vss = 13.99, under 14" in lines(result)
+
+
+def test_signoff_runs_the_ratio_check_after_the_oxide_check():
+    # make -n still runs the recursive make lines, which only print their own recipes
+    result = subprocess.run(["make", "-n", "--no-print-directory", "-C", str(ROOT), "signoff", "KIT=sky130",
+                             f"PYTHON={sys.executable}"], capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = lines(result)
+    signoff = next(index for index, line in enumerate(found) if "-m madpas signoff --kit sky130" in line)
+    oxide = next(index for index, line in enumerate(found) if "-m madpas.benches.oxide check" in line)
+    ratio = next(index for index, line in enumerate(found) if "-m madpas.benches.ratio check" in line)
+    assert signoff < oxide < ratio
+    assert "--runs build/signoff/dac2c_sky130/spec/settle" in found[ratio]

@@ -448,6 +448,133 @@ def test_tied_inner_ring_passes_inside_an_untied_outer_ring(tmp_path, inner_firs
     assert "ring (5,5;37,25)" in reason
 
 
+# rings that touch or nest inside one another
+
+def test_part_ring_touching_a_closed_array_ring_passes(tmp_path):
+    drawing = complete()
+    drawing.ring((6, 8, 21, 22))
+    result = verdicts(drawing, tmp_path)
+    assert result["array"] == (True, "closed p-tap ring (5,5;37,25) around 2 MIM units, tied to vss")
+    assert result["switch"][0] is True
+
+
+@pytest.mark.parametrize("part", [(6, 8, 21, 22), (8, 8, 21, 22)], ids=["touching", "apart"])
+def test_part_ring_inside_an_open_array_ring_fails(tmp_path, part):
+    drawing = complete(cut=(30, 24, 31, 25))
+    drawing.ring(part)
+    result = verdicts(drawing, tmp_path)
+    assert result["array"][0] is False
+    assert "1 of its shapes at (22,10;32,20) lie outside the closed ring" in result["array"][1]
+    assert result["switch"][0] is True
+
+
+def test_whole_ring_inside_an_open_array_ring_passes(tmp_path):
+    drawing = complete(cut=(30, 24, 31, 25))
+    drawing.ring((7, 7, 35, 23))
+    drawing.box(guard_ring.MET1, 7.5, 14, 36.5, 15)
+    passed, reason = verdicts(drawing, tmp_path)["array"]
+    assert passed is True
+    assert reason.startswith("closed p-tap ring (7,7;35,23)")
+
+
+def shared_ring(inner):
+    drawing = Drawing()
+    drawing.array()
+    drawing.switch()
+    drawing.ring((6, 3, 62, 27))
+    drawing.ring(inner)
+    drawing.label("met1", "vss", 6.5, 25)
+    return drawing
+
+
+@pytest.mark.parametrize("part", [(6, 8, 21, 22), (8, 8, 21, 22)], ids=["touching", "apart"])
+def test_part_ring_inside_a_ring_around_both_fails(tmp_path, part):
+    result = verdicts(shared_ring(part), tmp_path)
+    for name in ("array", "switch"):
+        assert result[name][0] is False
+        assert "one ring holds both" in result[name][1]
+
+
+@pytest.mark.parametrize("whole", [(6, 7, 35, 23), (7, 7, 35, 23)], ids=["touching", "apart"])
+def test_array_ring_inside_a_ring_around_both_passes(tmp_path, whole):
+    drawing = shared_ring(whole)
+    drawing.box(guard_ring.MET1, 6, 14, 7.5, 15)
+    result = verdicts(drawing, tmp_path)
+    assert result["array"][0] is True
+    assert result["switch"] == (True, "closed p-tap ring (6,3;62,27) around 1 plate switch gates, tied to vss")
+
+
+@pytest.mark.parametrize("right", [47.995, 48, 48.5, 49], ids=["apart", "abutting", "overlapping", "one side"])
+def test_array_ring_touching_the_switch_ring_passes(tmp_path, right):
+    drawing = Drawing()
+    drawing.array()
+    drawing.switch()
+    drawing.ring((5, 5, right, 25))
+    drawing.ring(SWITCH_RING)
+    drawing.strap(right=48.5)
+    result = verdicts(drawing, tmp_path)
+    assert result["array"][0] is True, result["array"][1]
+    assert result["switch"][0] is True, result["switch"][1]
+    assert "2 MIM units" in result["array"][1]
+    assert "1 plate switch gates, tied to vss" in result["switch"][1]
+
+
+def test_plate_mim_ring_touching_the_switch_ring_from_inside_passes(tmp_path):
+    drawing = complete()
+    drawing.small_mim(49.5, 13.5)
+    drawing.ring((48, 12.2, 52, 15.8))
+    result = verdicts(drawing, tmp_path)
+    assert result["array"] == (True, "closed p-tap ring (5,5;37,25) around 2 MIM units, tied to vss")
+    assert result["switch"] == (True, "closed p-tap ring (48,5;60,17) around 1 plate switch gates and 1 plate MIMs, tied to vss")
+
+
+def test_plate_mim_ring_touching_the_switch_ring_from_outside_fails(tmp_path):
+    drawing = complete()
+    drawing.small_mim(45.5, 13.5)
+    drawing.ring((44, 12.2, 49, 15.8))
+    result = verdicts(drawing, tmp_path)
+    assert result["array"][0] is False
+    assert result["array"][1].endswith(
+        "1 of its shapes at (45.5,13.5;46.575,14.575) lie outside the closed ring (5,5;37,25)")
+    assert result["switch"][0] is True
+
+
+def ring_around_both(outside):
+    drawing = Drawing()
+    drawing.array()
+    drawing.unit("out", *outside)
+    drawing.switch()
+    drawing.ring((8, 3, 62, 27))
+    drawing.label("met1", "vss", 8.5, 15)
+    return drawing
+
+
+@pytest.mark.parametrize("outside", [(70, 80), (-20, -10), (70, 90)], ids=["right", "left", "equal area"])
+def test_ring_around_both_with_units_outside_every_ring_fails(tmp_path, outside):
+    result = verdicts(ring_around_both(outside), tmp_path)
+    assert result["array"][0] is False
+    assert result["array"][1].startswith("3 MIM units")
+    assert "1 of its shapes" in result["array"][1]
+    assert "lie outside the closed ring (8,3;62,27)" in result["array"][1]
+    assert result["switch"][0] is False
+    assert result["switch"][1].endswith(
+        "but it also holds 2 plate MIMs and the rest of the array has no closed ring of its own")
+
+
+def test_plate_mims_smaller_than_the_unguarded_rest_are_load_dummies(tmp_path):
+    result = verdicts(ring_around_both((70, 90.005)), tmp_path)
+    assert result["array"] == (False, "1 MIM units at (70,10;90.005,20): no p-tap ring around it")
+    assert result["switch"] == (True, "closed p-tap ring (8,3;62,27) around 1 plate switch gates and 2 plate MIMs, tied to vss")
+
+
+def test_load_dummy_in_the_switch_ring_with_the_array_ring_open(tmp_path):
+    drawing = complete(cut=(30, 24, 31, 25))
+    drawing.small_mim(50, 13.5)
+    result = verdicts(drawing, tmp_path)
+    assert result["array"] == (False, "2 MIM units at (10,10;32,20): the p-tap around it is open (a gap)")
+    assert result["switch"] == (True, "closed p-tap ring (48,5;60,17) around 1 plate switch gates and 1 plate MIMs, tied to vss")
+
+
 # labels and files
 
 def test_no_plate_labels_fails(tmp_path):

@@ -8,27 +8,14 @@ from madpas.benches import oxide
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "oxide"
-# The run folders are kept as post.txt, because .gitignore hides logs, and are copied
-# to post.log, the name signoff writes, before the tests read them.
-STORED_RUNS = CASES / "runs"
-RUNS = None
-
-
-@pytest.fixture(scope="module", autouse=True)
-def run_folders(tmp_path_factory):
-    global RUNS
-    RUNS = tmp_path_factory.mktemp("oxide_runs")
-    for stored in STORED_RUNS.rglob("post.txt"):
-        target = RUNS / stored.parent.relative_to(STORED_RUNS) / "post.log"
-        target.parent.mkdir(parents=True, exist_ok=True)
-        target.write_text(stored.read_text())
-    return RUNS
+RUNS = CASES / "runs"
 END = 1e-6
 
 
-def wave_folder(tmp_path, case):
-    shutil.copy(CASES / case, tmp_path / oxide.WAVE)
-    return tmp_path
+def wave_folder(folder, case):
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(CASES / case, folder / oxide.WAVE)
+    return folder
 
 
 # figures of one run
@@ -85,13 +72,75 @@ def test_worst_takes_the_first_of_equal_figures():
     assert oxide.worst({"share_p": 1.85, "shifter_share_mh": 1.85}) == ("share_p", 1.85)
 
 
-def test_control_block_writes_every_node_of_the_table():
+def control_block():
     text = (ROOT / "xschem" / "benches" / "settle.sch").read_text()
-    columns = re.search(rf"^wrdata {oxide.WAVE} (.*)$", text, re.M).group(1).split()
-    assert sorted(columns) == sorted(oxide.nodes())
-    ports = {"vref", "vss", "out"}
-    for node in set(oxide.nodes()) - ports:
-        assert re.search(rf"^let {node} = v\(xdut\.{node}\)$", text, re.M), node
+    return re.search(r'C \{code_shown\.sym\}.*?value="(.*?)"\}', text, re.S).group(1)
+
+
+def test_control_block_saves_every_node_of_both_netlists():
+    saved = set(re.findall(r"v\(([^)]+)\)", " ".join(re.findall(r"^\.save (.*)$", control_block(), re.M))))
+    for netlist in oxide.KEEPERS:
+        columns = set(oxide.columns(netlist).values())
+        assert columns <= saved, (netlist, columns - saved)
+
+
+def test_oxide_wave_is_written_before_any_let():
+    # wrdata all would also write the let vectors
+    lines = control_block().splitlines()
+    write = lines.index(f"wrdata {oxide.WAVE} all")
+    assert not [line for line in lines[:write] if line.startswith("let ")]
+    assert lines.index("tran 0.05n 6626n 0 0.1n") < write
+
+
+# extracted and schematic names
+@pytest.mark.parametrize("case, netlist", [
+    ("hand_wave.txt", "extracted"),
+    ("extracted_wave.txt", "extracted"),
+    ("schematic_wave.txt", "schematic"),
+])
+def test_either_netlist_gives_the_hand_figures(tmp_path, case, netlist):
+    hand = oxide.figures(oxide.read(wave_folder(tmp_path / "hand", "hand_wave.txt"), END))
+    folder = wave_folder(tmp_path / "case", case)
+    assert oxide.figures(oxide.read(folder, END)) == hand
+    assert oxide.figures(oxide.read(folder, END, netlist=netlist)) == hand
+
+
+@pytest.mark.parametrize("case, message", [
+    ("neither_wave.txt", "no keeper node of either netlist"),
+    ("mixed_wave.txt", "keeper nodes of both the extracted and the schematic cell"),
+])
+def test_wave_without_one_set_of_keeper_names_fails(tmp_path, case, message):
+    with pytest.raises(oxide.BenchError, match=message):
+        oxide.read(wave_folder(tmp_path, case), END)
+
+
+@pytest.mark.parametrize("case, netlist, held", [
+    ("extracted_wave.txt", "schematic", "extracted"),
+    ("schematic_wave.txt", "extracted", "schematic"),
+])
+def test_wave_of_the_other_netlist_fails(tmp_path, case, netlist, held):
+    with pytest.raises(oxide.BenchError, match=f"keeper nodes of the {held} cell in a run on the {netlist} cell"):
+        oxide.read(wave_folder(tmp_path, case), END, netlist=netlist)
+
+
+@pytest.mark.parametrize("cells, netlist", [
+    ("cells_schematic.spice", "schematic"),
+    ("cells_extracted.spice", "extracted"),
+])
+def test_signoff_netlist_from_the_cells_of_the_run(monkeypatch, cells, netlist):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / cells))
+    assert oxide.signoff_netlist() == netlist
+
+
+def test_signoff_netlist_outside_signoff_is_none(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert oxide.signoff_netlist() is None
+
+
+def test_missing_signoff_cells_fail(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    with pytest.raises(oxide.BenchError, match="SIGNOFF_NETLIST .*cells.spice"):
+        oxide.signoff_netlist()
 
 
 # check over the corners

@@ -1,10 +1,13 @@
 import math
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from madpas.benches import BenchError, delta, oxide, ratio, settle
 
+CASES = Path(__file__).resolve().parent / "cases" / "ratio"
 N = delta.BITS
 VDD = 1.8
 VREF = 1.0
@@ -131,6 +134,25 @@ def test_point_just_inside_the_fit_range_counts(low, fitted):
     assert (ratio.fit(time, residual)[0] is not None) is fitted
 
 
+def test_bound_of_a_step_through_the_fit_range_between_two_samples():
+    # 8 mV and its three halvings lie in the range; the last sample above it is the second
+    time, residual = halving(3)
+    assert ratio.bound(time, residual) == pytest.approx(4 * 0.1e-9 / math.log(10e-3 / 30e-6), rel=1e-9)
+
+
+@pytest.mark.parametrize("last, slow", [(31e-6, True), (29e-6, False)])
+def test_step_still_above_30_uv_at_its_end_is_slow(last, slow):
+    time, residual = halving(3)
+    residual[-1] = last
+    assert (ratio.bound(time, residual) is None) is slow
+
+
+def test_bound_of_a_residual_that_never_reaches_10_mv_fails():
+    time, residual = halving(3)
+    with pytest.raises(BenchError, match="never reaches 10 mV"):
+        ratio.bound(time[2:], residual[2:] / 2)
+
+
 @pytest.mark.parametrize("floor, settled", [(10.1e-3, False), (9.9e-3, True)])
 def test_residual_must_fall_below_10_mv(floor, settled):
     time = np.linspace(0, 25e-9, 500)
@@ -174,8 +196,8 @@ def test_step_just_past_50_mv_is_counted(size, counted):
         assert found[0].tau == pytest.approx(1e-9, rel=0.01)
 
 
-def step(kind, tau, word=0, bit=1, settled=True):
-    return ratio.Step(kind, word, bit, 0.5, tau, settled)
+def step(kind, tau, word=0, bit=1, settled=True, bounded=False):
+    return ratio.Step(kind, word, bit, 0.5, tau, settled, bounded)
 
 
 @pytest.mark.parametrize("taus, word", [((1e-9, 2e-9), 1), ((2e-9, 1e-9), 0), ((2e-9, 2e-9), 0)])
@@ -187,20 +209,34 @@ def test_worst_tau_in_both_orders(taus, word):
     assert values["steps_share"] == 2 and values["unfit_share"] == 0
 
 
+@pytest.mark.parametrize("bounded, word", [((False, True), 1), ((True, False), 0)])
+def test_bound_over_every_fit_sets_the_class_in_both_orders(bounded, word):
+    taus = (1e-9, 2e-9) if word else (2e-9, 1e-9)
+    found = [step("share", tau, word=index, bounded=flag) for index, (tau, flag) in enumerate(zip(taus, bounded))]
+    values = ratio.worst(found, "share")
+    assert values["tau_share_ns"] == pytest.approx(2.0) and values["tau_share_word"] == word
+    assert values["unfit_share"] == 1 and values["slow_share"] == 0
+
+
 def test_class_without_a_step_fails():
     with pytest.raises(BenchError, match="no vss step of 50 mV or more"):
         ratio.worst([step("share", 1e-9), step("vref", 1e-9)], "vss")
 
 
-def test_unfitted_step_is_counted_beside_a_fitted_one():
-    values = ratio.worst([step("vss", None), step("vss", 0.3e-9), step("vss", None)], "vss")
-    assert values["unfit_vss"] == 2 and values["steps_vss"] == 3
+def test_bounded_steps_are_counted_beside_a_fitted_one():
+    values = ratio.worst([step("vss", 0.1e-9, bounded=True), step("vss", 0.3e-9), step("vss", 0.2e-9, bounded=True)], "vss")
+    assert values["unfit_vss"] == 2 and values["slow_vss"] == 0 and values["steps_vss"] == 3
     assert values["tau_vss_ns"] == pytest.approx(0.3)
 
 
-def test_class_of_unfitted_steps_only_fails():
+def test_slow_step_is_counted_as_slow_and_unfit():
+    values = ratio.worst([step("vss", None), step("vss", 0.3e-9)], "vss")
+    assert values["slow_vss"] == 1 and values["unfit_vss"] == 1 and values["unsettled_vss"] == 0
+
+
+def test_class_of_bounded_steps_only_fails():
     with pytest.raises(BenchError, match="none of the 2 vss steps has 4 samples"):
-        ratio.worst([step("vss", None), step("vss", None), step("share", 1e-9)], "vss")
+        ratio.worst([step("vss", 0.1e-9, bounded=True), step("vss", 0.1e-9, bounded=True), step("share", 1e-9)], "vss")
 
 
 # time a switch is on
@@ -280,12 +316,33 @@ def test_hand_check_of_a_synthetic_run():
     assert (values["steps_share"], values["steps_vref"], values["steps_vss"]) == (1 + 9, 1 + 5, 4 + 4)
 
 
-@pytest.mark.parametrize("target, above", [(14.01, True), (13.99, False)])
-def test_ratio_just_past_and_just_under_14(target, above):
+def check_figures(folder, values, corners=("tt", "ff")):
+    """Status of the ratio check on runs whose every corner printed these figures."""
+    for corner in corners:
+        (folder / corner).mkdir()
+        (folder / corner / "post.log").write_text("".join(f"{name} = {value:.8g}\n" for name, value in values.items()))
+    return ratio.check(CASES / "limits.toml", folder)
+
+
+@pytest.mark.parametrize("target, status", [(14.01, 0), (13.99, 1)])
+def test_ratio_just_past_and_just_under_14(tmp_path, target, status):
     tau = PHASE["share"] / target
     values = ratio.figures(*synthetic_run(TWO_WORDS, tau={"share": tau}), VDD, TWO_WORDS)
     assert values["ratio_share"] == pytest.approx(target, rel=1e-4)
-    assert (values["ratio_share"] >= 14) is above
+    lines, found = check_figures(tmp_path, values)
+    assert found == status
+    if status:
+        assert lines[0].startswith("tt: miss: ratio_share = 13.99")
+
+
+# A share step of 1 V with a tau of 5.00 ns ends its 23.5 ns phase just under 10 mV, with
+# fewer than four samples left to fit; at 4.95 ns it is fitted.
+@pytest.mark.parametrize("tau, ratio_share, slow", [(4.95e-9, 3.32, 0), (5.00e-9, 0.0, 1)])
+def test_slow_share_step_just_fitted_or_not_misses(tmp_path, tau, ratio_share, slow):
+    values = ratio.figures(*synthetic_run(TWO_WORDS, slow={("share", 0, N): tau}), VDD, TWO_WORDS)
+    assert values["ratio_share"] == pytest.approx(ratio_share, abs=0.01)
+    assert values["slow_share"] == slow and values["unsettled_share"] == 0
+    assert check_figures(tmp_path, values)[1] == 1
 
 
 def test_slowest_step_sets_the_class_wherever_it_is():
@@ -306,7 +363,7 @@ def test_steps_too_fast_for_the_samples_are_reported():
     # tau of 10 ps drops the residual from volts to below 30 uV within one 0.25 ns sample
     values = ratio.figures(*synthetic_run(TWO_WORDS, tau={"vss": 10e-12}, slow={("vss", 1, 3): 0.5e-9}),
                            VDD, TWO_WORDS)
-    assert values["unfit_vss"] == values["steps_vss"] - 1 > 0
+    assert values["unfit_vss"] == values["steps_vss"] - 1 > 0 and values["slow_vss"] == 0
     assert values["ratio_vss"] == pytest.approx(PHASE["vss"] / 0.5e-9, rel=0.01)
 
 
@@ -390,3 +447,63 @@ def test_post_of_gates_that_never_switch_fails(tmp_path, monkeypatch, capsys, se
     wave, gates = settle_run
     stuck = {**gates, "sn": np.zeros_like(gates["sn"])}
     fails_with(post(write_run(tmp_path, wave, stuck), monkeypatch, capsys), "sn never turns the share switch on")
+
+
+# check over the corners
+def run_check(name, limits="limits.toml"):
+    return ratio.check(CASES / limits, CASES / "runs" / name)
+
+
+@pytest.mark.parametrize("name, status", [("at", 0), ("past", 1)])
+def test_check_holds_14_and_fails_13_99(name, status):
+    lines, found = run_check(name)
+    assert found == status
+    if status:
+        assert "ff: miss: ratio_vss = 13.99, under 14" in lines
+        assert lines[-1] == "worst: ratio_vss = 13.99 at ff, vss switch"
+    else:
+        # share at tt and vref at ff both read 14, and the first is named
+        assert lines[-1] == "worst: ratio_share = 14 at tt, share switch"
+
+
+@pytest.mark.parametrize("name, worst", [("worst_first", "ratio_share = 15 at tt, share switch"),
+                                         ("worst_last", "ratio_vss = 15 at ff, vss switch")])
+def test_check_names_the_worst_in_both_orders(name, worst):
+    lines, status = run_check(name)
+    assert status == 0 and len(lines) == 3
+    assert lines[-1] == f"worst: {worst}"
+
+
+@pytest.mark.parametrize("name, message", [
+    ("missing_corner", "ff: error: no run folder"),
+    ("missing_line", "no line for ratio_vref"),
+    ("garbled", "line 3: '1.1e-0' is not a number"),
+    ("duplicate", "line 11: a second ratio_share line"),
+    ("negative", "line 7: ratio_vref = -45.5 is below 0"),
+])
+def test_unreadable_run_fails(name, message):
+    lines, status = run_check(name)
+    assert status == 2
+    assert any(message in line for line in lines), lines
+
+
+def test_run_folder_without_its_post_log_fails(tmp_path):
+    shutil.copytree(CASES / "runs" / "at", tmp_path / "runs")
+    (tmp_path / "runs" / "ff" / "post.log").unlink()
+    lines, status = ratio.check(CASES / "limits.toml", tmp_path / "runs")
+    assert status == 2 and any("no post.log in" in line for line in lines)
+
+
+@pytest.mark.parametrize("text", [None, "kit = \"sky130\"\n", "[[corner]\n"])
+def test_unreadable_limits_fail(tmp_path, text):
+    limits = tmp_path / "limits.toml"
+    if text is not None:
+        limits.write_text(text)
+    lines, status = ratio.check(limits, CASES / "runs" / "at")
+    assert status == 2 and lines[0].startswith("error: ")
+
+
+def test_command_prints_its_lines_and_exits_with_the_status(capsys):
+    status = ratio.main(["check", "--limits", str(CASES / "limits.toml"), "--runs", str(CASES / "runs" / "past")])
+    assert status == 1
+    assert capsys.readouterr().out.splitlines()[1] == "ff: miss: ratio_vss = 13.99, under 14"

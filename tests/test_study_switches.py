@@ -9,6 +9,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "study" / "sky130"))
 import run as study  # noqa: E402
 import simulate  # noqa: E402
+import sizes  # noqa: E402
+
+from madpas import benches  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "study"
 NS = 1e-9
@@ -265,8 +268,197 @@ def test_failed_run_fails_despite_its_figure(study_folder, deck):
     "  Error on line 12", "doAnalyses: TRAN:  Timestep too small", "simulation(s) aborted",
 ])
 def test_error_lines_are_found(line):
-    assert simulate.FAILURE.search(f"Note: start\n{line}\nfigure = 1\n")
+    assert benches.FAILURE.search(f"Note: start\n{line}\nfigure = 1\n")
 
 
 def test_clean_log_has_no_error_line():
-    assert not simulate.FAILURE.search("Note: start\nfigure = 1\nNo errors were found\n")
+    assert not benches.FAILURE.search("Note: start\nfigure = 1\nNo errors were found\n")
+
+
+# the benches' runner
+
+def test_error_line_fails_through_the_shared_runner(study_folder, monkeypatch):
+    calls = []
+    shared = benches.run_ngspice
+
+    def spy(folder, deck, seconds, spiceinit=benches.SPICEINIT):
+        calls.append(spiceinit)
+        return shared(folder, deck, seconds, spiceinit=spiceinit)
+
+    monkeypatch.setattr(benches, "run_ngspice", spy)
+    with pytest.raises(RuntimeError, match=r'ngspice failed on switch_error_line\.sp \(Error: RHS "v\(nothere\)" invalid\)'):
+        study.run("switch_error_line.sp", "mim", "tt")
+    assert calls == [simulate.SPICEINIT]
+    folder = study.BUILD / "mim" / "tt"
+    assert (folder / "switch_error_line.sp.log").is_file()
+    assert "set num_threads=1\n" in (folder / ".spiceinit").read_text()
+
+
+# results file
+
+def never_restoring_shifter():
+    data = shifter_trace({2: dict(SHIFTER_B, restore=6.0), 3: SHIFTER_A})
+    return study.shifter_figures(data, "gate", "xs.x", (2, 3), "b")
+
+
+def test_shifter_that_never_restores_is_not_written(tmp_path):
+    path = tmp_path / "results.json"
+    results = {"cell": {"chosen": {"tt": {"shifter_share": never_restoring_shifter()}}}}
+    with pytest.raises(RuntimeError, match=r"results\.json: cell\.chosen\.tt\.shifter_share\.restore_ns is inf"):
+        study.write_results(path, results)
+    assert not path.exists()
+
+
+def test_figure_that_is_not_a_number_is_not_written(tmp_path):
+    results = {"ron": {"ff": {"share": {"peak": math.nan, "at": 0.5}}}, "oxide": [("xm", 1.0, -math.inf)]}
+    with pytest.raises(RuntimeError, match=r"ron\.ff\.share\.peak is nan, oxide\.0\.2 is -inf"):
+        study.write_results(tmp_path / "results.json", results)
+
+
+def test_finite_results_are_written_and_read_back(tmp_path):
+    path = tmp_path / "results.json"
+    results = {key: {"tt": 1.5} for key in study.RESULTS}
+    results["cell"] = {"chosen": {"tt": {"charge": {"ratio": None, "effective": 4.6}}}}
+    study.write_results(path, results)
+    assert study.read_results(path) == results
+
+
+@pytest.mark.parametrize("name, message", [
+    ("results_infinity.json", r"cell\.chosen\.ss_cold\.shifter_vref\.restore_ns is inf"),
+    ("results_nan.json", r"ron\.ss\.vss_switch\.peak is nan"),
+    ("results_garbled.json", r"not valid JSON"),
+    ("results_no_cell.json", r"lacks cell"),
+    ("results_missing.json", r"was not written"),
+])
+def test_bad_results_file_fails(name, message):
+    with pytest.raises(RuntimeError, match=message) as caught:
+        study.read_results(CASES / name)
+    assert str(caught.value).startswith(name)
+
+
+# settling where the step never reaches 0.1 %
+
+def decay(tau, floor=0.0):
+    time = np.arange(0, 200 * NS, 5e-12)
+    start = study.phase_start(2, "a")
+    level = np.where(time < start, 1.0, np.exp(-(time - start) / tau))
+    return {"time": time, "top_a": np.where(level < floor, 0.0, level)}
+
+
+def test_slow_step_has_no_fitted_ratio_and_its_residual_instead():
+    step = study.settling(decay(5 * NS), 2, "a", lambda d: d["top_a"])
+    assert step["ratio"] is None and step["tau_ns"] is None
+    assert step["effective"] == pytest.approx(23 / 5, rel=0.01)
+    assert study.fitted(step) == f"{step['effective']:.2f}"
+
+
+def test_step_that_reaches_zero_has_a_ratio_and_no_residual():
+    step = study.settling(decay(1 * NS, floor=1e-6), 2, "a", lambda d: d["top_a"])
+    assert step["effective"] is None
+    assert step["ratio"] == pytest.approx(23.0, rel=0.01)
+    assert study.fitted(step) == f"{step['ratio']:.2f}"
+
+
+def test_missing_step_fails():
+    data = decay(1 * NS)
+    data["top_a"][:] = 0.0
+    with pytest.raises(RuntimeError, match="no step"):
+        study.settling(data, 2, "a", lambda d: d["top_a"])
+
+
+# transistors of cell.sp
+
+def cell_folder(tmp_path, shifter="shifter_coupled.spice", change=None):
+    for name in ("cell.sp", "switches.spice"):
+        shutil.copy(study.HERE / name, tmp_path / name)
+    shutil.copy(study.HERE / shifter, tmp_path / "shifter.spice")
+    if change:
+        name, old, new = change
+        text = (tmp_path / name).read_text()
+        assert text.count(old) == 1
+        (tmp_path / name).write_text(text.replace(old, new))
+    return study.transistors(tmp_path, "cell.sp")
+
+
+@pytest.mark.parametrize("shifter, count", [
+    ("shifter_coupled.spice", 30), ("shifter_plain.spice", 18), ("shifter_ideal.spice", 12),
+])
+def test_cell_holds_the_transistors_the_study_expects(tmp_path, shifter, count):
+    devices = cell_folder(tmp_path, shifter)
+    assert len(devices) == len(study.expected_devices(shifter)) == count
+    study.check_devices(devices, shifter, "cell.sp")
+
+
+VSS_B = "xvss_b top_b gate_vss_b 0 switch_n w={vss_n_w} nf={vss_n_nf}\n"
+
+
+@pytest.mark.parametrize("change, message", [
+    (("cell.sp", VSS_B, ""), r"29 transistors, the study expects 30 \(missing xvss_b\.xm\)"),
+    (("cell.sp", VSS_B, VSS_B + VSS_B.replace("xvss_b", "xvss_c")),
+     r"31 transistors, the study expects 30 \(not expected xvss_c\.xm\)"),
+    (("cell.sp", VSS_B, VSS_B.replace("xvss_b", "xvss_c")),
+     r"30 transistors, the study expects 30 \(missing xvss_b\.xm; not expected xvss_c\.xm\)"),
+    (("shifter.spice", "xmh h g vref vref", "xmh h g vref vref sky130_fd_pr__pfet_01v8 w=1 l=1\nxmk h g vref vref"),
+     r"33 transistors.*not expected xshift_share\.xmk, xshift_vref_a\.xmk, xshift_vref_b\.xmk\)"),
+])
+def test_wrong_transistor_list_fails(tmp_path, change, message):
+    devices = cell_folder(tmp_path, change=change)
+    with pytest.raises(RuntimeError, match=message):
+        study.check_devices(devices, "shifter_coupled.spice", "cell.sp")
+
+
+@pytest.mark.parametrize("change, message", [
+    (("cell.sp", VSS_B, VSS_B.replace(" 0 switch_n", " switch_n")), r"xvss_b has 2 nodes, switch_n has 3 ports"),
+    (("switches.spice", "xn out in 0 0 sky130", "xn out in 0 sky130"), r"transistor xgate_vss_a\.xn has 3 nodes, not 4"),
+    (("cell.sp", VSS_B, VSS_B.replace("switch_n", "switch_nn")), r"xvss_b is of switch_nn, which is neither"),
+    (("cell.sp", VSS_B, "xvss_b w=1\n"), r"instance xvss_b has no nodes or no model"),
+])
+def test_garbled_device_line_fails(tmp_path, change, message):
+    with pytest.raises(RuntimeError, match=message):
+        cell_folder(tmp_path, change=change)
+
+
+# sizes.spice from the parameter file
+
+def test_committed_sizes_are_up_to_date():
+    assert sizes.TARGET.read_text() == sizes.render(sizes.load())
+
+
+def test_sizes_take_the_parameter_file():
+    params = sizes.load()
+    params["cg_share"]["w"] = 7.5
+    params["vref_p"]["nf"] = 12
+    text = sizes.render(params)
+    assert text.startswith("* Generated by study/sky130/sizes.py from params/sky130.toml; do not edit.\n")
+    assert ".param cg_share_w=7.5 cg_share_l=" in text
+    assert ".param vref_p_w=0.7 vref_p_nf=12\n" in text
+
+
+@pytest.mark.parametrize("section, key", [("share_n", "l"), ("vss_n", "l"), ("driver_n", "l"), ("driver_p", "l")])
+def test_unequal_lengths_fail_whichever_differs(section, key):
+    params = sizes.load()
+    params[section][key] = 0.18
+    with pytest.raises(sizes.SizesError, match=rf"one length .* {section}\.{key} = 0\.18"):
+        sizes.render(params)
+
+
+@pytest.mark.parametrize("section, key, value, message", [
+    ("share_n", "w", None, r"lacks share_n\.w"),
+    ("cg_vref", "l", "8", r"cg_vref\.l is '8', not a positive number"),
+    ("ch", "w", 0, r"ch\.w is 0, not a positive number"),
+    ("share_p", "nf", 10.5, r"share_p\.nf is 10\.5, not a whole number"),
+])
+def test_missing_or_garbled_size_fails(section, key, value, message):
+    params = sizes.load()
+    if value is None:
+        del params[section][key]
+    else:
+        params[section][key] = value
+    with pytest.raises(sizes.SizesError, match=message):
+        sizes.render(params)
+
+
+@pytest.mark.parametrize("name, message", [("params_garbled.toml", "not valid TOML"), ("params_missing.toml", "not found")])
+def test_bad_parameter_file_fails(name, message):
+    with pytest.raises(sizes.SizesError, match=message):
+        sizes.load(CASES / name)

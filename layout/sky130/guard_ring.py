@@ -167,16 +167,27 @@ def inner_point(polygon):
     return db.Point(sum(p.x for p in points) // len(points), sum(p.y for p in points) // len(points))
 
 
-def enclosing_holes(loops, region):
-    """(area, polygon, hole index, hole) of every hole of loops that holds all of region."""
+def enclosing_rings(loops, region):
+    """(area, polygon, holes, opening) of every polygon of loops whose holes hold all of region, innermost first."""
     found = []
     # corners that only touch do not close a ring
     for polygon in loops.merged(True, 0).each():
+        opening = db.Region()
+        holes = set()
         for index in range(polygon.holes()):
-            hole = db.Polygon(list(polygon.each_point_hole(index)))
-            if (region - db.Region(hole)).is_empty():
-                found.append((hole.area(), polygon, index, hole))
+            hole = db.Region(db.Polygon(list(polygon.each_point_hole(index))))
+            if not (region & hole).is_empty():
+                opening += hole
+                holes.add(index)
+        # A ring drawn inside another one and touching it merges with it and
+        # splits its opening in two, so the region may spread over several holes.
+        if holes and (region - opening).is_empty():
+            found.append((opening.area(), polygon, frozenset(holes), opening))
     return sorted(found, key=lambda item: item[0])
+
+
+def shared(first, second):
+    return first[0] == second[0] and bool(first[1] & second[1])
 
 
 def um(box, dbu):
@@ -200,9 +211,9 @@ def why_no_ring(top, region, ptap):
         return f"{outside.count()} of its shapes at {um(outside.bbox(), dbu)} lie outside the closed ring {um(polygon.bbox(), dbu)}"
     tap = flat(top, TAP)
     diff = flat(top, DIFF)
-    if enclosing_holes(tap, region):
+    if enclosing_rings(tap, region):
         return "the closed tap loop around it is not p+ tap (tap 65/44 with psdm 94/20, outside nwell)"
-    if enclosing_holes(diff, region) or enclosing_holes(diff + tap, region):
+    if enclosing_rings(diff, region) or enclosing_rings(diff + tap, region):
         return "the closed loop around it is on diff 65/20, not on tap 65/44"
     box = region.bbox()
     search = int(round(SEARCH_UM / top.layout().dbu))
@@ -221,6 +232,7 @@ def check(layout, top):
 
     # guarded regions
     regions = {}
+    held = db.Region()
     if not any(nets.named(plate) for plate in PLATES):
         regions["array"] = (None, "no top_a or out label on metal, so the array cannot be found")
         regions["switch"] = (None, "no top_a or out label on metal, so the plate switches cannot be found")
@@ -235,21 +247,41 @@ def check(layout, top):
         gates = (flat(top, DIFF) & flat(top, POLY)).merged().interacting(touching)
 
         # The load dummy on top_a sits beside the plate switches, so plate
-        # MIMs inside the switch ring count with the switch block.
+        # MIMs inside the switch ring count with the switch block. A ring of
+        # their own that touches the switch ring merges with it, so the whole
+        # extent of the switch ring's opening is searched.
         plate_mims = db.Region()
-        switch_holes = enclosing_holes(ptap, gates) if not gates.is_empty() else []
-        if switch_holes:
+        switch_rings = enclosing_rings(ptap, gates) if not gates.is_empty() else []
+        if switch_rings:
             plates = db.Region()
             for name in PLATES:
                 plates += nets.shapes(name, nets.capm)
-            plate_mims = plates.merged().inside(db.Region(switch_holes[0][3]))
+            plate_mims = plates.merged().inside(db.Region(switch_rings[0][3].bbox()))
 
-        # A switch ring that takes every unit is one ring around both. The
-        # units then stay with the array, so the shared ring test below fails it.
-        if not plate_mims.is_empty() and not (units - plate_mims).is_empty():
-            units -= plate_mims
-        else:
-            plate_mims = db.Region()
+        # They count as load dummies when the rest of the array has a closed
+        # ring that shares no opening with the switches, and they stay with
+        # the array when the whole array has such a ring inside the switch ring.
+        # Otherwise we go by area, because a load dummy is far smaller than the
+        # array. Plate MIMs that cover at least as much as the rest of the array
+        # are the array, so the switch ring holds both even if some units lie
+        # outside every ring.
+        if not plate_mims.is_empty():
+            switch_ring = (switch_rings[0][1], switch_rings[0][2])
+
+            def own_ring(region):
+                found = enclosing_rings(ptap, region) if not region.is_empty() else []
+                return bool(found) and not shared((found[0][1], found[0][2]), switch_ring)
+
+            rest = units - plate_mims
+            if own_ring(rest):
+                units = rest
+            elif own_ring(units):
+                plate_mims = db.Region()
+            elif plate_mims.area() >= rest.area():
+                held = plate_mims
+                plate_mims = db.Region()
+            else:
+                units = rest
         regions["array"] = (units, f"{units.count()} MIM units") if not units.is_empty() else \
             (None, "no MIM shape (capm 89/44) on top_a, out or vss")
 
@@ -274,12 +306,12 @@ def check(layout, top):
         if region is None:
             results.append([name, False, what])
             continue
-        holes = enclosing_holes(ptap, region)
-        if not holes:
+        found = enclosing_rings(ptap, region)
+        if not found:
             results.append([name, False, f"{what} at {um(region.bbox(), dbu)}: {why_no_ring(top, region, ptap)}"])
             continue
-        _, polygon, index, _ = holes[0]
-        rings[name] = (polygon, index)
+        _, polygon, holes, _ = found[0]
+        rings[name] = (polygon, holes)
         where = f"ring {um(polygon.bbox(), dbu)} around {what}"
         carried = nets.names_at(nets.ptap, inner_point(polygon))
         if carried is None:
@@ -292,11 +324,16 @@ def check(layout, top):
         else:
             results.append([name, True, f"closed p-tap {where}, tied to {GROUND}"])
 
-    if len(rings) == 2 and rings["array"] == rings["switch"]:
+    if len(rings) == 2 and shared(rings["array"], rings["switch"]):
         for result in results:
             if result[1]:
                 result[1] = False
                 result[2] += ", but one ring holds both the array and the switches"
+    elif not held.is_empty():
+        for result in results:
+            if result[0] == "switch" and result[1]:
+                result[1] = False
+                result[2] += f", but it also holds {held.count()} plate MIMs and the rest of the array has no closed ring of its own"
     return [tuple(result) for result in results]
 
 

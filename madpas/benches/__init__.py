@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -110,10 +111,10 @@ SPICEINIT = "set num_threads=1\n"
 FAILURE = re.compile(r"^\s*error\b.*|simulation\(s\) aborted|timestep too small", re.M | re.I)
 
 
-def run_ngspice(folder, deck, seconds):
+def run_ngspice(folder, deck, seconds, spiceinit=SPICEINIT):
     """Runs folder/deck and keeps its output in folder/deck.log. Any error line fails the run."""
     folder = Path(folder)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(spiceinit)
     environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
     try:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment,
@@ -131,3 +132,46 @@ def run_ngspice(folder, deck, seconds):
     if reasons:
         raise BenchError(f"ngspice failed on {deck} ({'; '.join(reasons)}), see {deck}.log")
     return log
+
+
+# figures of a run's post.log and the corners of a limits file, for the checks after signoff
+FIGURE_LINE = re.compile(r"\s*(\w+)\s*=\s*(.*?)\s*")
+
+
+def read_post(path, wanted, least=None):
+    """The wanted figures of one post.log; a missing, repeated or garbled one, or one under least, fails."""
+    path = Path(path)
+    if not path.parent.is_dir():
+        raise BenchError(f"no run folder {path.parent}")
+    if not path.is_file():
+        raise BenchError(f"no {path.name} in {path.parent}")
+    found = {}
+    for index, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        match = FIGURE_LINE.fullmatch(line)
+        if not match or match[1] not in wanted:
+            continue
+        if match[1] in found:
+            raise BenchError(f"{path} line {index}: a second {match[1]} line")
+        value = number(match[2], f"{path} line {index}")
+        if least is not None and value < least:
+            raise BenchError(f"{path} line {index}: {match[1]} = {value:g} is below {least:g}")
+        found[match[1]] = value
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise BenchError(f"{path}: no line for {', '.join(missing)}")
+    return found
+
+
+def read_limits_file(path):
+    """The table of a limits file and its corner names."""
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise BenchError(f"{path}: {error.strerror or error}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise BenchError(f"{path}: {error}") from None
+    corners = [corner.get("name") for corner in table.get("corner", []) if isinstance(corner, dict)]
+    if not corners or not all(isinstance(name, str) and name for name in corners):
+        raise BenchError(f"{path}: no named [[corner]] tables")
+    return table, corners

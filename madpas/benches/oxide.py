@@ -2,15 +2,16 @@
 
 import argparse
 import math
+import os
 import re
 import sys
-import tomllib
 from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
 
-from madpas.benches import BenchError, number
+from madpas import benches
+from madpas.benches import BenchError
 from madpas.benches.delta import read_wave
 
 WAVE = "oxide_wave.txt"
@@ -55,9 +56,74 @@ def names(switches=SWITCHES):
     return [FIGURE, *(figure_name(switch) for switch in switches)]
 
 
+# The extracted cell is flat and names the keeper node of a shifter after its instance
+# (xsa_h). The schematic keeps the shifters as subcircuits, so ngspice calls the same node
+# xsa.h. The deck saves both names and ngspice skips the ones that the netlist lacks.
+KEEPERS = {
+    "extracted": {"xsa_h": "xsa_h", "xsb_h": "xsb_h", "xss_h": "xss_h"},
+    "schematic": {"xsa_h": "xsa.h", "xsb_h": "xsb.h", "xss_h": "xss.h"},
+}
+PORTS = ("vref", "vss", "out")
+INSTANCE = "xdut"
+
+# shifter instances of the schematic cell, as in "Xsa xa ya ga vref shifter_vref"
+SHIFTER = re.compile(r"^\s*xs[abs]\s.*\sshifter_\w+\s*$", re.M | re.I)
+
+
+def columns(netlist, switches=SWITCHES):
+    """Column of every node of the table in the oxide wave of a run on that netlist."""
+    found = {}
+    for node in nodes(switches):
+        name = KEEPERS[netlist].get(node, node)
+        found[node] = name if node in PORTS else f"{INSTANCE}.{name}"
+    return found
+
+
+def signoff_netlist():
+    """extracted or schematic, from the cells that signoff gave the run, or None outside signoff."""
+    text = os.environ.get("SIGNOFF_NETLIST", "")
+    if not text:
+        return None
+    path = Path(text)
+    try:
+        cells = path.read_text(errors="replace")
+    except OSError as error:
+        raise BenchError(f"SIGNOFF_NETLIST {path}: {error.strerror or error}") from None
+    return "schematic" if SHIFTER.search(cells) else "extracted"
+
+
+def wave_netlist(path, header, expected=None):
+    """The netlist whose keeper names the wave holds. A wave with names of both, or of neither, fails."""
+    held = [netlist for netlist, names in KEEPERS.items()
+            if any(f"{INSTANCE}.{name}" in header or name in header for name in names.values())]
+    if not held:
+        listed = "; ".join(f"{netlist} {', '.join(names.values())}" for netlist, names in KEEPERS.items())
+        raise BenchError(f"{path}: no keeper node of either netlist ({listed})")
+    if len(held) > 1:
+        raise BenchError(f"{path}: keeper nodes of both the extracted and the schematic cell")
+    if expected and held[0] != expected:
+        raise BenchError(f"{path}: keeper nodes of the {held[0]} cell in a run on the {expected} cell")
+    return held[0]
+
+
 # figures of one run
-def read(folder, end, switches=SWITCHES):
-    return read_wave(Path(folder) / WAVE, nodes(switches), end)
+def read(folder, end, switches=SWITCHES, netlist=None):
+    """Node voltages of the oxide wave, keyed by the table's node names.
+
+    A column may carry the cell instance's prefix (xdut.ga, as ngspice writes a saved
+    node) or not (ga). netlist is what signoff ran, when it says so.
+    """
+    path = Path(folder) / WAVE
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    with path.open(errors="replace") as lines:
+        header = lines.readline().split()
+    found = columns(wave_netlist(path, header, netlist), switches)
+    for node, column in found.items():
+        if column not in header:
+            found[node] = column.removeprefix(f"{INSTANCE}.")
+    wave = read_wave(path, [found[node] for node in found], end)
+    return {"time": wave["time"], **{node: wave[column] for node, column in found.items()}}
 
 
 def stress(wave, switch):
@@ -81,29 +147,9 @@ def figures(wave, switches=SWITCHES):
 
 
 # check over the corners of a run
-LINE = re.compile(r"\s*(\w+)\s*=\s*(.*?)\s*")
-
-
 def read_post(path, switches=SWITCHES):
     """oxide_v and the switch with the largest figure, from the post.log of one corner."""
-    path = Path(path)
-    if not path.parent.is_dir():
-        raise BenchError(f"no run folder {path.parent}")
-    if not path.is_file():
-        raise BenchError(f"no {path.name} in {path.parent}")
-    wanted = names(switches)
-    found = {}
-    for index, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        match = LINE.fullmatch(line)
-        if not match or match[1] not in wanted:
-            continue
-        if match[1] in found:
-            raise BenchError(f"{path} line {index}: a second {match[1]} line")
-        found[match[1]] = number(match[2], f"{path} line {index}")
-    missing = [name for name in wanted if name not in found]
-    if missing:
-        raise BenchError(f"{path}: no line for {', '.join(missing)}")
-
+    found = benches.read_post(path, names(switches))
     name, largest = worst({switch.name: found[figure_name(switch)] for switch in switches})
     if not math.isclose(found[FIGURE], largest, rel_tol=1e-6):
         raise BenchError(f"{path}: {FIGURE} = {found[FIGURE]:.8g} is not the largest switch figure ({largest:.8g} on {name})")
@@ -112,19 +158,10 @@ def read_post(path, switches=SWITCHES):
 
 def read_limits(path):
     """Limit of the kit and the corner names of a limits file."""
-    path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise BenchError(f"{path}: {error.strerror or error}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise BenchError(f"{path}: {error}") from None
+    table, corners = benches.read_limits_file(path)
     kit = table.get("kit")
     if kit not in LIMITS:
         raise BenchError(f"{path}: kit {kit!r} has no gate-oxide limit (known: {', '.join(LIMITS)})")
-    corners = [corner.get("name") for corner in table.get("corner", []) if isinstance(corner, dict)]
-    if not corners or not all(isinstance(name, str) and name for name in corners):
-        raise BenchError(f"{path}: no named [[corner]] tables")
     return LIMITS[kit], corners
 
 

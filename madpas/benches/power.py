@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from madpas.model.sequencer import pwl_sources
+from madpas.project import CommandError, project_root
+from madpas.render import load_params
 from madpas.benches import BenchError, environment_text, number, print_figures, signoff_vdd
 
 SEED = 20
@@ -17,32 +19,24 @@ FA = 20e6
 VREF = 1.0
 PATTERN = "power_pattern.sp"
 ENERGY = "power_energy.txt"
+PARAMS = "params/sky130.toml"
 
 # order of the energies that the deck writes
 SOURCES = ("vdd", "vref", "clk", "rst", "d", "swap")
 
-# One 7 um cap_mim_m3_1 unit by passive corner, and the switch and wiring load of one
-# plate after extraction (doc/design.rst, Plate load).
-UNIT_FARAD = {"typ": 102.25e-15, "high": 117.05e-15, "low": 88.60e-15}
-UNITS = 12
+# cap_mim_m3_1 in the kit's combined models is ca (w + dw) (l + dw), here (ca, dw) by passive
+# corner. Each plate also carries about 75 fF of switches and extracted wiring.
+MIM = {"typ": (2.00e-15, 0.15), "high": (2.23e-15, 0.245), "low": (1.78e-15, 0.055)}
 PLATE_LOAD = 75e-15
 
 # Gate capacitance per um2 of thin oxide and per um of width for both overlaps.
 GATE_AREA_FARAD = 8.3e-15
 GATE_EDGE_FARAD = 0.5e-15
-MIM_FARAD = 2.0e-15
 
-# Gate area and width (um2, um) on nets that toggle in every clock: the clock generator,
-# the latch enables, the switch drivers and the share NMOS. A minimum inverter input is
-# 0.42 and 0.84 um at L = 0.15 um, and the two delay cells have 0.42 / 2.2 um devices.
-CLOCK_GATE_AREA = 24 * 0.189 + 2 * 1.848 + 0.645
-CLOCK_GATE_WIDTH = 24 * 1.26 + 2 * 0.84 + 4.3
-# coupling capacitors driven in every clock (share Cg, three Ch)
-CLOCK_MIM_AREA = 3.25 ** 2 + 3 * 2.0 ** 2
-# per plate and charge of that plate: vref shifter Cg, vss NMOS gate
-DATA_MIM_AREA = 4.2 ** 2
-DATA_GATE_AREA = 0.645
-DATA_GATE_WIDTH = 4.3
+# Inverter-type gate inputs on nets that toggle in every clock. Logic size: the clock
+# generator (9), the three latch enables (6) and a1 into the vss gates (2). Driver size:
+# the five drivers and phi_a into the two nand2. Delay: the two delay cells.
+CLOCK_INPUTS = {"logic": 17, "driver": 7, "delay": 2}
 
 # Nets that make one rise and one fall in every clock, and data nets, which make one
 # pair in about four clocks of random bits.
@@ -51,8 +45,10 @@ DATA_NETS = frozenset(
     "dl dl_n sl sl_n rl rl_n ca cb t_a t_b za_n zb_n gz_a gz_b xa xb xld_s xls_s xlr_s".split())
 DATA_ACTIVITY = 0.25
 
-HAND_LOW = 0.6
-HAND_HIGH = 1.6
+# The bench reads 0.72 to 0.80 of the estimate over the four corners, which count every Cg
+# and Ch at C vdd^2 per toggle pair. The window keeps about 10 % beyond either end.
+HAND_LOW = 0.65
+HAND_HIGH = 0.9
 
 
 def pattern_words(seed=SEED, words=WORDS + LEAD_WORDS, bits=BITS):
@@ -92,10 +88,53 @@ def powers_uw(energies, seconds):
     return powers
 
 
-def plate_farad(cap_corner):
-    if cap_corner not in UNIT_FARAD:
-        raise BenchError(f"no unit capacitance for passive corner {cap_corner!r}")
-    return UNITS * UNIT_FARAD[cap_corner] + PLATE_LOAD
+def read_params(path=None):
+    try:
+        return load_params(Path(path) if path else project_root() / PARAMS)
+    except CommandError as error:
+        raise BenchError(str(error)) from None
+
+
+def size(params, section, key):
+    try:
+        value = params[section][key]
+    except KeyError:
+        raise BenchError(f"the parameters hold no {section}.{key}") from None
+    if value <= 0:
+        raise BenchError(f"{section}.{key} is {value:g}, not above 0")
+    return value
+
+
+def mim_farad(params, section, cap_corner):
+    if cap_corner not in MIM:
+        raise BenchError(f"no cap_mim_m3_1 figures for passive corner {cap_corner!r}")
+    area, growth = MIM[cap_corner]
+    return area * (size(params, section, "w") + growth) * (size(params, section, "l") + growth)
+
+
+def gate_farad(width, length):
+    return GATE_AREA_FARAD * width * length + GATE_EDGE_FARAD * width
+
+
+def input_farad(params, kind):
+    """Gate load of one input of an inverter-type gate: its NMOS and its PMOS."""
+    return sum(gate_farad(size(params, f"{kind}_{side}", "w"), size(params, f"{kind}_{side}", "l"))
+               for side in "np")
+
+
+def switch_farad(params, section):
+    return gate_farad(size(params, section, "w") * size(params, section, "nf"), size(params, section, "l"))
+
+
+def plate_farad(params, cap_corner):
+    return size(params, "unit", "count") * mim_farad(params, "unit", cap_corner) + PLATE_LOAD
+
+
+def clock_farad(params, cap_corner):
+    """Load switched from vdd in every clock: gate inputs, share NMOS, share Cg and the three Ch."""
+    gates = sum(count * input_farad(params, kind) for kind, count in CLOCK_INPUTS.items())
+    coupling = mim_farad(params, "cg_share", cap_corner) + 3 * mim_farad(params, "ch", cap_corner)
+    return gates + switch_farad(params, "share_n") + coupling
 
 
 def vref_energy(codes, capacitance, vref=VREF):
@@ -112,20 +151,18 @@ def vref_energy(codes, capacitance, vref=VREF):
     return energy
 
 
-def vdd_energy(codes, vdd):
+def vdd_energy(codes, vdd, params, cap_corner):
     """Gate and coupling charge from vdd, every node counted as C vdd^2 per toggle pair."""
     codes = np.asarray(codes)
-    clock = (GATE_AREA_FARAD * CLOCK_GATE_AREA + GATE_EDGE_FARAD * CLOCK_GATE_WIDTH
-             + MIM_FARAD * CLOCK_MIM_AREA)
     clocks = codes.shape[0] * (codes.shape[1] + 1)
 
     # one plate is charged per bit, to vref through its shifter or to vss through its NMOS
     ones = int(np.count_nonzero(codes))
     zeros = codes.size - ones
-    shifter = MIM_FARAD * DATA_MIM_AREA
-    nmos = GATE_AREA_FARAD * DATA_GATE_AREA + GATE_EDGE_FARAD * DATA_GATE_WIDTH
+    shifter = mim_farad(params, "cg_vref", cap_corner)
+    nmos = switch_farad(params, "vss_n")
     resets = 2 * codes.shape[0]
-    return vdd ** 2 * (clock * clocks + shifter * ones + nmos * (zeros + resets))
+    return vdd ** 2 * (clock_farad(params, cap_corner) * clocks + shifter * ones + nmos * (zeros + resets))
 
 
 def read_wiring(path):
@@ -157,8 +194,8 @@ def wiring_energy(wiring, codes, vdd):
     return vdd ** 2 * clocks * (clock + DATA_ACTIVITY * data)
 
 
-def hand_uw(codes, vdd, cap_corner, seconds, wiring=()):
-    energy = (vref_energy(codes, plate_farad(cap_corner)) + vdd_energy(codes, vdd)
+def hand_uw(codes, vdd, cap_corner, seconds, params, wiring=()):
+    energy = (vref_energy(codes, plate_farad(params, cap_corner)) + vdd_energy(codes, vdd, params, cap_corner)
               + wiring_energy(wiring, codes, vdd))
     return 1e6 * energy / seconds
 
@@ -170,11 +207,11 @@ def check_hand(simulated, hand, low=HAND_LOW, high=HAND_HIGH):
     return ratio
 
 
-def figures(folder, vdd, cap_corner, netlist):
+def figures(folder, vdd, cap_corner, netlist, params):
     seconds = window_seconds()
     values = powers_uw(read_energies(Path(folder) / ENERGY), seconds)
     codes, _ = pattern_words()
-    hand = hand_uw(codes[LEAD_WORDS:], vdd, cap_corner, seconds, read_wiring(netlist))
+    hand = hand_uw(codes[LEAD_WORDS:], vdd, cap_corner, seconds, params, read_wiring(netlist))
     values["hand_uw"] = hand
     values["hand_ratio"] = check_hand(values["power_uw"], hand)
     return values
@@ -185,7 +222,8 @@ def main():
         folder = environment_text("SIGNOFF_DIR")
         vdd = signoff_vdd()
         netlist = environment_text("SIGNOFF_NETLIST")
-        return figures(folder, vdd, os.environ.get("SIGNOFF_CAP", ""), netlist)
+        params = read_params()
+        return figures(folder, vdd, os.environ.get("SIGNOFF_CAP", ""), netlist, params)
 
     return print_figures("power", compute)
 

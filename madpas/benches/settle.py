@@ -145,7 +145,8 @@ def report(values):
 
 def post(folder):
     end = run_end(WORDS)
-    wave, gates = read_wave(folder / WAVE, NAMES, end), oxide.read(folder, end)
+    wave = read_wave(folder / WAVE, NAMES, end)
+    gates = oxide.read(folder, end, netlist=oxide.signoff_netlist())
     return {**figures(wave), **oxide.figures(gates), **ratio.figures(wave, gates, signoff_vdd(), WORDS)}
 
 

@@ -37,6 +37,9 @@ MAP_PER_BIN = 1
 BIN_EDGE = 0.3
 DEPENDENCE_POINTS = 3
 
+# rms error per word that the transistor-level reference allows the map, in LSB
+WORD_RMS_LSB = 0.1
+
 WAVE_NAMES = ("vref", "top_a", "out")
 NGSPICE_SECONDS = 3600
 
@@ -289,6 +292,13 @@ def pick_smoothing(errors):
     return min(errors, key=lambda smoothing: (errors[smoothing], smoothing))
 
 
+def check_map_error(error, limit=WORD_RMS_LSB):
+    """The map must predict the schedule words, which it was not fitted on, within the reference's limit."""
+    if not error <= limit:
+        raise BenchError(f"the share map misses the schedule words by {error:.3g} LSB rms, over {limit:g} LSB")
+    return error
+
+
 def merge(first, second):
     return {name: np.concatenate([first[name], second[name]]) for name in first}
 
@@ -426,6 +436,7 @@ def measure(folder, header, netlist, kit, pdk_root):
     share_map, points, residual, smoothing, check_error = build_map(map_points(found, map_t, map_bits), check, reset)
     sharemap.write(folder / "share_map.txt", share_map,
                    f"share map of madpas_dac2c written by python3 -m madpas.benches.thd in {folder.name}")
+    check_map_error(check_error)
 
     sigma = mismatch_sigma(netlist, pdk_root)
     delta_map = sharemap.delta(share_map)

@@ -17,7 +17,6 @@ WORDS = 2048
 SEED = 1
 CHUNK = 32
 AGREE_DB = 2.0
-WORD_RMS_LSB = 0.1
 
 
 def record(share_map, words=WORDS, seed=SEED):
@@ -58,20 +57,41 @@ def run_chunk(folder, header, netlist, kit, bits, t, start, stop):
     return timing.sample(wave, "out", reading_times(stop - start))
 
 
+def save_words(path, result, words):
+    """Code, swap state of every bit, transistor-level word and the map's word, one row per word."""
+    swaps = " ".join(f"t_of_bit_{bit}" for bit in range(1, result.t.shape[1] + 1))
+    formats = ["%d"] * (1 + result.t.shape[1]) + ["%.9e", "%.9e"]
+    np.savetxt(path, np.column_stack([dac.from_bits(result.bits), result.t, words, result.y]),
+               header=f"code {swaps} reference_v map_v", fmt=formats)
+
+
 def earlier_words(path, result):
     """The transistor-level words of an earlier run, which must hold the same codes and swap states."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: no such file")
+    if not path.read_text(errors="replace").strip():
+        raise BenchError(f"{path} holds no words")
     try:
         table = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise BenchError(f"{path}: {error}") from None
-    if table.shape != (result.bits.shape[0], 4) or not np.all(np.isfinite(table)):
-        raise BenchError(f"{path}: {table.shape[0]} rows of 4 finite values, not {result.bits.shape[0]}")
-    if np.any(table[:, 0] != dac.from_bits(result.bits)) or np.any(table[:, 1] != result.t[:, 0]):
-        raise BenchError(f"{path} holds other codes or swap states than this record")
-    return table[:, 2]
+    words, bits = result.t.shape
+    columns = bits + 3
+    # Files of older runs kept the swap state of bit 1 only, which cannot tell another schedule apart.
+    if table.shape[1:] == (4,):
+        raise BenchError(f"{path} is an old words file with the swap state of bit 1 only; "
+                         "run the reference again without --words-from")
+    if table.shape != (words, columns) or not np.all(np.isfinite(table)):
+        raise BenchError(f"{path}: {table.shape[0]} rows of {table.shape[1]} values, "
+                         f"not {words} rows of {columns} finite values")
+    if np.any(table[:, 0] != dac.from_bits(result.bits)):
+        raise BenchError(f"{path} holds other codes than this record")
+    differ = np.argwhere(table[:, 1:1 + bits] != result.t)
+    if differ.size:
+        word, bit = differ[0]
+        raise BenchError(f"{path} holds other swap states than this record (word {word + 1}, bit {bit + 1})")
+    return table[:, 1 + bits]
 
 
 def harmonic_db(error, y, fs, f0, order):
@@ -104,7 +124,7 @@ def compare(result, words):
     return values
 
 
-def verdict(values, agree_db=AGREE_DB, word_rms_lsb=WORD_RMS_LSB):
+def verdict(values, agree_db=AGREE_DB, word_rms_lsb=thd.WORD_RMS_LSB):
     """Reasons why the map and the reference disagree; none when they agree."""
     reasons = []
     if not abs(values["difference_db"]) <= agree_db:
@@ -139,7 +159,10 @@ def main(argv=None):
         if args.jobs < 1:
             raise BenchError("--jobs must be 1 or more")
         share_map = sharemap.read(run / "share_map.txt")
-        result = record(share_map, args.words)
+        try:
+            result = record(share_map, args.words)
+        except ValueError as error:
+            raise BenchError(f"no record of {args.words} words: {error}") from None
         out.mkdir(parents=True, exist_ok=True)
         if args.words_from:
             words = earlier_words(args.words_from, result)
@@ -150,8 +173,7 @@ def main(argv=None):
                                        (run / "cells.spice").resolve(), args.kit, result.bits, result.t, start, stop)
                            for start, stop in parts]
                 words = np.concatenate([future.result() for future in futures])
-        np.savetxt(out / "words.txt", np.column_stack([dac.from_bits(result.bits), result.t[:, 0], words, result.y]),
-                   header="code t_of_bit_1 reference_v map_v", fmt=["%d", "%d", "%.9e", "%.9e"])
+        save_words(out / "words.txt", result, words)
         values = compare(result, words)
     except (BenchError, sharemap.MapError) as error:
         print(f"thd reference: {error}", file=sys.stderr)

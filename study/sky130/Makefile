@@ -6,6 +6,14 @@ SHELL := bash
 all:
 	python3 -B run.py
 
+# tables again from build/study/sky130/results.json, without ngspice
+tables:
+	python3 -B run.py --tables
+
+# sizes.spice from params/sky130.toml
+sizes:
+	python3 -B sizes.py
+
 # input timing on the schematic netlist of the whole cell
 inputs:
 	$(MAKE) -C ../.. netlist
@@ -28,4 +36,4 @@ mim_short:
 clean:
 	rm -rf ../../build/study/sky130
 
-.PHONY: all inputs mim_short clean
+.PHONY: all tables sizes inputs mim_short clean

@@ -6,6 +6,7 @@ import math
 import re
 import shutil
 import sys
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -29,6 +30,20 @@ SETTLED = ((3e-9, 23e-9), (28e-9, 48e-9))
 OXIDE_LIMIT = 1.98
 LOAD_LEVELS = ("0", "0.5", "1")
 LEAK_FIGURES = ("low_vref", "low_share", "high_vss", "high_share")
+RESULTS = ("cunit", "cplate", "levels", "ron", "load", "leak", "cell")
+
+# transistors of cell.sp that the oxide check must see, 30 with the coupled shifter
+SWITCH_DEVICES = ("xvss_a.xm", "xvss_b.xm", "xvref_a.xm", "xvref_b.xm", "xshare.xn", "xshare.xp",
+                  "xgate_vss_a.xn", "xgate_vss_a.xp", "xgate_vss_b.xn", "xgate_vss_b.xp",
+                  "xgate_share.xn", "xgate_share.xp")
+SHIFTERS = ("xshift_share", "xshift_vref_a", "xshift_vref_b")
+SHIFTER_DEVICES = {
+    "shifter_coupled.spice": ("xdrive_x.xn", "xdrive_x.xp", "xdrive_y.xn", "xdrive_y.xp", "xmg", "xmh"),
+    "shifter_plain.spice": ("xdrive_x.xn", "xdrive_x.xp"),
+    "shifter_ideal.spice": (),
+}
+TRANSISTOR_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+OTHER_MODELS = ("sky130_fd_pr__cap_mim_m3_1",)
 
 # cell transients: shifter circuit and parameters that differ from sizes.spice
 VARIANTS = {
@@ -111,16 +126,41 @@ def transistors(folder, deck):
 
     def expand(instances, prefix, nodes):
         for words in instances:
-            *terminals, model = [word for word in words[1:] if "=" not in word]
-            mapped = [nodes.get(node, node if node == "0" or not prefix else prefix + node) for node in terminals]
             name = prefix + words[0].lower()
+            fields = [word for word in words[1:] if "=" not in word]
+            if len(fields) < 2:
+                raise RuntimeError(f"{deck}: instance {name} has no nodes or no model")
+            *terminals, model = fields
+            mapped = [nodes.get(node, node if node == "0" or not prefix else prefix + node) for node in terminals]
             if model in subckts:
-                expand(subckts[model]["body"], name + ".", dict(zip(subckts[model]["ports"], mapped)))
-            elif "fet" in model:
+                ports = subckts[model]["ports"]
+                if len(terminals) != len(ports):
+                    raise RuntimeError(f"{deck}: {name} has {len(terminals)} nodes, {model} has {len(ports)} ports")
+                expand(subckts[model]["body"], name + ".", dict(zip(ports, mapped)))
+            elif model in TRANSISTOR_MODELS:
+                if len(terminals) != 4:
+                    raise RuntimeError(f"{deck}: transistor {name} has {len(terminals)} nodes, not 4")
                 found.append((name, *mapped))
+            elif model not in OTHER_MODELS:
+                raise RuntimeError(f"{deck}: {name} is of {model}, which is neither a subcircuit nor a known model")
 
     expand(top, "", {})
     return found
+
+
+def expected_devices(shifter):
+    return sorted(SWITCH_DEVICES + tuple(f"{name}.{device}" for name in SHIFTERS for device in SHIFTER_DEVICES[shifter]))
+
+
+def check_devices(devices, shifter, where):
+    expected = Counter(expected_devices(shifter))
+    found = Counter(device[0] for device in devices)
+    if found != expected:
+        missing = sorted((expected - found).elements())
+        extra = sorted((found - expected).elements())
+        detail = "; ".join(text for text in (f"missing {', '.join(missing)}" if missing else "",
+                                             f"not expected {', '.join(extra)}" if extra else "") if text)
+        raise RuntimeError(f"{where}: {found.total()} transistors, the study expects {expected.total()} ({detail})")
 
 
 def oxide(data, devices):
@@ -185,10 +225,15 @@ def settling(data, clock, phase, residual, half=False):
     for fraction in (1e-1, 1e-3):
         below = np.nonzero(values < fraction * initial)[0]
         crossings.append(times[below[0]] if below.size else math.nan)
-    tau = (crossings[1] - crossings[0]) / math.log(100)
+    if not initial > 0:
+        raise RuntimeError(f"no step to settle in phase {phase} of clock {clock}")
+
+    # None, not NaN or infinity, where the step never reached 0.1 % or the residual is exactly zero
+    tau = None if math.isnan(crossings[1]) else (crossings[1] - crossings[0]) / math.log(100)
     final = float(np.interp(end, times, values))
-    return {"step": float(initial), "residual_lsb": final / LSB / (2 if half else 1), "tau_ns": tau * 1e9,
-            "ratio": T_PHASE / tau, "effective": math.log(initial / final) if final > 0 else math.inf}
+    return {"step": float(initial), "residual_lsb": final / LSB / (2 if half else 1),
+            "tau_ns": None if tau is None else tau * 1e9, "ratio": None if tau is None else T_PHASE / tau,
+            "effective": math.log(initial / final) if final > 0 else None}
 
 
 def shifter_figures(data, gate, drive, clocks, phase):
@@ -218,7 +263,7 @@ def shifter_figures(data, gate, drive, clocks, phase):
             "fall_ns": max(falls) * 1e9, "restore_ns": max(restores) * 1e9}
 
 
-def cell_figures(folder, corner):
+def cell_figures(folder, corner, shifter="shifter_coupled.spice"):
     data = read_raw(folder / "cell.raw")
     vdd = CORNERS[corner]["vdd"]
     figures = {
@@ -243,7 +288,9 @@ def cell_figures(folder, corner):
     power["vref_shift"] = VREF * average("vref_shift") * 1e6
     power["vref"] = VREF * average("vref") * 1e6
     figures["power_uw"] = power
-    figures.update(oxide_summary(oxide(data, transistors(folder, "cell.sp"))))
+    devices = transistors(folder, "cell.sp")
+    check_devices(devices, shifter, f"{folder} cell.sp")
+    figures.update(oxide_summary(oxide(data, devices)))
     return figures
 
 
@@ -318,7 +365,10 @@ def nanoamps(value):
 
 def fitted(step):
     """The fitted ratio, or ln(step / residual) where the step never reached 0.1 %."""
-    return f"{step['effective'] if math.isnan(step['ratio']) else step['ratio']:.2f}"
+    figure = step["effective"] if step["ratio"] is None else step["ratio"]
+    if figure is None:
+        raise RuntimeError("a step has neither a fitted ratio nor a residual")
+    return f"{figure:.2f}"
 
 
 def render(results):
@@ -413,6 +463,55 @@ def render(results):
     return "\n".join(out)
 
 
+# results file
+
+def not_finite(tree, path=""):
+    """Path and value of every figure in tree that is infinite or not a number."""
+    if isinstance(tree, dict):
+        branches = tree.items()
+    elif isinstance(tree, (list, tuple)):
+        branches = enumerate(tree)
+    else:
+        return [(path, tree)] if isinstance(tree, float) and not math.isfinite(tree) else []
+    found = []
+    for key, branch in branches:
+        found += not_finite(branch, f"{path}.{key}" if path else str(key))
+    return found
+
+
+def check_finite(results, where):
+    bad = not_finite(results)
+    if bad:
+        listed = ", ".join(f"{path} is {value}" for path, value in bad[:5])
+        more = f" and {len(bad) - 5} more" if len(bad) > 5 else ""
+        raise RuntimeError(f"{where}: {listed}{more}, not a finite figure")
+
+
+def write_results(path, results):
+    check_finite(results, path.name)
+    path.write_text(json.dumps(results, indent=1, allow_nan=False))
+
+
+def read_results(path):
+    if not path.is_file():
+        raise RuntimeError(f"{path.name} was not written, run the study first")
+    try:
+        results = json.loads(path.read_text(), parse_constant=float)
+    except json.JSONDecodeError as error:
+        raise RuntimeError(f"{path.name} is not valid JSON ({error})") from None
+    missing = [key for key in RESULTS if not isinstance(results, dict) or key not in results]
+    if missing:
+        raise RuntimeError(f"{path.name} lacks {', '.join(missing)}")
+    check_finite(results, path.name)
+    return results
+
+
+def tables():
+    report = render(read_results(BUILD / "results.json"))
+    (BUILD / "tables.rst").write_text(report)
+    print(report)
+
+
 def main():
     if BUILD.exists():
         shutil.rmtree(BUILD)
@@ -424,11 +523,11 @@ def main():
     cplate = {c: C_NOMINAL * cunit[c] / cunit["tt"] for c in NAMES}
 
     # cell transients
-    jobs = [{"deck": "cell.sp", "name": f"cell_{variant}", "corner": c, "params": {"cplate": cplate[c]},
+    jobs = [{"deck": "cell.sp", "name": f"cell_{variant}", "corner": c, "params": {"cplate": cplate[c], "wiring": WIRING},
              "shifter": shifter, "variant": params} for variant, (shifter, params) in VARIANTS.items() for c in NAMES]
     cell = {}
     for job, (folder, _) in zip(jobs, run_all(jobs)):
-        cell.setdefault(job["name"][5:], {})[job["corner"]] = cell_figures(folder, job["corner"])
+        cell.setdefault(job["name"][5:], {})[job["corner"]] = cell_figures(folder, job["corner"], job["shifter"])
 
     # on-resistance at the gate levels the chosen shifters reach, and the plate load
     levels = {c: {"gshare": cell["chosen"][c]["shifter_share"]["end"],
@@ -445,7 +544,7 @@ def main():
     leak = {c: figures_from_log(log, LEAK_FIGURES, folder) for c, (folder, log) in zip(NAMES, done)}
 
     results = {"cunit": cunit, "cplate": cplate, "levels": levels, "ron": ron, "load": load, "leak": leak, "cell": cell}
-    (BUILD / "results.json").write_text(json.dumps(results, indent=1))
+    write_results(BUILD / "results.json", results)
     report = render(results)
     (BUILD / "tables.rst").write_text(report)
     print(report)
@@ -453,7 +552,9 @@ def main():
 
 
 if __name__ == "__main__":
+    if sys.argv[1:] not in ([], ["--tables"]):
+        sys.exit("usage: run.py [--tables]")
     try:
-        main()
+        tables() if sys.argv[1:] else main()
     except RuntimeError as error:
         sys.exit(str(error))

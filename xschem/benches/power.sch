@@ -36,7 +36,10 @@ C {code_shown.sym} -400 100 0 0 {name=control only_toplevel=true value="
 .include $ROOT/build/benches/power_pattern.sp
 .control
 * one lead-in word, then 16 measured words
-tran 0.1n 9.35u
+* A step of 0.25 ns halves the run time of 0.1 ns and moves power_uw by 0.1 % at tt. Steps
+* of 0.5 ns to 2 ns read 1 to 5 % high there.
+save v(vdd) v(vref) v(clk) v(rst) v(d) v(swap) i(vvdd) i(vvref) i(vclk) i(vrst) i(vd) i(vswap)
+tran 0.25n 9.35u
 let power_vdd = -v(vdd) * i(vvdd)
 let power_vref = -v(vref) * i(vvref)
 let power_clk = -v(clk) * i(vclk)

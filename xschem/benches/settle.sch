@@ -47,23 +47,18 @@ C {capa.sym} 300 200 0 0 {name=CW m=1 value=1f}
 C {lab_pin.sym} 300 170 0 0 {name=l_CW_p sig_type=std_logic lab=out}
 C {lab_pin.sym} 300 230 0 0 {name=l_CW_m sig_type=std_logic lab=vss}
 C {code_shown.sym} -600 600 0 0 {name=control only_toplevel=false value=".include settle_pattern.sp
+* The keeper nodes are xsa_h in the extracted cell and xsa.h in the schematic. ngspice skips a saved
+* node that the netlist lacks, so we save both names and write the oxide wave before any let.
+.save v(vref) v(vss) v(out) v(xdut.top_a) v(xdut.ga) v(xdut.gb) v(xdut.gs) v(xdut.sn) v(xdut.gz_a) v(xdut.gz_b)
+.save v(xdut.xsa_h) v(xdut.xsb_h) v(xdut.xss_h)
+.save v(xdut.xsa.h) v(xdut.xsb.h) v(xdut.xss.h)
 .control
 tran 0.05n 6626n 0 0.1n
+set wr_singlescale
+set wr_vecnames
+wrdata oxide_wave.txt all
 let vref = v(vref)
 let top_a = v(xdut.top_a)
 let out = v(out)
-set wr_singlescale
-set wr_vecnames
 wrdata settle_wave.txt vref top_a out
-let vss = v(vss)
-let ga = v(xdut.ga)
-let gb = v(xdut.gb)
-let gs = v(xdut.gs)
-let sn = v(xdut.sn)
-let gz_a = v(xdut.gz_a)
-let gz_b = v(xdut.gz_b)
-let xsa_h = v(xdut.xsa_h)
-let xsb_h = v(xdut.xsb_h)
-let xss_h = v(xdut.xss_h)
-wrdata oxide_wave.txt vref vss top_a out ga gb gs sn gz_a gz_b xsa_h xsb_h xss_h
 .endc"}

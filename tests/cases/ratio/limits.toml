@@ -1,0 +1,17 @@
+# two corners of a sky130 cell, for the t_phase / tau check
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "ff"
+process = "ff"
+vdd = 1.98
+temp = -40
+res = "low"
+cap = "low"
