@@ -85,8 +85,11 @@ Mg, Mh                          pfet_01v8, 0.42 / 0.15 um, one finger
 Driver inverters                nfet_01v8 0.42 / 0.15 um, pfet_01v8 0.84 / 0.15 um
 ==============================  ==================================================
 
-These are the first cell's sizes, which study/sky130/sizes.spice still holds for the
-study's decks, so the tables of this section describe that cell. The NMOS gates of the
+These are the first cell's sizes, and the tables of this section describe that cell.
+The study's decks now take their sizes from params/sky130.toml through
+study/sky130/sizes.spice, which study/sky130/sizes.py writes (``make -C study/sky130
+sizes``), so a rerun describes the drawn sizes on the study's own simple drive. The
+tables below have not been redrawn from such a rerun. The NMOS gates of the
 share and vss switches are driven by inverters of the driver size.
 
 How the figures were made
@@ -511,6 +514,30 @@ phase that the switch's gate is on (sn above vdd / 2, ga below vref - 0.5 V, gz_
 vdd / 2). These figures replace the switch study's, whose tables above were made for
 the first cell with 20 fF of assumed plate wiring.
 
+A step that ends its phase still above 30 uV cannot reach a ratio of 14, because it
+fell by fewer than ln(step / 30 uV) time constants (11.1 for a 2 V step). Such a step
+sets the class's ratio to 0 and is counted in slow_<class>. A step that crosses the
+whole fit range between two samples is given (t2 - t1) / ln(10 mV / 30 uV) as its tau,
+which can only overstate the tau of an exponential through both points. On the
+redrawn cell every slow figure is 0, and the two fastest share steps at ff are bounded
+at 0.069 ns, under the fitted 0.211 ns, so ratio_share stays 114.8 (the settle post
+rerun on the runs of the build of commit f61b612). After signoff, ``make`` holds
+ratio_share, ratio_vref and ratio_vss at 14 or more at every corner
+(``python3 -m madpas.benches.ratio check``). The cell meets the rule, so no pending row
+covers a miss, and a miss fails ``make``.
+
+The settle deck saves the switch gates and each shifter's keeper node for the
+gate-oxide figures. The extracted cell is flat and names a keeper node after its
+shifter instance (xsa_h), while the schematic keeps the shifters as subcircuits, so
+ngspice calls the same node xsa.h. The deck saves both names, and ngspice skips those
+the netlist lacks. The post takes the names from the wave and checks them against the
+cells that signoff gave the run, which hold the shifter instances only for a schematic
+run. A wave holding neither set, or a mix of both, fails. At tt, ``signoff sim
+signoff/dac2c_sky130.toml settle --schematic --corner tt -j 1`` gives error_lsb
+0.0055 LSB, ratio_share 3.4, ratio_vref 30.1, ratio_vss 72.9 and oxide_v 2.68 V,
+against 0.0090 LSB, 47.0, 30.9, 81.4 and 1.97 V on the extracted cell. The schematic's
+ratio_share and oxide_v were not traced, and a schematic run is not a sign-off.
+
 .. table:: Settling figures of the final cell (settle bench after extraction, fresh-clone CI run of commit 94af8ab)
 
    ===========================  ========  ========  ========  ========
@@ -579,17 +606,48 @@ What the attempts show:
   place of the following stage's nfet gate, and with both. At ff they read -71.0,
   -74.8 and -80.5 dB against -69.5 dB, at tt -73.3 and -76.3 dB against -71.8 dB. The
   gate of the following stage is part of the bench's load, so the cell alone cannot
-  reach the row at ff while that load stays, and Cc (0.58 fF, most of it in the share
-  switch's ten fingers) costs the rest.
+  reach the row at ff while that load stays, and Cc (0.58 fF) costs the rest.
 
-Extractions of the switch block alone (Magic, ``ext2spice cthresh 0``) put Cc at
-0.19, 0.37 and 0.62 fF for 2, 6 and 10 share fingers of 0.43 um and 0.47 fF for ten
-fingers of 0.75 um, so Cc grows with the finger count of the share switch and not with
-its width. These were one-off runs on copies of the switch block script, which are not
-in the repository. The share switch keeps ten fingers, because its tenth-width fault must stay
-legal, and the dummies for the reading-instant charge were not tried (section Dummies
-below). The THD row stays open with the figures of the final cell
-(``dac2c_sky130:spec:thd*``).
+Share switch finger count
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Earlier one-off extractions of the switch block alone put Cc at 0.19, 0.37 and 0.62 fF
+for 2, 6 and 10 share fingers, but those switches were of other total widths. At the
+drawn total width (5 um per device type, L = 0.15 um) we built and extracted the whole
+cell with 2, 4, 6 and 10 fingers, each in a copy of the tree with only share_n and
+share_p changed, and ran ``make KIT=sky130 netlist checks benches`` (Cc and delta from
+the extracted check), ``signoff sim signoff/dac2c_sky130.toml settle thd -j 2`` and
+``signoff run signoff/dac2c_sky130.toml --only drc,lvs``. Fingers wider than 0.75 um
+needed a copy of layout/sky130/switch.tcl that moves the rows above a wide finger up
+and adds a p-tap beside each half of the wide share NMOS (without it Magic reported
+four LU.2 errors at two fingers). At ten fingers that copy draws the same GDS as the
+committed script, and it is not committed. The ten-finger row is the build of commit
+f61b612. Every count keeps nf / 2 fingers on each side of the mirror axis.
+
+.. table:: Share switch finger count at 5 um total width (loads on out as the benches had them at commit f61b612)
+
+   ==  ======  =======  =======  =================================  ========================  ==================  ========  ====
+   nf  w (um)  Cc (fF)  delta %  thd_db tt / ss / ss_cold / ff      share ratio ss_cold / ff  vref ratio ss_cold  DRC, LVS  um2
+   ==  ======  =======  =======  =================================  ========================  ==================  ========  ====
+   2   2.5     0.770    0.0164   -69.84 / -70.11 / -68.39 / -68.38  20.4 / 131.7              18.3                pass      9103
+   4   1.25    0.650    0.0167   -70.64 / -70.82 / -69.13 / -68.83  19.0 / 140.6              18.3                pass      8883
+   6   0.835   0.607    0.0146   -71.00 / -71.10 / -69.47 / -69.05  18.2 / 131.0              18.3                pass      8810
+   10  0.5     0.579    0.0151   -71.80 / -72.03 / -70.64 / -69.96  16.7 / 114.8              18.3                pass      8751
+   ==  ======  =======  =======  =================================  ========================  ==================  ========  ====
+
+Six fingers of 0.8333 um are off the grid, so 0.835 um was drawn (5.01 um in all).
+Fewer, wider fingers raise Cc, the opposite of what the earlier extractions suggested,
+because at a fixed total width the wider fingers bring longer runs of local
+interconnect from the two plates side by side and taller plate columns. We have not
+split Cc by source to show this. They also lower thd_db by 1 to 2 dB at every corner,
+as the extra junction on each plate predicts (about 67 % more for two fingers than for
+ten). Every count keeps t_phase / tau above 16 at ss_cold, and the tenth-width fault
+(one finger of 0.5 um) stays a legal device at every count. The share switch keeps ten
+fingers of 0.5 um, which gives the best thd_db and the least Cc, still 0.58 fF against
+its 0.25 fF budget. The finger count cannot close Cc, so what is left of it has to come
+from the wiring between the plates. The dummies for the reading-instant charge were
+not tried (section Dummies below), and the THD row stays open with the figures of the
+final cell (``dac2c_sky130:spec:thd*``).
 
 The transistor-level reference (``make thd-reference CORNER=... JOBS=...``, 2048 words
 in 64 chunks each) agrees with the final cell's map at every corner. It was run by hand
@@ -633,13 +691,13 @@ them.
 Gate oxide
 ~~~~~~~~~~
 
-The settle bench prints the largest |Vg - V| of every switch and keeper over its run,
+The settle bench prints the largest ``|Vg - V|`` of every switch and keeper over its run,
 V being its source, drain or body, and ``make`` holds it at 1.98 V at every corner
 through ``python3 -m madpas.benches.oxide check`` (tests/test_oxide.py), because
 signoff does not judge device voltages. The negative levels come from vref less a
 fraction k < 1 of vdd, so a switch PMOS sees at most k vdd (1.90 V at ff) once settled.
 
-.. table:: Largest |Vg - V| over the settle bench (fresh-clone CI run of commit 94af8ab), limit 1.98 V
+.. table:: Largest ``|Vg - V|`` over the settle bench (fresh-clone CI run of commit 94af8ab), limit 1.98 V
 
    ========  ========  ========  ========
    tt        ss        ss_cold   ff
@@ -787,7 +845,13 @@ refused, because the kit model uses ``mult`` only in its mismatch term. Transist
 capacitances are not in these sums. The second, layout/sky130/guard_ring.py, finds in the GDS
 a closed p-tap ring around all MIM units and dummies and another around the plate
 switches and shifter capacitors, each tied to the vss label by its own contacts. Both
-pass.
+pass. Rings that touch merge into one tap shape, and the check still finds the innermost
+closed loop around each region, so a shared edge between the array ring and the switch
+ring is allowed. The array and the switches fail together when their loops share an
+opening. Plate MIMs inside the switch ring are taken as load dummies only when the rest
+of the array has a closed ring of its own that shares no opening with the switches, or
+when they cover less area than the rest of the array. Otherwise the switch ring holds
+the array and both fail (tests/test_guard_ring.py).
 
 Magic has no capacitance rules for the MIM top plate itself, so the coupling from a
 unit's plate to a neighbouring unit or to the other plate's track 1.9 um away is not in
@@ -808,7 +872,7 @@ Bench        What it does
 delta        words 512 (t = 1), 512 (t = -1) and 511; v_plus and v_minus after the MSB share, a_plus and a_minus corrected for the level the plates held; a check on top_a and out that swap moved the charge, else the run is void; two cells, with the buffer gate alone and with the gate plus 1 fF on out, and delta_abs_pct is the worse
 settle       codes 512, 511, 768, 1023, 682 and 585 with both t, each input right only from 0.5 ns before to 1 ns after the rising clk edge; every share residual (half of top_a - out) and charge residual (plate against its rail) 0.1 ns before the clock edge, weighted by 2^-(N-k), summed per word; settle_ns of the largest share step to 0.25 LSB; t_phase / tau of each switch class and the largest gate-oxide voltage of every switch
 noise        .noise of (top_a - out) / 2 in the share state with a noiseless 1 MOhm resistor at 0.5 V, and of the noisier plate in the charge state, combined by the recursion into sampled_uv
-power        17 words of seed-20 random codes and swaps, the first a lead-in; energy of every source over 16 words
+power        17 words of seed-20 random codes and swaps, the first a lead-in; energy of every source over 16 words at a largest step of 0.25 ns
 thd          a command rather than a deck: schedule check and share map on the extracted cell, then the loop with the map (section THD bench)
 ===========  ===================================================================
 
@@ -850,9 +914,19 @@ charge state now takes its point from a short transient (``optran``) that starts
 Each bench's post script checks its figure against a hand calculation. sampled_uv is
 held within 15 % of sqrt(kT/C) with the plate capacitance of an AC run at the corner's
 temperature. It reads 7 to 9 % low at every corner, because the switch's channel noise
-in the kit's models comes out below 4kT/R_on. power_uw is held within 0.6 to 1.6 times
-the vref charge of the actual codes through the recursion plus the gate, coupling
-capacitor and extracted wiring charge of the nets that toggle every clock. Extraction
+in the kit's models comes out below 4kT/R_on. power_uw is held within 0.65 to 0.9 times
+a hand estimate that takes every size from params/sky130.toml and the cap_mim_m3_1
+model of the corner. It counts the vref charge of the actual codes through the
+recursion plus the gate, coupling capacitor and extracted wiring charge of the nets
+that toggle every clock, with a full C vdd^2 for every Cg and Ch. With the first cell's
+Cg the ratio read 1.10 to 1.16, and with the redrawn Cg (9 and 8 um) it reads 0.757,
+0.752, 0.712 and 0.797 at tt, ss, ss_cold and ff (``signoff sim
+signoff/dac2c_sky130.toml power -j 2`` on the extracted cell of commit f61b612), so the
+window keeps about 10 % beyond that range. That the bench reads below the estimate
+suggests that the shifters draw less than a full C vdd^2, which was not checked. The
+bench steps at 0.25 ns at most. At tt this moved power_uw by -0.10 % against 0.1 ns
+(31.134 against 31.166 uW) and halved the run (61 s against 116 s). Steps of 0.5, 1
+and 2 ns read 1.2, 2.2 and 4.9 % high. Extraction
 triples the vdd power (7.1 uW in ``signoff sim ... power --schematic`` at tt, 20.9 uW extracted). Note that
 C vref^2 f_a / 4 alone is 1.2 times too low for this pattern, because every word
 starts from a reset. The delta and settle arithmetic are checked on an ideal cell in
@@ -905,6 +979,15 @@ the extracted cell, with the delta bench's heavy load on out (the buffer gate an
    its own sign, and the loop runs 2^16 words at shaping 1 (thd_db), 2 (thd2_db) and 0
    (thd_unshaped_db), seed 1.
 
+The bench fails, and prints no figure, when map_check_lsb, the map's rms error on the
+eight schedule words that it was not fitted on, is over 0.1 LSB, the reference's
+limit per word (below). On the first cell at ss_cold the map missed by 0.43 LSB, the
+reference disagreed, and a thd_db of -48.4 dB was still judged from it. The redrawn
+cell reads 0.028 to 0.073 LSB. The dependence figures (map_fit_lsb, dep_first_lsb,
+dep_plate_lsb, dep_rail_lsb) are printed for diagnosis and not judged, because their
+effect on the words is what map_check_lsb measures. On the first cell dep_first_lsb
+read 0.255 at ff while the reference agreed there.
+
 The penalty matters. Without it the map followed the points of its own run closely
 (0.014 LSB rms at tt) but predicted the schedule words only within 0.105 LSB rms at tt
 and 0.163 LSB at ff, and the transistor-level words below within 0.077 and 0.135 LSB.
@@ -931,7 +1014,7 @@ top_a. The redrawn cell's figures are in section Switch redesign after extractio
    thd_db (row, at most -75)     -65.45    -71.19    -48.37    -62.78
    thd2_db (stretch)             -68.14    -73.30    -46.80    -65.20
    thd_unshaped_db               -65.54    -71.01    -44.20    -62.87
-   thd_cell_db (map's own delta) -65.45    -71.21    -48.37    -62.78
+   thd_cell_db (own delta)       -65.45    -71.21    -48.37    -62.78
    thd_carried_db                -68.97    -72.28    -48.27    -66.02
    thd_reading_db                -73.57    -79.97    -63.46    -72.33
    thd_same_db                   -65.45    -71.21    -69.34    -62.78
@@ -974,7 +1057,11 @@ behind a lead-in word, the word before it in the record. Every word is read on o
 0.1 ns before the clock edge that ends its last share, and the THD row's figure is
 computed from the words directly against a perfect DAC fed with the same codes. The
 words depend on the cell alone, so ``--words-from`` compares a new map with the words
-of an earlier run of the same cell.
+of an earlier run of the same cell. words.txt holds each word's code and the swap
+state of all ten bits, and ``--words-from`` refuses a file whose codes or swap states
+differ in any bit. Files of earlier runs kept bit 1 only and must be made again. The
+target empties signoff's folder of the bench first and stops when ``signoff sim``
+fails, and a missed row lets it go on only with a fresh log that holds thd_db.
 
 The transistor-level words come from three runs: ``python3 -m madpas.benches.thd_reference``
 at tt (three chunks at a time, 27 minutes, 79 minutes of one core, with waves of eight

@@ -80,7 +80,7 @@ Each row is a fault that was shown in the plan of ``madpas_dac2c`` before design
    * - R4 Negative gate level against the oxide at tt and ff
      - A level of -0.9 V at vdd 1.62 V scales to -1.10 V at 1.98 V, so a PMOS with its plate at vref sees 2.10 V. An NMOS boosted from vref sees its whole gate voltage across the drain-side oxide when the plate starts at 0 V.
      - high
-     - The shifters make the negative level as vref less k vdd with k below 1, so a settled PMOS sees at most k vdd (1.90 V at ff). The settle bench prints the largest |Vg - V| of every switch and keeper over its run, V being source, drain or body, and our own check holds it at 1.98 V at every corner.
+     - The shifters make the negative level as vref less k vdd with k below 1, so a settled PMOS sees at most k vdd (1.90 V at ff). The settle bench prints the largest ``|Vg - V|`` of every switch and keeper over its run, V being source, drain or body, and our own check holds it at 1.98 V at every corner.
      - ``python3 -m madpas.benches.oxide check`` in ``make`` (tests/test_oxide.py). It misses at ff with 2.063 V, from edge events of about 0.2 ns on the share and vss NMOS gates and from the share shifter's first clock edge after power-up, so ``madpas:study:switches_sky130`` stays open. The crossings are not run (``madpas:crossings:sky130``).
    * - R5 Switches that settle leave the injection term near -80 dB
      - With switches sized for a ratio of 14, the net share error for plates at 1 V and 0 V grew from -25 uV to -117 uV, about -80 dB alone in the loop, 5 dB over its budget.
@@ -112,3 +112,33 @@ Each row is a fault that was shown in the plan of ``madpas_dac2c`` before design
      - high
      - Bottom-plate isolation is dropped. Dummies stay only for the channel charge at the reading instant, which they cancel to first order. Each design attempt is judged by the share map's net error after opening and its reading-instant error.
      - The share map's two parts, printed per corner by the thd bench (thd_carried_db and thd_reading_db), which judged every attempt of the switch redesign (doc/design.rst, section Switch redesign after extraction). The dummies were not drawn, because by a hand calculation they only turn the reading-instant curvature 2 c x^2 into 2 c (x - d)^2 and add the same kind of error to every earlier share.
+   * - M7 The t_phase / tau rule of 14 was held by nothing
+     - With one share step slowed about three times, the settle post printed ratio_share = 3.32 and exited 0, and the test "just past 14" compared the values with 14 inside the test itself.
+     - high
+     - An own check after signoff holds ratio_share, ratio_vref and ratio_vss at 14 or more at every corner and names the switch and corner that miss. The cell meets the rule, so no pending row covers a miss.
+     - ``make ratio-check``, which ``make`` runs after the oxide check (``python3 -m madpas.benches.ratio check``, tests/test_ratio.py with 13.99 and 14.0 fixtures, worst picks in both orders and unreadable runs, and tests/test_checks_make.py through make). On the runs of the build of commit f61b612 the least ratio is 16.66 (share switch, ss_cold).
+   * - M7.1 A step too slow to fit dropped out of the worst pick
+     - A share step that settled only just below 10 mV within its phase had fewer than four samples in the fit window, so it gave no tau and the class took the largest tau of the other steps. A step of tau 4.95 ns read ratio 3.32, and at 5.00 ns the same post read 14.69 with unfit_share = 1.
+     - high
+     - A step still above 30 uV at the end of its phase fell by fewer than ln(step / 30 uV) time constants, so its class reads ratio 0 and counts it in slow_<class>. A step that crosses the fit range between two samples is bounded by (t2 - t1) / ln(10 mV / 30 uV) and takes part in the worst pick.
+     - The 4.95 / 5.00 ns case on a synthetic wave, the slow and fast edges at 31 and 29 uV and the bound against a fit in both orders (tests/test_ratio.py). On the redrawn cell every slow figure is 0.
+   * - M8 The share map was never judged on the words it was not fitted on
+     - A map off by 5 LSB on the schedule words still gave a thd_db. On the first cell at ss_cold the map missed by 0.43 LSB, the reference disagreed, and CI judged -48.4 dB from it.
+     - high
+     - The thd bench fails and prints no figure when map_check_lsb is over 0.1 LSB, the reference's limit per word. The dependence figures stay printed for diagnosis.
+     - tests/test_bench_thd.py (0.099, 0.1 and 0.101 LSB, NaN, and the whole command on a perfect cell whose schedule words read 0.099, 0.101 and 5 LSB off). The redrawn cell reads 0.028 to 0.073 LSB at the four corners.
+   * - M8.1 The reference could compare a stale run
+     - ``make thd-reference`` ran ``signoff sim ... || true`` and then read command.log from the bench's folder. When signoff stopped before it emptied that folder, the log and share map of an earlier cell passed the grep and were compared. ``--words-from`` compared the swap state of bit 1 only, so words of another schedule in bits 2 to 10 were accepted.
+     - medium
+     - The target empties signoff's folder first, stops on any exit of ``signoff sim`` but 0 and 1, and goes on after a missed row only with a fresh log that holds thd_db. The words file keeps the swap state of all ten bits, and ``--words-from`` refuses a file that differs in any of them or keeps bit 1 only.
+     - tests/test_thd_reference.py: the target with a stale log and stand-ins for signoff that exit 2, exit 1 without a log, and exit 1 with a fresh log, and words files that differ only in bit 1 or only in bit 10.
+   * - M9 A bench near its time-out failed CI on a busy machine
+     - A fresh-clone CI run on 8 cores shared with other ngspice runs lost all four power runs at the 20-minute time-out, while alone at tt the bench took 5 min 28 s.
+     - medium
+     - The power bench steps at 0.25 ns at most instead of 0.1 ns and saves only its sources. Every other bench took under a quarter of its time-out in a full run on 8 cores.
+     - ``signoff sim signoff/dac2c_sky130.toml power``: power_uw at tt moved by -0.10 % (31.134 against 31.166 uW) and the run from 116 to 61 s. The CI run named in the closing note of this change.
+   * - T4 Fewer share fingers add junction on each plate
+     - Two fingers share fewer diffusions than ten, so each plate carries about 67 % more junction, which moves the level term at ff from -80.5 to about -79.3 dB. The Cc figures per finger came from switches of other widths.
+     - medium
+     - The finger count is chosen by thd_db on extractions of the whole cell at the drawn total width with 2, 4, 6 and 10 fingers, keeping t_phase / tau of 14 and the mirror symmetry.
+     - The finger table in doc/design.rst, section Share switch finger count (copies of the tree built and run with ``signoff sim ... settle thd``). Fewer fingers raised Cc from 0.58 to 0.77 fF and lowered thd_db by 1 to 2 dB at every corner, so ten fingers stay. Cc stays over its budget (``madpas:check:delta_extracted_sky130``).
