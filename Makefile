@@ -16,7 +16,7 @@ endif
 BENCHES := delta settle noise power
 PATTERNS := delta settle power
 
-.PHONY: all setup render layout netlist benches checks extracted-check oxide-check ratio-check signoff picture test study thd-reference trnoise-cell clean
+.PHONY: all setup render layout netlist benches checks extracted-check oxide-check ratio-check signoff picture test study thd-reference thd-gate trnoise-cell clean
 
 all: signoff
 
@@ -59,8 +59,8 @@ benches: render
 EXTRACTED := build/extracted/madpas_dac2c.spice
 PENDING := signoff/pending
 PENDING_EXTRACTED := madpas:check:delta_extracted_$(KIT)
-# the following stage's input on out, taken as the 3.0 fF of the load dummy on top_a
-# (cap_mim_m3_1, 1.075 um); the benches' nfet gate on out gives 1.6 to 4.1 fF over 0 to 1 V at tt
+# the reader's nominal linear load on out, which the load dummy on top_a matches
+# (cap_mim_m3_1, 1.075 um, 3.0 fF at tt)
 OUT_LOAD := 3.0f
 checks: layout
 	$(PYTHON) layout/$(KIT)/guard_ring.py $(BUILD)/madpas_dac2c.gds madpas_dac2c
@@ -135,6 +135,22 @@ thd-reference: layout netlist
 	grep -q '^thd_db = ' $(THD_RUN)/command.log || { echo "the thd bench gave no figures at $(CORNER)"; exit 1; }
 	rm -rf $(THD_REFERENCE) && mkdir -p $(THD_REFERENCE) && cp -r $(THD_RUN) $(THD_REFERENCE)/bench
 	$(PYTHON) -m madpas.benches.thd_reference $(THD_REFERENCE)/bench --kit $(KIT) --jobs $(JOBS) --out $(THD_REFERENCE)
+
+# The thd bench's map and loop with the reader's W 1 / L 0.5 um gate alone on out, and the
+# capacitance swing of that gate and of the swinging load, outside CI (about 90 s a corner at tt and ff):
+# make thd-gate GATE_CORNERS="tt ff". It reads the thd bench's header and netlist of the last make.
+GATE_CORNERS ?= tt ff
+thd-gate:
+	for corner in $(GATE_CORNERS); do \
+		run=$(CURDIR)/build/signoff/dac2c_$(KIT)/spec/thd/$$corner; folder=$(CURDIR)/build/thd-gate/$$corner; \
+		test -s $$run/header.spice && test -s $$run/cells.spice || { echo "no thd bench run at $$corner in $$run"; exit 1; }; \
+		vdd=$$(sed -n 's/^\.param vdd=//p' $$run/header.spice); \
+		test -n "$$vdd" || { echo "no vdd in $$run/header.spice"; exit 1; }; \
+		rm -rf $$folder && mkdir -p $$folder; \
+		echo "corner = $$corner"; \
+		SIGNOFF_DIR=$$folder SIGNOFF_HEADER=$$run/header.spice SIGNOFF_NETLIST=$$run/cells.spice SIGNOFF_VDD=$$vdd \
+			$(PYTHON) -m madpas.benches.thd --kit $(KIT) --load gate | tee $$folder/figures.txt; \
+	done
 
 # trnoise sizing on the cell's share state, outside CI (about 19 minutes of one core a
 # corner); it reads the noise bench's run of the last make

@@ -785,7 +785,7 @@ finger of the share_tenth_width fault, puts the extra finger in the left half (t
 side), and a half with no finger is left out. The devices of C11 (vref PMOS, vss NMOS,
 shifter and load dummy) are on the left and those of C12 are their mirror image on the
 right. The share shifter's 9 x 9 um Cg sits on the axis under the switch rows, with
-its Ch and keeper beside it and sn running up past its right edge, and each vref
+its Ch and keeper beside it, and each vref
 shifter's 8 x 8 um Cg sits outside its own side's switches. The load dummy on top_a is a
 1.075 um MIM left of the side A switches, and out carries the same wiring stub without
 the capacitor. The mirror forces one crossing of top_a and out. It is made on met4 over a
@@ -794,6 +794,24 @@ spine on the axis separates the two plate columns. The contacts of the share swi
 leave their row on li, so no met1 of one plate runs beside a contact of the other. The
 switch PMOS n-wells are tied to vref, and a closed p-tap guard ring on vss surrounds the
 block.
+
+sn runs up right of the share shifter's keeper, behind a vss met3 wall on the side of
+gb, so the keeper's gs line does not cross it. Where a gate route on met4 crosses a
+switching net, the lower net drops to met2 under a vss met3 shield. This is done for ga
+and gb over gz_a and gz_b (both crossings on each side) and for gs over sn at the axis.
+It cut ga to gz_a from 0.37 to 0.155 fF and gs to sn from 0.43 to 0.195 fF in the
+extracted netlist (``make KIT=sky130 checks`` before and after, build/extracted). What
+is left of gs to sn is the sn poly bar beside gs's met1 on the axis, where a shield
+has no path to vss that avoids gs, and Cg's top plate near sn, where capm.11 leaves no
+room. The 1.08 fF between the share shifter's G and H nodes is kept, because with the
+H line moved away the settle bench read up to 2.16 V of gate oxide at ff. The shield
+over sn is tied to the plate above by one met3 strap right of the axis, because a
+strap on the left came within 0.4 um of the contact stack of the lone share finger of
+the share_tenth_width copy (met3.3c). On a first shielded build with a strap on each
+side the settle bench gave error_lsb 0.0012 to 0.0085 LSB, a least ratio of
+16.7 (share switch, ss_cold) and oxide_v 1.926, 1.736, 1.945 and 2.043 V at tt, ss,
+ss_cold and ff (``signoff sim signoff/dac2c_sky130.toml settle -j 2``), and Cc stayed
+at 0.579 fF.
 
 Extracted plates
 ~~~~~~~~~~~~~~~~
@@ -869,12 +887,75 @@ script or a command in madpas/benches/.
 ===========  ===================================================================
 Bench        What it does
 ===========  ===================================================================
-delta        words 512 (t = 1), 512 (t = -1) and 511; v_plus and v_minus after the MSB share, a_plus and a_minus corrected for the level the plates held; a check on top_a and out that swap moved the charge, else the run is void; two cells, with the buffer gate alone and with the gate plus 1 fF on out, and delta_abs_pct is the worse
+delta        words 512 (t = 1), 512 (t = -1) and 511; v_plus and v_minus after the MSB share, a_plus and a_minus corrected for the level the plates held; a check on top_a and out that swap moved the charge, else the run is void; three cells, with the nominal linear load, the upper linear load and the swinging load on out, and delta_pct, delta_abs_pct, a_plus and a_minus are those of the cell with the largest abs(delta)
 settle       codes 512, 511, 768, 1023, 682 and 585 with both t, each input right only from 0.5 ns before to 1 ns after the rising clk edge; every share residual (half of top_a - out) and charge residual (plate against its rail) 0.1 ns before the clock edge, weighted by 2^-(N-k), summed per word; settle_ns of the largest share step to 0.25 LSB; t_phase / tau of each switch class and the largest gate-oxide voltage of every switch
 noise        .noise of (top_a - out) / 2 in the share state with a noiseless 1 MOhm resistor at 0.5 V, and of the noisier plate in the charge state, combined by the recursion into sampled_uv
 power        17 words of seed-20 random codes and swaps, the first a lead-in; energy of every source over 16 words at a largest step of 0.25 ns
 thd          a command rather than a deck: schedule check and share map on the extracted cell, then the loop with the map (section THD bench)
 ===========  ===================================================================
+
+Loads on out
+~~~~~~~~~~~~
+
+out is the top plate of C12, so whatever the reader hangs on it is part of C12 in every
+charge and share, and its level-dependent charge is an error that the swap does not
+shape. The reader of the later release is a charge amplifier behind a read switch
+("Mismatch-Shaped Pseudo-Passive Two-Capacitor DAC", section 1), so during a
+conversion out carries only the read switch's off junction and its wire. Until that
+reader is drawn, the benches hang two kinds of load on out, each a device of the kit,
+and a row takes the worse.
+
+==============  ==============================================================  ===============  =========================
+Load            Device on out                                                   At tt            Benches
+==============  ==============================================================  ===============  =========================
+linear nominal  cap_mim_m3_1, 1.075 x 1.075 um                                  3.00 fF          noise, delta
+linear upper    cap_mim_m3_1, 1.265 x 1.265 um                                  4.00 fF          settle, power, delta, thd
+swinging        nfet_01v8 gate, W 1 / L 0.15 um, source, drain and body at vss  0.86 to 1.45 fF  delta, thd
+reader's gate   nfet_01v8 gate, W 1 / L 0.5 um, as above                        1.56 to 4.05 fF  make thd-gate
+==============  ==============================================================  ===============  =========================
+
+The gate capacitances are over 0 to 1 V at tt. The load dummy on top_a matches the nominal linear load. The MIM sides come from AC
+runs of the kit's cap_mim_m3_1 at 1 MHz on the tt header (1.075 um gives 3.001 fF and
+1.265 um 4.004 fF, independent of bias), which a test reproduces from the model's area
+and edge terms within 0.2 %. The gate capacitances come from AC runs of each gate alone
+from 0 to vref (``make thd-gate``), and a test holds the one at 1 V within 88 to 100 %
+of Cox W (L - 2 dlc) + 2 cgso W from the kit's model file (4.49 fF for L 0.5, 1.57 fF
+for L 0.15). The reader must swing less than the swinging load over 0 to vref at every
+corner (0.585 fF at tt and 0.610 fF at ff), and that is its budget. A reader that
+exceeds it costs about 1.8 to 3.7 dB per fF of swing at tt and ff: with the W 1 / L
+0.5 um gate (2.49 and 2.59 fF of swing) the bench reads thd_gate_db -71.79 dB at tt
+and -70.02 dB at ff (``make thd-gate GATE_CORNERS="tt ff"`` on the build of commit
+f61b612), against -75.52 and -73.72 dB with the swinging load. No row judges
+thd_gate_db.
+
+.. table:: Benches with the loads of the reader on the extracted cell of commit f61b612 (``signoff sim signoff/dac2c_sky130.toml delta settle noise power -j 2`` and ``signoff sim signoff/dac2c_sky130.toml thd -j 2``)
+
+   ==========================  =======  =======  =======  =======  ============
+   Figure                      tt       ss       ss_cold  ff       Row
+   ==========================  =======  =======  =======  =======  ============
+   delta_abs_pct (%)           0.0789   0.0996   0.1095   0.0599   at most 0.2
+   delta nominal (%)           0.0046   0.0046   0.0122   0.0073
+   delta upper (%)             -0.0339  -0.0359  -0.0284  -0.0292
+   error_lsb (LSB)             0.0085   0.0085   0.0013   0.0061   at most 0.25
+   ratio_share                 47.1     26.8     16.7     114.3    at least 14
+   ratio_vref                  30.9     20.2     18.3     45.6     at least 14
+   ratio_vss                   81.3     37.8     62.1     144.8    at least 14
+   sampled_uv (uV)             52.56    57.34    43.17    48.52    at most 90
+   power_uw (uW)               31.14    28.29    26.78    35.65    at most 250
+   thd_db, linear load (dB)    -77.09   -73.52   -76.39   -74.92
+   thd_db, swinging load (dB)  -75.52   -73.01   -74.66   -73.72
+   thd_db (dB)                 -75.52   -73.01   -74.66   -73.72   at most -75
+   thd2_db (dB)                -75.80   -71.97   -75.31   -75.29   stretch
+   map_check_lsb               0.059    0.030    0.026    0.057    at most 0.1
+   ==========================  =======  =======  =======  =======  ============
+
+With the reader's loads in place of the former nfet gate of W 1 / L 0.5 um, thd_db moved
+from -71.8, -72.0, -70.6 and -70.0 dB to -75.5, -73.0, -74.7 and -73.7 dB. The row is
+now met at tt and missed by 2.0, 0.3 and 1.3 dB at ss, ss_cold and ff, and the
+swinging load is the worse of the two at every corner. The delta bench's worst cell is
+the swinging one everywhere, because the dummy on top_a matches the nominal linear
+load, and the Monte Carlo stretch row reads 0.114 % at tt. The two-cell thd bench takes
+158 s at tt against 77 s for one cell.
 
 .. table:: Figures per corner of the redrawn cell, from the fresh-clone CI run of commit 94af8ab (``CI=true HOME=$(mktemp -d) bash .ci/run`` on two cores, 38.8 min)
 
@@ -949,8 +1030,14 @@ THD bench
 ~~~~~~~~~
 
 The thd bench (madpas/benches/thd.py) is a command that signoff runs once per corner on
-the extracted cell, with the delta bench's heavy load on out (the buffer gate and
-1 fF). It runs two short transients and then the loop.
+the extracted cell. Each deck holds two cells, one with the upper linear load on out
+and one with the swinging load (section Loads on out), and each cell gets its own
+schedule check, map and loop. thd_db, thd2_db and map_check_lsb are each the worse of
+the two, thd_linear_db and thd_swing_db (and the thd2 pair) are printed beside them,
+and the other figures are those of the cell with the worse thd_db. The steps below run
+on each cell. Before the loads of the reader were named, the bench carried one cell
+with the delta bench's former heavy load (an nfet gate of W 1 / L 0.5 um and 1 fF), and
+the tables of this section up to the redrawn cell were made that way.
 
 1. Schedule check. Eight words from the sequencer's first-order schedule (seed 1) run
    through the cell behind one lead-in word. For every bit the bench finds the plate

@@ -142,3 +142,18 @@ Each row is a fault that was shown in the plan of ``madpas_dac2c`` before design
      - medium
      - The finger count is chosen by thd_db on extractions of the whole cell at the drawn total width with 2, 4, 6 and 10 fingers, keeping t_phase / tau of 14 and the mirror symmetry.
      - The finger table in doc/design.rst, section Share switch finger count (copies of the tree built and run with ``signoff sim ... settle thd``). Fewer fingers raised Cc from 0.58 to 0.77 fF and lowered thd_db by 1 to 2 dB at every corner, so ten fingers stay. Cc stays over its budget (``madpas:check:delta_extracted_sky130``).
+   * - M6 The row's load on out set THD, not the cell
+     - thd_db read -72.0 to -70.0 dB over the four corners. On copies of the extracted netlist a linear 3 fF in place of the benches' nfet gate of W 1 / L 0.5 um read -74.8 dB at ff, and Cc scaled from 0.58 to 0.2 fF alone gained 1.4 dB there.
+     - high
+     - The benches carry the reader's loads of the architecture (section The load on out): a linear MIM of 3.0 fF nominal and 4.0 fF upper, and a swinging nfet gate of W 1 / L 0.15 um. The share switch's finger count was chosen by thd_db (row T4).
+     - The bench netlists and their tests (tests/test_bench_delta.py, tests/test_bench_thd.py). With these loads the thd bench reads -75.5, -73.0, -74.7 and -73.7 dB at tt, ss, ss_cold and ff (doc/design.rst, section Loads on out), so ``dac2c_sky130:spec:thd*`` stays open at three corners.
+   * - T1 A linear load alone eases the THD row
+     - With the row judged on a linear 3 fF, a reader with a real MOS input could never make CI fail, and the cell read -74.8 dB at ff on the linear load against -70.0 dB with the gate.
+     - high
+     - The thd map is measured with the upper linear load and with the swinging load as two cells in one deck, and thd_db and thd2_db are the worse of the two. The W 1 / L 0.5 um gate stays a printed sensitivity.
+     - The thd bench (madpas/benches/thd.py), whose worse-cell pick is tested in both orders. The swinging load is the worse at every corner. ``make thd-gate`` reads thd_gate_db -71.8 dB at tt and -70.0 dB at ff with 2.49 and 2.59 fF of gate swing, against 0.59 and 0.61 fF for the swinging load.
+   * - T5 Two loads on every bench would blow the CI time
+     - SKY130 alone took 32 to 39 minutes on two cores, and a second load on every bench with three maps per corner would pass 60.
+     - medium
+     - Only the delta bench and the thd map take more than one load, as cells in one deck. settle and power take the upper linear load and noise the nominal one.
+     - The bench netlists (tests read their loads). The two-cell thd bench takes 158 s at tt against 77 s for one cell, and the power bench's coarser step saved about 55 s a corner. The CI time is in the closing note of this change.

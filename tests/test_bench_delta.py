@@ -3,12 +3,13 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from madpas.benches import delta
+from madpas.benches import delta, extracted
 from madpas.model import dac
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -55,10 +56,11 @@ def plate_steps(words, a_plus, a_minus, vref=1.0, held=None):
     return np.array(times), np.array(top_a), np.array(out)
 
 
-def wave(light=(0.5005, 0.4995), heavy=(0.5005, 0.4995), held=None):
-    """Columns of the bench, cut where the deck stops."""
+def wave(held=None, **weights):
+    """Columns of the bench, cut where the deck stops. weights maps a load to (a_plus, a_minus)."""
     found = {}
-    for load, (a_plus, a_minus) in (("light", light), ("heavy", heavy)):
+    for load in delta.LOADS:
+        a_plus, a_minus = weights.get(load, (0.5005, 0.4995))
         time, top_a, out = plate_steps(delta.WORDS, a_plus, a_minus, held=held)
         found[f"top_a_{load}"], found[f"out_{load}"] = top_a, out
     found["time"] = time
@@ -101,21 +103,37 @@ def test_weights_and_delta_from_ideal_plates():
 
 
 def test_equal_weights_give_a_unit_carry_step():
-    values = delta.figures(wave(light=(0.5, 0.5), heavy=(0.5, 0.5)))
+    values = delta.figures(wave(**{load: (0.5, 0.5) for load in delta.LOADS}))
     assert values["delta_abs_pct"] == pytest.approx(0.0, abs=1e-9)
     assert values["carry_lsb"] == pytest.approx(1.0, abs=1e-6)
 
 
-@pytest.mark.parametrize("light, heavy", [((0.5005, 0.4995), (0.499, 0.501)), ((0.499, 0.501), (0.5005, 0.4995))])
-def test_abs_delta_is_the_worse_load_in_both_orders(light, heavy):
-    values = delta.figures(wave(light=light, heavy=heavy))
-    assert values["delta_abs_pct"] == pytest.approx(0.2, abs=1e-6)
-    assert values["delta_pct"] == pytest.approx(100 * (heavy[0] - heavy[1]), abs=1e-6)
-    assert values["delta_light_pct"] == pytest.approx(100 * (light[0] - light[1]), abs=1e-6)
+# The worst load is put in each of the three places, once with a positive and once with a
+# negative delta, so that a pick by sign or by position fails.
+@pytest.mark.parametrize("worst", delta.LOADS)
+@pytest.mark.parametrize("weights", [(0.499, 0.501), (0.50101, 0.49899)])
+def test_worst_load_sets_the_figures_in_every_place(worst, weights):
+    loads = {load: (0.5005, 0.4995) if index % 2 else (0.4996, 0.5004) for index, load in enumerate(delta.LOADS)}
+    loads[worst] = weights
+    values = delta.figures(wave(**loads))
+    expected = 100 * (weights[0] - weights[1])
+    assert values["delta_pct"] == pytest.approx(expected, abs=1e-6)
+    assert values["delta_abs_pct"] == pytest.approx(abs(expected), abs=1e-6)
+    assert values["a_plus"] == pytest.approx(weights[0], abs=1e-9)
+    assert values["a_minus"] == pytest.approx(weights[1], abs=1e-9)
+    for load in delta.LOADS:
+        assert values[f"delta_{load}_pct"] == pytest.approx(100 * (loads[load][0] - loads[load][1]), abs=1e-6)
 
 
-def test_delta_just_past_the_row_reads_past_it():
-    values = delta.figures(wave(heavy=(0.50101, 0.49899)))
+@pytest.mark.parametrize("first, second", [((0.5005, 0.4995), (0.4995, 0.5005)), ((0.4995, 0.5005), (0.5005, 0.4995))])
+def test_equal_abs_delta_takes_the_first_load(first, second):
+    values = delta.figures(wave(**{delta.LOADS[0]: first, delta.LOADS[1]: second, delta.LOADS[2]: (0.5, 0.5)}))
+    assert values["delta_pct"] == pytest.approx(100 * (first[0] - first[1]), abs=1e-6)
+
+
+@pytest.mark.parametrize("load", delta.LOADS)
+def test_delta_just_past_the_row_reads_past_it(load):
+    values = delta.figures(wave(**{load: (0.50101, 0.49899)}))
     assert values["delta_abs_pct"] == pytest.approx(0.202, abs=1e-6)
 
 
@@ -176,15 +194,18 @@ def test_main_prints_every_figure(tmp_path, capsys):
     write_wave(tmp_path / delta.WAVE, wave())
     assert delta.main([str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert set(printed) >= {"delta_pct", "delta_abs_pct", "a_plus", "a_minus", "carry_lsb"}
+    assert set(printed) >= {"delta_pct", "delta_abs_pct", "a_plus", "a_minus", "carry_lsb",
+                            "delta_nominal_pct", "delta_upper_pct", "delta_swing_pct"}
     assert float(printed["delta_pct"]) == pytest.approx(0.1, abs=1e-5)
 
 
-@pytest.mark.parametrize("case", ["delta_garbled_wave.txt", "delta_missing_column_wave.txt"])
-def test_garbled_or_short_file_fails(tmp_path, case, capsys):
+@pytest.mark.parametrize("case, message", [("delta_garbled_wave.txt", "nan-ish"),
+                                           ("delta_missing_column_wave.txt", "no column out_swing")])
+def test_garbled_or_short_file_fails(tmp_path, case, message, capsys):
     shutil.copy(CASES / case, tmp_path / delta.WAVE)
     assert delta.main([str(tmp_path)]) == 1
-    assert "delta bench:" in capsys.readouterr().err
+    error = capsys.readouterr().err
+    assert "delta bench:" in error and message in error
 
 
 def test_missing_file_fails(tmp_path):
@@ -231,8 +252,7 @@ def run_ideal(folder, instances, bench="delta"):
 @pytest.mark.parametrize("c11, c12", [(1.2024e-12, 1.2e-12), (1.2e-12, 1.2024e-12)])
 def test_hand_check_delta_of_known_capacitors(tmp_path, c11, c12):
     run_ideal(tmp_path, [
-        f"xlight vdd vss vref clk rst d swap out_light madpas_dac2c c11={c11} c12={c12}",
-        f"xheavy vdd vss vref clk rst d swap out_heavy madpas_dac2c c11={c11} c12={c12}",
+        *[f"x{load} vdd vss vref clk rst d swap out_{load} madpas_dac2c c11={c11} c12={c12}" for load in delta.LOADS],
     ])
     values = delta.figures(delta.read_wave(tmp_path / delta.WAVE, delta.names(), delta.run_end(delta.WORDS)))
     expected = 100 * (c11 - c12) / (c11 + c12)
@@ -245,8 +265,7 @@ def test_hand_check_delta_of_known_capacitors(tmp_path, c11, c12):
 
 def test_hand_check_stuck_swap_voids_the_run(tmp_path):
     run_ideal(tmp_path, [
-        "xlight vdd vss vref clk rst d swap out_light madpas_dac2c stuck=1",
-        "xheavy vdd vss vref clk rst d swap out_heavy madpas_dac2c stuck=1",
+        *[f"x{load} vdd vss vref clk rst d swap out_{load} madpas_dac2c stuck=1" for load in delta.LOADS],
     ])
     assert delta.main([str(tmp_path)]) == 1
 
@@ -279,3 +298,72 @@ def test_time_before_the_run_fails(tmp_path, capsys):
     path.write_text("\n".join(lines) + "\n")
     assert delta.main([str(tmp_path)]) == 1
     assert "time runs from -1e-12 to" in capsys.readouterr().err
+
+
+# loads on out
+def bench_devices(bench):
+    """Device symbols of a bench schematic with their attributes, and the nets of their pins."""
+    text = (ROOT / "xschem" / "benches" / f"{bench}.sch").read_text()
+    devices = {}
+    for symbol, attributes in re.findall(r"^C \{(\S+?)\} \S+ \S+ \S+ \S+ \{(.*?)\}", text, re.M):
+        fields = dict(re.findall(r"(\w+)=(\S+)", attributes))
+        devices[fields["name"]] = (symbol, fields)
+    nets = {}
+    for name, (symbol, fields) in devices.items():
+        if symbol == "lab_pin.sym":
+            owner, _, pin = fields["name"].removeprefix("l_").rpartition("_")
+            nets[(owner, pin)] = fields["lab"]
+    return devices, nets
+
+
+def params_side():
+    with (ROOT / "params" / "sky130.toml").open("rb") as handle:
+        load = tomllib.load(handle)["load_c"]
+    assert load["w"] == load["l"]
+    return load["w"]
+
+
+IDEAL_SYMBOLS = {"capa.sym", "res.sym", "ind.sym", "vcvs.sym", "vccs.sym"}
+
+BENCH_LOADS = {
+    "delta": {"CLNOMINAL": ("mim", "nominal", "out_nominal"), "CLUPPER": ("mim", "upper", "out_upper"),
+              "MLSWING": ("gate", delta.SWING_GATE_UM, "out_swing")},
+    "settle": {"CLUPPER": ("mim", "upper", "out")},
+    "power": {"CLUPPER": ("mim", "upper", "out")},
+    "noise": {"CLNOMINAL": ("mim", "nominal", "out")},
+}
+
+
+@pytest.mark.parametrize("bench", sorted(BENCH_LOADS))
+def test_bench_netlist_carries_its_loads(bench):
+    devices, nets = bench_devices(bench)
+    on_out = {name for (owner, pin), net in nets.items() if net.startswith("out") for name in [owner]
+              if name in devices and devices[name][0] != "madpas_dac2c.sym"}
+    # the noise bench's current probe and its 1 Meg to the DC level of out are no loads
+    assert on_out == set(BENCH_LOADS[bench]) | ({"iprobe", "rmid"} if bench == "noise" else set())
+    for name, (kind, size, out) in BENCH_LOADS[bench].items():
+        symbol, fields = devices[name]
+        if kind == "mim":
+            assert symbol == "sky130_fd_pr/cap_mim_m3_1.sym"
+            assert float(fields["W"]) == float(fields["L"]) == delta.MIM_SIDE_UM[size]
+            assert nets[(name, "c0")] == out
+        else:
+            assert symbol == "sky130_fd_pr/nfet_01v8.sym"
+            assert (float(fields["W"]), float(fields["L"])) == size
+            assert nets[(name, "g")] == out
+            assert {nets[(name, pin)] for pin in "dsb"} <= {"vss", "0"}
+    ideal = {name for name, (symbol, _) in devices.items() if symbol in IDEAL_SYMBOLS}
+    assert ideal == ({"rmid"} if bench == "noise" else set())
+
+
+def test_nominal_load_matches_the_dummy_on_top_a():
+    assert delta.MIM_SIDE_UM["nominal"] == params_side()
+
+
+@pytest.mark.parametrize("load, farad", [("nominal", 3.0e-15), ("upper", 4.0e-15)])
+def test_mim_load_by_hand_from_the_kit_coefficients(load, farad):
+    """Area term on the side grown by the kit's edge term, as the extracted check counts a unit."""
+    area, grow = extracted.mim_model(os.environ.get("PDK_ROOT", ""))
+    side = delta.MIM_SIDE_UM[load]
+    assert area * (side + grow) ** 2 == pytest.approx(farad, rel=2e-3)
+    assert round(side / 0.005) * 0.005 == pytest.approx(side, abs=1e-9)

@@ -1,4 +1,7 @@
 import math
+import os
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -288,10 +291,95 @@ def test_command_refuses_an_unknown_kit():
 def test_deck_reads_the_plates_and_the_load():
     text = thd.deck("schedule", "h.spice", "c.spice", "p.sp", "w.txt", thd.run_stop(1), "sky130")
     assert text.startswith("* thd bench of madpas_dac2c, schedule\n")
-    assert "xdut vdd vss vref clk rst d swap out madpas_dac2c" in text
-    assert "sky130_fd_pr__nfet_01v8 L=0.5 W=1" in text and "cwire out vss 1f" in text
+    assert "xdut vdd vss vref clk rst d swap out madpas_dac2c\n" in text
+    assert "xload out vss sky130_fd_pr__cap_mim_m3_1 w=1.265 l=1.265\n" in text
     assert "tran 0.1n 1.127000000e-06 0 0.5n" in text
     assert "set numdgt=12\nwrdata w.txt vref top_a plate_out" in text
+
+
+def test_bench_deck_holds_both_cells_with_their_loads():
+    text = thd.deck("map", "h.spice", "c.spice", "p.sp", "w.txt", thd.run_stop(1), "sky130", thd.BENCH_CELLS)
+    assert "xlinear vdd vss vref clk rst d swap out_linear madpas_dac2c\n" in text
+    assert "xload_linear out_linear vss sky130_fd_pr__cap_mim_m3_1 w=1.265 l=1.265\n" in text
+    assert "xswing vdd vss vref clk rst d swap out_swing madpas_dac2c\n" in text
+    assert "xload_swing vss out_swing vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 " in text
+    assert "wrdata w.txt vref top_a_linear plate_out_linear top_a_swing plate_out_swing\n" in text
+    # kit devices only on out
+    body = text.split(".control")[0].splitlines()
+    assert not [line for line in body if line[:1].lower() in ("c", "r", "l")]
+
+
+def test_loads_match_the_delta_bench():
+    assert thd.UPPER_UM == timing.MIM_SIDE_UM["upper"]
+    assert "W=1 L=0.15 " in thd.LOADS["sky130"]["swing"] and "W=1 L=0.5 " in thd.LOADS["sky130"]["gate"]
+
+
+@pytest.mark.parametrize("cells", [(), ("linear", "linear")])
+def test_deck_refuses_empty_or_repeated_cells(cells):
+    with pytest.raises(BenchError, match="distinct cells"):
+        thd.deck("map", "h.spice", "c.spice", "p.sp", "w.txt", thd.run_stop(1), "sky130", cells)
+
+
+# the worse of the two cells
+def cell_values(thd_db, thd2_db, check):
+    values = {name: -90.0 for name in thd.CELL_ORDER}
+    values.update(thd_db=thd_db, thd2_db=thd2_db, map_check_lsb=check, schedule_bits=80)
+    return values
+
+
+@pytest.mark.parametrize("linear, swing", [((-80.0, -95.0, 0.03), (-79.0, -96.0, 0.02)),
+                                           ((-79.0, -96.0, 0.02), (-80.0, -95.0, 0.03))])
+def test_each_figure_is_the_worse_cell_in_both_orders(linear, swing):
+    found = {"linear": cell_values(*linear), "swing": cell_values(*swing)}
+    values = thd.combine(found)
+    assert values["thd_db"] == -79.0 and values["thd2_db"] == -95.0 and values["map_check_lsb"] == 0.03
+    assert values["thd_linear_db"] == linear[0] and values["thd_swing_db"] == swing[0]
+    assert values["thd2_linear_db"] == linear[1] and values["thd2_swing_db"] == swing[1]
+    assert values["thd_worse_swing"] == float(swing[0] > linear[0])
+    assert values["schedule_bits"] == 160
+    assert set(thd.ORDER) <= set(values)
+
+
+def test_equal_thd_takes_the_linear_cell():
+    found = {"linear": cell_values(-80.0, -95.0, 0.03), "swing": cell_values(-80.0, -96.0, 0.02)}
+    assert thd.worse_cell(found) == "linear"
+    assert thd.combine(found)["thd_worse_swing"] == 0.0
+
+
+# gate capacitance
+@pytest.mark.parametrize("case, reason", [
+    ("gate_cv_garbled_log.txt", "cannot read the line"),
+    ("gate_cv_short_log.txt", "10 biases instead of 11"),
+    ("gate_cv_zero_log.txt", "not above 0"),
+])
+def test_garbled_gate_log_fails(case, reason):
+    with pytest.raises(BenchError, match=reason):
+        thd.read_gate_log((CASES / case).read_text())
+
+
+def test_gate_log_gives_the_swing():
+    biases, gate, swing = thd.read_gate_log((CASES / "gate_cv_log.txt").read_text())
+    assert biases[0] == 0.0 and biases[-1] == 1.0
+    values = thd.swing_figures(gate, swing)
+    assert values["gate_c_min_ff"] == pytest.approx(1.56144) and values["gate_c_max_ff"] == pytest.approx(4.05297)
+    assert values["swing_swing_ff"] == pytest.approx(1.44474 - 0.860234)
+
+
+def test_gate_capacitance_against_a_hand_figure(tmp_path):
+    """Cox W (L - 2 dlc) + 2 cgso W from the kit's nfet_01v8 bins for W 1 um (toxe 4.148 nm, dlc 9.88 nm,
+    cgso 0.245 fF/um): 4.49 fF at L 0.5 and 1.57 fF at L 0.15 in strong inversion. At 1 V the model's
+    charge-centroid thickness still lowers it by up to 12 %, and no bias may fall below the two overlaps."""
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {os.environ.get('PDK_ROOT', '')}/sky130A/libs.tech/combined/sky130.lib.spice tt\n")
+    values = thd.gate_swing(tmp_path, str(header), "sky130")
+    cox = 3.9 * 8.854e-12 / 4.148e-9
+    overlap = 2 * 2.449068e-10 * 1e-6
+    for name, length in (("gate", 0.5e-6), ("swing", 0.15e-6)):
+        hand = cox * 1e-6 * (length - 2 * 9.87908e-9) + overlap
+        assert 0.88 * hand * 1e15 < values[f"{name}_c_max_ff"] <= hand * 1e15
+        assert values[f"{name}_c_min_ff"] > overlap * 1e15
+    assert values["gate_swing_ff"] == pytest.approx(2.5, abs=0.2)
+    assert values["swing_swing_ff"] == pytest.approx(0.59, abs=0.1)
 
 
 # shared ngspice runner
@@ -383,14 +471,15 @@ def test_map_error_over_the_limit_fails(error):
         thd.check_map_error(error)
 
 
-def bench_with_words_off(monkeypatch, tmp_path, offset_lsb):
+def bench_with_words_off(monkeypatch, tmp_path, offset_lsb, off="linear"):
     """The command on a perfect cell whose schedule words are read offset_lsb off, without ngspice or the loop."""
-    def simulate(name, bits, t, *rest):
-        return ideal_wave(bits, t, word_offset=offset_lsb * thd.LSB if name == "schedule" else 0.0)
+    def simulate(name, bits, t, folder, header, netlist, kit, cells=thd.BENCH_CELLS):
+        return {cell: ideal_wave(bits, t, word_offset=offset_lsb * thd.LSB if (name, cell) == ("schedule", off)
+                                 else 0.0) for cell in cells}
 
     monkeypatch.setattr(thd, "simulate", simulate)
     monkeypatch.setattr(thd, "mismatch_sigma", lambda netlist, pdk_root: 1e-4)
-    monkeypatch.setattr(thd, "loop_figures", lambda share_map, delta_eval: {name: -80.0 for name in thd.ORDER[:9]})
+    monkeypatch.setattr(thd, "loop_figures", lambda share_map, delta_eval: {name: -80.0 for name in thd.CELL_ORDER[:9]})
     for name in ("header.spice", "cells.spice"):
         (tmp_path / name).write_text("")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -400,16 +489,55 @@ def bench_with_words_off(monkeypatch, tmp_path, offset_lsb):
     return thd.main(["--kit", "sky130"])
 
 
+@pytest.mark.parametrize("off", thd.BENCH_CELLS)
 @pytest.mark.parametrize("offset", [0.101, -0.101, 5.0])
-def test_bench_fails_a_map_that_misses_the_words(monkeypatch, capsys, tmp_path, offset):
-    assert bench_with_words_off(monkeypatch, tmp_path, offset) == 1
+def test_bench_fails_a_map_that_misses_the_words(monkeypatch, capsys, tmp_path, offset, off):
+    assert bench_with_words_off(monkeypatch, tmp_path, offset, off) == 1
     printed = capsys.readouterr()
-    assert f"misses the schedule words by {abs(offset):.3g} LSB rms, over 0.1 LSB" in printed.err
+    assert f"map of the {off} cell misses the schedule words by {abs(offset):.3g} LSB rms, over 0.1 LSB" in printed.err
     assert "thd_db" not in printed.out
 
 
+@pytest.mark.parametrize("off", thd.BENCH_CELLS)
 @pytest.mark.parametrize("offset", [0.099, -0.099])
-def test_bench_takes_a_map_within_the_limit(monkeypatch, capsys, tmp_path, offset):
-    assert bench_with_words_off(monkeypatch, tmp_path, offset) == 0
+def test_bench_takes_a_map_within_the_limit(monkeypatch, capsys, tmp_path, offset, off):
+    assert bench_with_words_off(monkeypatch, tmp_path, offset, off) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["map_check_lsb"]) == pytest.approx(0.099, abs=1e-6)
+    assert float(figures[f"map_check_{off}_lsb"]) == pytest.approx(0.099, abs=1e-6)
+    assert (tmp_path / "share_map.txt").is_file() and (tmp_path / "share_map_swing.txt").is_file()
+
+
+# make thd-gate
+def make_gate(folder, header=None, cells=None):
+    run = folder / "build" / "signoff" / "dac2c_sky130" / "spec" / "thd" / "tt"
+    run.mkdir(parents=True)
+    if header is not None:
+        (run / "header.spice").write_text(header)
+    if cells is not None:
+        (run / "cells.spice").write_text(cells)
+    root = Path(__file__).resolve().parent.parent
+    # The target runs from the test's folder, so the checkout goes on the path ahead of any install.
+    return subprocess.run(["make", "--no-print-directory", "-C", str(folder), "-f", str(root / "Makefile"), "thd-gate",
+                           "GATE_CORNERS=tt"], capture_output=True, text=True, check=False,
+                          env=dict(os.environ, PYTHONPATH=str(root)))
+
+
+def kit_header():
+    return f".lib {os.environ.get('PDK_ROOT', '')}/sky130A/libs.tech/combined/sky130.lib.spice tt\n.param vdd=1.8\n"
+
+
+def test_gate_target_fails_without_a_bench_run(tmp_path):
+    done = make_gate(tmp_path)
+    assert done.returncode != 0 and "no thd bench run at tt" in done.stdout
+
+
+def test_gate_target_fails_without_vdd(tmp_path):
+    done = make_gate(tmp_path, header=kit_header().replace(".param vdd=1.8\n", ""), cells="* cell\n")
+    assert done.returncode != 0 and "no vdd in" in done.stdout
+
+
+def test_gate_target_fails_on_a_garbled_netlist(tmp_path):
+    done = make_gate(tmp_path, header=kit_header(), cells=(CASES / "gate_garbled_cells.spice").read_text())
+    assert done.returncode != 0
+    assert "thd bench: ngspice" in done.stderr and "thd_gate_db" not in done.stdout

@@ -328,7 +328,7 @@ proc switch_side {} {
     switch_hwire locali [expr {$xgz - 0.165}] [expr {$x0 + 0.1}] $ybn 0.17
     switch_stack $xga $ybp 1 4
     switch_cut mcon [expr {$xga - 0.085}] [expr {$ybp - 0.085}] [expr {$xga + 0.085}] [expr {$ybp + 0.085}]
-    switch_stack $xgz $ybn 1 3
+    switch_center metal1 $xgz $ybn 0.32 0.32
     switch_cut mcon [expr {$xgz - 0.085}] [expr {$ybn - 0.085}] [expr {$xgz + 0.085}] [expr {$ybn + 0.085}]
 
     # inputs from the logic
@@ -337,8 +337,28 @@ proc switch_side {} {
     set xz $::switch_in(z)
     switch_vwire metal3 $xx 0 1.0 0.4
     switch_vwire metal3 $xy 0 2.7 0.4
-    switch_vwire metal3 $xz 0 [expr {$ybn + 0.25}] 0.4
-    switch_rect metal3 $xgz [expr {$ybn - 0.25}] $xz [expr {$ybn + 0.25}]
+
+    # gz drops to met2 under the ga crossing and to met1 into its gate bar, so that
+    # a vss met3 shield can lie between it and ga on met4 at both crossings
+    set yga [expr {3.6 + $P(cg_vref.l) / 2.0}]
+    set yz1 [expr {$yga - 1.5}]
+    set yz2 [expr {$yga + 1.5}]
+    switch_vwire metal3 $xz 0 $yz1 0.4
+    switch_stack $xz $yz1 2 3
+    switch_vwire metal2 $xz $yz1 $yz2 0.4
+    switch_stack $xz $yz2 2 3
+    switch_vwire metal3 $xz $yz2 $ybn 0.4
+    switch_stack $xz $ybn 1 3
+    switch_hwire metal1 $xz $xgz $ybn 0.4
+
+    # vss shields over the crossings, tied to the ring by an arm and to the vn line
+    set xarm [expr {$xz + 0.75}]
+    switch_rect metal3 [expr {$xz - 0.6}] [expr {$yz1 + 0.55}] [expr {$xarm + 0.2}] [expr {$yz2 - 0.55}]
+    switch_vwire metal3 $xarm 0.35 [expr {$::switch_y(bot) - 0.3}] 0.4
+    switch_stack $xarm 0.6 1 3
+    set vn $::switch_y(vn)
+    switch_rect metal3 [expr {$xz + 0.55}] [expr {$::switch_y(bot) - 0.3}] [expr {$xgz + 0.25}] [expr {$vn + 0.25}]
+    switch_stack [expr {$xz + 0.95}] $vn 2 3
 
     # shifter capacitors
     set cg $P(cg_vref.w)
@@ -353,7 +373,6 @@ proc switch_side {} {
 
     # keeper pair and its gate wiring on met4
     lassign [switch_keeper [expr {$xz + 1.0}] 2.6] xg yg xh yh
-    set yga [expr {3.6 + $P(cg_vref.l) / 2.0}]
     switch_vwire metal4 $xg $yg [expr {$yga + 0.2}] 0.4
     switch_hwire metal4 [expr {[lindex $cgregion 2] - 0.2}] [expr {$xg + 0.2}] $yga 0.4
     switch_vwire metal4 $xga [expr {$yga - 0.2}] $ybp 0.4
@@ -507,10 +526,28 @@ proc switch_draw {} {
     set cgx [expr {-$cg / 2.0}]
     set chx2 [expr {min(-3.2, $cgx - 1.48)}]
     set xys [switch_snap [expr {$chx2 - $ch / 2.0}]]
-    set xsn [switch_snap [expr {-$cgx + 1.75}]]
-    set xk [switch_snap [expr {$xsn + 0.2}]]
+    # sn runs right of the keeper, so that the keeper's gs wiring does not cross it
+    set xk [switch_snap [expr {-$cgx + 1.95}]]
+    set xsn [switch_snap [expr {$xk + 2.25}]]
     switch_vwire metal3 $xsn 0 [expr {7.8 + $lift}] 0.4
-    switch_hwire metal3 -3.8 [expr {$xsn + 0.2}] [expr {7.6 + $lift}] 0.4
+
+    # vss wall between sn and the gb riser of side B
+    set xwall [expr {$xsn + 0.675}]
+    switch_vwire metal3 $xwall 0.35 [expr {7.8 + $lift}] 0.35
+    switch_stack [expr {$xsn + 0.75}] 0.6 1 3
+
+    # sn drops to met2 where gs crosses it on met4, under a vss met3 shield tied to the plate above
+    # (the shield keeps 1.4 um from the Cg below for capm.11)
+    set ysn [expr {7.6 + $lift}]
+    switch_hwire metal3 -3.8 -1.6 $ysn 0.4
+    switch_hwire metal3 1.6 [expr {$xsn + 0.2}] $ysn 0.4
+    switch_hwire metal2 -1.6 1.6 $ysn 0.4
+    switch_stack -1.6 $ysn 2 3
+    switch_stack 1.6 $ysn 2 3
+    switch_rect metal3 -0.95 [expr {$ysn - 0.2}] 0.95 [expr {8.6 + $lift - 0.55}]
+    # One tie, right of the axis: a tie on the left comes within 0.4 um of the contact
+    # stack of a lone share finger in the left half (met3.3c next to the wide plate).
+    switch_vwire metal3 0.75 [expr {$ysn - 0.2}] [expr {$::switch_y(mida) - 0.9}] 0.4
     set cgregion [switch_mim $cgx 2.6 $cg $P(cg_share.l)]
     set chregion [switch_mim [expr {$chx2 - $ch}] 2.6 $ch $P(ch.l)]
     switch_vwire metal3 0 0 2.7 0.4

@@ -18,7 +18,15 @@ LSB_CODES = 2**BITS
 # 512 puts a lone charge at the MSB after nine charges to vss, so its last share
 # gives the charged weight directly. 511 against 512 is the major-carry step.
 WORDS = ((512, 1), (512, -1), (511, 1))
-LOADS = ("light", "heavy")
+LOADS = ("nominal", "upper", "swing")
+
+# Loads on out, every one a kit device: the cap_mim_m3_1 side of the nominal (3.0 fF, the
+# dummy on top_a) and upper (4.0 fF) linear load in um, and the W and L of the nfet_01v8
+# gates in um. The benches and the thd bench are held to these by tests.
+MIM_SIDE_UM = {"nominal": 1.075, "upper": 1.265}
+SWING_GATE_UM = (1.0, 0.15)
+READER_GATE_UM = (1.0, 0.5)
+
 WAVE = "delta_wave.txt"
 
 # Read a little before each clk edge, so that no point of the edge itself enters the interpolation.
@@ -158,12 +166,18 @@ def measure(wave, load):
     }
 
 
+def worst(found):
+    """The load whose delta lies furthest from 0, the first of LOADS on a tie."""
+    return max(LOADS, key=lambda load: (abs(found[load]["delta_pct"]), -LOADS.index(load)))
+
+
 def figures(wave):
-    """delta_abs_pct is the worse of both loads. delta_pct, a_plus and a_minus are those of the heavy load."""
+    """delta_pct, delta_abs_pct and the other figures are those of the load with the largest abs(delta)."""
     found = {load: measure(wave, load) for load in LOADS}
-    result = dict(found["heavy"])
-    result["delta_light_pct"] = found["light"]["delta_pct"]
-    result["delta_abs_pct"] = max(abs(found[load]["delta_pct"]) for load in LOADS)
+    result = dict(found[worst(found)])
+    result["delta_abs_pct"] = abs(result["delta_pct"])
+    for load in LOADS:
+        result[f"delta_{load}_pct"] = found[load]["delta_pct"]
     return result
 
 
@@ -172,8 +186,8 @@ def names():
 
 
 def report(values):
-    order = ["delta_pct", "delta_abs_pct", "delta_light_pct", "a_plus", "a_minus", "v_plus", "v_minus",
-             "carry_lsb", "carry_model_lsb"]
+    order = ["delta_pct", "delta_abs_pct", *[f"delta_{load}_pct" for load in LOADS], "a_plus", "a_minus",
+             "v_plus", "v_minus", "carry_lsb", "carry_model_lsb"]
     return "\n".join(f"{name} = {values[name]:.8g}" for name in order)
 
 

@@ -43,11 +43,24 @@ WORD_RMS_LSB = 0.1
 WAVE_NAMES = ("vref", "top_a", "out")
 NGSPICE_SECONDS = 3600
 
-# the delta bench's heavy load on out
+# Loads on out per kit, {name} and {out} filled in per cell. The bench runs the upper linear
+# load and the swinging gate as two cells of one deck, and thd-gate runs the reader's gate alone.
+UPPER_UM = timing.MIM_SIDE_UM["upper"]
 LOADS = {
-    "sky130": "xload vss out vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29\n"
-              "cwire out vss 1f\n",
+    "sky130": {
+        "linear": f"x{{name}} {{out}} vss sky130_fd_pr__cap_mim_m3_1 w={UPPER_UM:g} l={UPPER_UM:g}",
+        "swing": "x{name} vss {out} vss vss sky130_fd_pr__nfet_01v8 W=%g L=%g nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+                 % timing.SWING_GATE_UM,
+        "gate": "x{name} vss {out} vss vss sky130_fd_pr__nfet_01v8 W=%g L=%g nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+                % timing.READER_GATE_UM,
+    },
 }
+BENCH_CELLS = ("linear", "swing")
+
+# gate capacitance from 0 to vref, one AC point at each bias
+GATE_BIASES = 11
+GATE_FREQUENCY = 1e6
+GATE_LINE = "gate_cv"
 
 
 # patterns
@@ -115,7 +128,23 @@ def run_stop(words):
     return float(f"{timing.run_end(range(words + 1)):.9e}")
 
 
-def deck(title, header, netlist, pattern, wave, stop, kit):
+def cell_names(cells):
+    """Instance, out net and wave column suffix of every cell. A lone cell keeps the plain names."""
+    if len(cells) == 1:
+        return {cells[0]: ("xdut", "out", "")}
+    return {cell: (f"x{cell}", f"out_{cell}", f"_{cell}") for cell in cells}
+
+
+def deck(title, header, netlist, pattern, wave, stop, kit, cells=("linear",)):
+    if not cells or len(set(cells)) != len(cells):
+        raise BenchError(f"a deck needs distinct cells, got {cells}")
+    instances, probes, columns = [], [], ["vref"]
+    for cell, (instance, out, suffix) in cell_names(cells).items():
+        instances.append(f"{instance} vdd vss vref clk rst d swap {out} madpas_dac2c")
+        instances.append(LOADS[kit][cell].format(name=f"load{suffix}", out=out))
+        probes += [f"let top_a{suffix} = v({instance}.top_a)", f"let plate_out{suffix} = v({out})"]
+        columns += [f"top_a{suffix}", f"plate_out{suffix}"]
+
     # Twelve digits, because with eight two time steps less than 0.1 ps apart print as one time
     # after 10 us, and the wave reader refuses a time that does not rise.
     return "\n".join([
@@ -126,38 +155,38 @@ def deck(title, header, netlist, pattern, wave, stop, kit):
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
         f"vref vref 0 {VREF}",
-        "xdut vdd vss vref clk rst d swap out madpas_dac2c",
-        LOADS[kit].rstrip("\n"),
+        *instances,
         ".control",
         f"tran 0.1n {stop:.9e} 0 0.5n",
         "let vref = v(vref)",
-        "let top_a = v(xdut.top_a)",
-        "let plate_out = v(out)",
+        *probes,
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
-        f"wrdata {wave} vref top_a plate_out",
+        f"wrdata {wave} {' '.join(columns)}",
         ".endc",
         ".end",
         "",
     ])
 
 
-def simulate(name, bits, t, folder, header, netlist, kit):
-    """Runs the words through the cell and returns the wave of vref, top_a and out."""
+def simulate(name, bits, t, folder, header, netlist, kit, cells=BENCH_CELLS):
+    """Runs the words through every cell in one deck and returns each cell's wave of vref, top_a and out."""
     all_bits, all_t = framed(bits, t)
     pattern = folder / f"{name}_pattern.sp"
     pattern.write_text(pwl_sources(all_bits, all_t, FA))
     stop = run_stop(bits.shape[0])
     deck_path = folder / f"{name}.sp"
-    deck_path.write_text(deck(name, header, netlist, pattern.name, f"{name}_wave.txt", stop, kit))
+    deck_path.write_text(deck(name, header, netlist, pattern.name, f"{name}_wave.txt", stop, kit, cells))
     run_ngspice(folder, deck_path.name, NGSPICE_SECONDS)
-    return read_wave(folder / f"{name}_wave.txt", stop)
+    return {cell: read_wave(folder / f"{name}_wave.txt", stop, suffix)
+            for cell, (_, _, suffix) in cell_names(cells).items()}
 
 
-def read_wave(path, stop):
-    wave = timing.read_wave(path, ["vref", "top_a", "plate_out"], stop)
-    return {"time": wave["time"], "vref": wave["vref"], "top_a": wave["top_a"], "out": wave["plate_out"]}
+def read_wave(path, stop, suffix=""):
+    names = [f"top_a{suffix}", f"plate_out{suffix}"]
+    wave = timing.read_wave(path, ["vref", *names], stop)
+    return {"time": wave["time"], "vref": wave["vref"], "top_a": wave[names[0]], "out": wave[names[1]]}
 
 
 # what the cell did
@@ -292,10 +321,11 @@ def pick_smoothing(errors):
     return min(errors, key=lambda smoothing: (errors[smoothing], smoothing))
 
 
-def check_map_error(error, limit=WORD_RMS_LSB):
+def check_map_error(error, limit=WORD_RMS_LSB, cell=""):
     """The map must predict the schedule words, which it was not fitted on, within the reference's limit."""
     if not error <= limit:
-        raise BenchError(f"the share map misses the schedule words by {error:.3g} LSB rms, over {limit:g} LSB")
+        where = f" of the {cell} cell" if cell else ""
+        raise BenchError(f"the share map{where} misses the schedule words by {error:.3g} LSB rms, over {limit:g} LSB")
     return error
 
 
@@ -420,28 +450,29 @@ def loop_figures(share_map, delta_eval, words=2**16, seed=1):
 
 
 # the bench
-def measure(folder, header, netlist, kit, pdk_root):
-    schedule_bits, schedule_t = schedule_pattern()
-    wave = simulate("schedule", schedule_bits, schedule_t, folder, header, netlist, kit)
-    schedule = shares(wave, schedule_bits.shape[0])
+def share_map_file(cell):
+    """The linear cell's map keeps the plain name, because thd-reference runs that load alone."""
+    return "share_map.txt" if cell in ("linear", "gate") else f"share_map_{cell}.txt"
+
+
+def cell_figures(cell, schedule_wave, map_wave, folder, sigma, patterns):
+    schedule_bits, schedule_t, map_bits, map_t = patterns
+    schedule = shares(schedule_wave, schedule_bits.shape[0])
     checked = check_schedule(charged_plates(schedule))
     check = {"points": map_points(schedule, schedule_t, schedule_bits), "bits": schedule_bits, "t": schedule_t,
              "words": schedule["read"][:, -1]}
 
-    map_bits, map_t = map_pattern()
-    wave = simulate("map", map_bits, map_t, folder, header, netlist, kit)
-    found = shares(wave, map_bits.shape[0])
+    found = shares(map_wave, map_bits.shape[0])
     seen = check_map_swaps(found, map_t)
     reset = float(np.mean(found["before_out"][:, 0]))
     share_map, points, residual, smoothing, check_error = build_map(map_points(found, map_t, map_bits), check, reset)
-    sharemap.write(folder / "share_map.txt", share_map,
-                   f"share map of madpas_dac2c written by python3 -m madpas.benches.thd in {folder.name}")
-    check_map_error(check_error)
+    sharemap.write(folder / share_map_file(cell), share_map,
+                   f"share map of madpas_dac2c with the {cell} load, written by python3 -m madpas.benches.thd "
+                   f"in {folder.name}")
+    check_map_error(check_error, cell=cell)
 
-    sigma = mismatch_sigma(netlist, pdk_root)
     delta_map = sharemap.delta(share_map)
     delta_eval = evaluation_delta(delta_map, sigma)
-
     values = {
         "schedule_bits": checked,
         "map_words": map_bits.shape[0],
@@ -457,20 +488,136 @@ def measure(folder, header, netlist, kit, pdk_root):
     return values
 
 
-ORDER = ("thd_db", "thd2_db", "thd_unshaped_db", "thd_cell_db", "thd_carried_db", "thd_reading_db",
-         "thd_same_db", "thd_flip_db", "coupling_ppm", "delta_map_pct", "sigma_delta_pct", "delta_eval_pct",
-         "map_smoothing", "map_check_lsb", "map_fit_lsb", "dep_first_lsb", "dep_plate_lsb", "dep_rail_lsb",
-         "schedule_bits", "map_words", "map_swaps_seen")
+def measure_cells(folder, header, netlist, kit, pdk_root, cells=BENCH_CELLS):
+    """Figures of every cell, from one schedule deck and one map deck that hold all the cells."""
+    schedule_bits, schedule_t = schedule_pattern()
+    map_bits, map_t = map_pattern()
+    schedule_waves = simulate("schedule", schedule_bits, schedule_t, folder, header, netlist, kit, cells)
+    map_waves = simulate("map", map_bits, map_t, folder, header, netlist, kit, cells)
+    sigma = mismatch_sigma(netlist, pdk_root)
+    patterns = (schedule_bits, schedule_t, map_bits, map_t)
+    return {cell: cell_figures(cell, schedule_waves[cell], map_waves[cell], folder, sigma, patterns)
+            for cell in cells}
 
 
-def report(values):
-    return "\n".join(f"{name} = {values[name]:.8g}" for name in ORDER)
+def worse_cell(found):
+    """The cell with the higher thd_db, the first of BENCH_CELLS on a tie."""
+    return max(BENCH_CELLS, key=lambda cell: (found[cell]["thd_db"], -BENCH_CELLS.index(cell)))
+
+
+def combine(found):
+    """thd_db, thd2_db and map_check_lsb are the worse of the two cells, each on its own. The other
+    figures are those of the cell with the worse thd_db (thd_worse_swing is 1 for the swinging load)."""
+    worse = worse_cell(found)
+    values = dict(found[worse])
+    values["thd_worse_swing"] = float(worse == "swing")
+    for name in ("thd_db", "thd2_db", "map_check_lsb"):
+        values[name] = max(found[cell][name] for cell in BENCH_CELLS)
+    values["schedule_bits"] = sum(found[cell]["schedule_bits"] for cell in BENCH_CELLS)
+    for cell in BENCH_CELLS:
+        values[f"thd_{cell}_db"] = found[cell]["thd_db"]
+        values[f"thd2_{cell}_db"] = found[cell]["thd2_db"]
+        values[f"map_check_{cell}_lsb"] = found[cell]["map_check_lsb"]
+    return values
+
+
+def measure(folder, header, netlist, kit, pdk_root):
+    return combine(measure_cells(folder, header, netlist, kit, pdk_root))
+
+
+def measure_gate(folder, header, netlist, kit, pdk_root):
+    """The bench's map and loop with the reader's gate alone on out, and the swing of both gates."""
+    values = measure_cells(folder, header, netlist, kit, pdk_root, ("gate",))["gate"]
+    values["thd_gate_db"] = values["thd_db"]
+    values.update(gate_swing(folder, header, kit))
+    return values
+
+
+# gate capacitance over 0 to vref
+def gate_deck(header, kit, biases=GATE_BIASES):
+    levels = " ".join(f"{VREF * step / (biases - 1):.6g}" for step in range(biases))
+    return "\n".join([
+        "* gate capacitance of the loads on out",
+        f".include {header}",
+        "vss vss 0 0",
+        "vgate g_gate 0 dc 0 ac 1",
+        LOADS[kit]["gate"].format(name="gate", out="g_gate"),
+        "vswing g_swing 0 dc 0 ac 1",
+        LOADS[kit]["swing"].format(name="swing", out="g_swing"),
+        ".control",
+        f"foreach bias {levels}",
+        "alter vgate dc = $bias",
+        "alter vswing dc = $bias",
+        f"ac lin 1 {GATE_FREQUENCY:g} {GATE_FREQUENCY:g}",
+        f"let c_gate = -imag(i(vgate)) / (2 * pi * {GATE_FREQUENCY:g})",
+        f"let c_swing = -imag(i(vswing)) / (2 * pi * {GATE_FREQUENCY:g})",
+        f"echo {GATE_LINE} $bias $&c_gate $&c_swing",
+        "end",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def read_gate_log(log, biases=GATE_BIASES):
+    """Capacitances in fF of both gates at every bias, from the gate deck's log."""
+    rows = []
+    for line in log.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != GATE_LINE:
+            continue
+        if len(fields) != 4:
+            raise BenchError(f"gate run: cannot read the line '{line.strip()}'")
+        try:
+            row = [float(field) for field in fields[1:]]
+        except ValueError:
+            raise BenchError(f"gate run: cannot read the line '{line.strip()}'") from None
+        if not all(math.isfinite(value) for value in row):
+            raise BenchError(f"gate run: the line '{line.strip()}' holds a value that is not finite")
+        rows.append(row)
+    if len(rows) != biases:
+        raise BenchError(f"gate run: {len(rows)} biases instead of {biases}")
+    table = np.array(rows)
+    if np.any(np.diff(table[:, 0]) <= 0) or np.any(table[:, 1:] <= 0):
+        raise BenchError("gate run: the biases do not rise or a capacitance is not above 0")
+    return table[:, 0], 1e15 * table[:, 1], 1e15 * table[:, 2]
+
+
+def swing_figures(gate_ff, swing_ff):
+    values = {}
+    for name, farads in (("gate", gate_ff), ("swing", swing_ff)):
+        values[f"{name}_c_min_ff"] = float(np.min(farads))
+        values[f"{name}_c_max_ff"] = float(np.max(farads))
+        values[f"{name}_swing_ff"] = values[f"{name}_c_max_ff"] - values[f"{name}_c_min_ff"]
+    return values
+
+
+def gate_swing(folder, header, kit):
+    (folder / "gate_cv.sp").write_text(gate_deck(header, kit))
+    _, gate_ff, swing_ff = read_gate_log(run_ngspice(folder, "gate_cv.sp", NGSPICE_SECONDS))
+    return swing_figures(gate_ff, swing_ff)
+
+
+CELL_ORDER = ("thd_db", "thd2_db", "thd_unshaped_db", "thd_cell_db", "thd_carried_db", "thd_reading_db",
+              "thd_same_db", "thd_flip_db", "coupling_ppm", "delta_map_pct", "sigma_delta_pct", "delta_eval_pct",
+              "map_smoothing", "map_check_lsb", "map_fit_lsb", "dep_first_lsb", "dep_plate_lsb", "dep_rail_lsb",
+              "schedule_bits", "map_words", "map_swaps_seen")
+ORDER = (CELL_ORDER[:2] + ("thd_linear_db", "thd_swing_db", "thd2_linear_db", "thd2_swing_db", "thd_worse_swing")
+         + CELL_ORDER[2:14] + ("map_check_linear_lsb", "map_check_swing_lsb") + CELL_ORDER[14:])
+GATE_ORDER = (("thd_gate_db",) + CELL_ORDER
+              + tuple(f"{name}_{part}" for name in ("gate", "swing") for part in ("c_min_ff", "c_max_ff", "swing_ff")))
+
+
+def report(values, order=ORDER):
+    return "\n".join(f"{name} = {values[name]:.8g}" for name in order)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m madpas.benches.thd",
                                      description="THD bench of madpas_dac2c, run by signoff at each corner")
     parser.add_argument("--kit", required=True, choices=sorted(LOADS))
+    parser.add_argument("--load", default="bench", choices=("bench", "gate"),
+                        help="gate: the reader's W 1 / L 0.5 um gate alone on out, outside CI")
     args = parser.parse_args(argv)
     try:
         folder = Path(environment_text("SIGNOFF_DIR"))
@@ -482,14 +629,15 @@ def main(argv=None):
         for path in (header, netlist):
             if not Path(path).is_file():
                 raise BenchError(f"{path}: no such file")
-        values = measure(folder, header, netlist, args.kit, os.environ.get("PDK_ROOT", ""))
+        run = measure_gate if args.load == "gate" else measure
+        values = run(folder, header, netlist, args.kit, os.environ.get("PDK_ROOT", ""))
     except (BenchError, sharemap.MapError, extracted.NetlistError) as error:
         print(f"thd bench: {error}", file=sys.stderr)
         return 1
     if not all(math.isfinite(value) for value in values.values()):
         print("thd bench: a figure is not finite", file=sys.stderr)
         return 1
-    print(report(values))
+    print(report(values, GATE_ORDER if args.load == "gate" else ORDER))
     return 0
 
 

@@ -14,6 +14,9 @@ C {lab_pin.sym} -100 -20 0 0 {name=l_rst sig_type=std_logic lab=rst}
 C {lab_pin.sym} -100 0 0 0 {name=l_d sig_type=std_logic lab=d}
 C {lab_pin.sym} -100 20 0 0 {name=l_swap sig_type=std_logic lab=swap}
 C {lab_pin.sym} 100 0 0 1 {name=l_out sig_type=std_logic lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 200 0 0 {name=CLUPPER W=1.265 L=1.265 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 100 170 0 0 {name=l_CLUPPER_c0 sig_type=std_logic lab=out}
+C {lab_pin.sym} 100 230 0 0 {name=l_CLUPPER_c1 sig_type=std_logic lab=0}
 C {vsource.sym} -400 -200 0 0 {name=vvdd value="dc \{vdd\}" savecurrent=false}
 C {lab_pin.sym} -400 -230 0 0 {name=l_vvdd_p sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -400 -170 0 0 {name=l_vvdd_m sig_type=std_logic lab=0}

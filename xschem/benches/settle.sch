@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {settle bench, out loaded by the buffer gate and 1 fF of wire} -600 -300 0 0 0.4 0.4 {}
+T {settle bench, out loaded by 4.0 fF of cap_mim_m3_1} -600 -300 0 0 0.4 0.4 {}
 T {xschem sees clk, rst, d and swap driven only through the 0 A sources. The PWL sources are in the included pattern,
 which holds each input at its value only inside the setup and hold window around the rising clk edge.} -600 480 0 0 0.3 0.3 {}
 C {vsource.sym} -600 400 0 0 {name=vdd value="\{vdd\}" savecurrent=false}
@@ -38,14 +38,9 @@ C {lab_pin.sym} -100 -20 0 0 {name=l_xdut_rst sig_type=std_logic lab=rst}
 C {lab_pin.sym} -100 0 0 0 {name=l_xdut_d sig_type=std_logic lab=d}
 C {lab_pin.sym} -100 20 0 0 {name=l_xdut_swap sig_type=std_logic lab=swap}
 C {lab_pin.sym} 100 0 0 1 {name=l_xdut_out sig_type=std_logic lab=out}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=ML W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 170 0 1 {name=l_ML_d sig_type=std_logic lab=vss}
-C {lab_pin.sym} 180 200 0 0 {name=l_ML_g sig_type=std_logic lab=out}
-C {lab_pin.sym} 220 230 0 1 {name=l_ML_s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 200 0 1 {name=l_ML_b sig_type=std_logic lab=vss}
-C {capa.sym} 300 200 0 0 {name=CW m=1 value=1f}
-C {lab_pin.sym} 300 170 0 0 {name=l_CW_p sig_type=std_logic lab=out}
-C {lab_pin.sym} 300 230 0 0 {name=l_CW_m sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 0 {name=CLUPPER W=1.265 L=1.265 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 200 170 0 0 {name=l_CLUPPER_c0 sig_type=std_logic lab=out}
+C {lab_pin.sym} 200 230 0 0 {name=l_CLUPPER_c1 sig_type=std_logic lab=vss}
 C {code_shown.sym} -600 600 0 0 {name=control only_toplevel=false value=".include settle_pattern.sp
 * The keeper nodes are xsa_h in the extracted cell and xsa.h in the schematic. ngspice skips a saved
 * node that the netlist lacks, so we save both names and write the oxide wave before any let.
