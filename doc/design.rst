@@ -957,6 +957,14 @@ the swinging one everywhere, because the dummy on top_a matches the nominal line
 load, and the Monte Carlo stretch row reads 0.114 % at tt. The two-cell thd bench takes
 158 s at tt against 77 s for one cell.
 
+The fresh-clone CI run of commit cd4e02b (``CI=true HOME=$(mktemp -d) bash .ci/run`` on
+eight cores shared with other runs, 25.6 min), on the cell with the shielded gate routes
+of section Switch block, read thd_db -75.58, -72.97, -74.96 and -73.41 dB at tt, ss,
+ss_cold and ff, thd2_db -76.22, -71.96, -75.77 and -74.92 dB, delta_abs_pct 0.076,
+0.093, 0.102 and 0.058 %, error_lsb 0.0012 to 0.0099 LSB, sampled_uv 43.2 to 57.3 uV,
+power_uw 26.8 to 35.9 uW and area 8751 um2. The least t_phase / tau was 16.7 (share
+switch, ss_cold), and oxide_v was 1.926, 1.735, 1.945 and 2.035 V.
+
 .. table:: Figures per corner of the redrawn cell, from the fresh-clone CI run of commit 94af8ab (``CI=true HOME=$(mktemp -d) bash .ci/run`` on two cores, 38.8 min)
 
    ========================  ===========  ===========  ===========  ===========  ==========
@@ -1186,6 +1194,44 @@ per plate and rail cannot hold. The agreement is therefore met at tt and ff and 
 at ss_cold, where the thd bench's figure is a loop estimate that the cell does not
 confirm word by word. The redrawn cell settles there, and its reference agrees at all
 four corners (section Switch redesign after extraction).
+
+Extraction with wire resistance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff extracts with parasitics "c", so wire resistance is in no figure of the
+sign-off. We extracted the cell of commit f61b612 once with ``parasitics = "rc"`` on
+its [[cell]] (``signoff extract``), which gives 6306 resistors and 1913 capacitors
+against 600 capacitors with "c", and ran the settle bench's deck on it at ss_cold and
+ff. Through ``signoff sim`` neither settle run finished within signoff's 30-minute
+time-out, so both were run with ngspice directly on copies of the bench's run folders
+(one thread each) and posted with ``python3 -m madpas.benches.settle``. The ff run took
+3086 s of one core, against about 90 s with "c".
+
+.. table:: Settle bench at ff with "c" and "rc" extraction (cell of commit f61b612)
+
+   ===============  ==========  ==========
+   Figure           c           rc
+   ===============  ==========  ==========
+   error_lsb (LSB)  0.0061      0.0089
+   settle_ns        1.91        2.52
+   ratio_share      114.8       5.19
+   ratio_vref       45.5        32.6
+   ratio_vss        144.7       67.3
+   oxide_v (V)      2.063       2.100
+   ===============  ==========  ==========
+
+error_lsb stays far inside its row, but ratio_share falls from 114.8 to 5.19, more
+than 10 % of its margin. The share step that sets it (word 8, bit 5, 626 mV) falls to
+77 uV within 4.6 ns, as with "c", and then leaves a tail of about 50 uV that decays
+with a time constant near 10 ns and ends its phase at 4.9 uV. The fit window of 10 mV
+to 30 uV sees only that tail. We read it as charge moving between the units of one
+plate through the met3 resistance of the array, which "c" cannot show, but we have not
+shown it. By the rule of the design review, "rc" should then become the extraction of
+the configuration. It cannot within CI's 60 minutes while one settle run takes 51
+minutes, so "c" stays and the item is listed under ``madpas:study:switches_sky130``.
+The ss_cold settle run and the thd bench at ss_cold and ff on the "rc" netlist had not
+finished when this was written, so how thd_db moves is not known.
+
 
 Faults
 ~~~~~~
