@@ -1229,8 +1229,15 @@ plate through the met3 resistance of the array, which "c" cannot show, but we ha
 shown it. By the rule of the design review, "rc" should then become the extraction of
 the configuration. It cannot within CI's 60 minutes while one settle run takes 51
 minutes, so "c" stays and the item is listed under ``madpas:study:switches_sky130``.
-The ss_cold settle run and the thd bench at ss_cold and ff on the "rc" netlist had not
-finished when this was written, so how thd_db moves is not known.
+At ss_cold the "rc" netlist did not convert at all (3133 s of one core). ga and gb
+stayed between 0.97 and 1.03 V, so the vref PMOS never turned on, the keeper node xsa_h
+rose to 1.51 V, top_a and out stayed within 4 mV of vss, and error_lsb read 1023 LSB.
+ngspice found that run's operating point only through its transient fallback, after
+gmin and source stepping failed, while the ff run and every "c" run converged by gmin
+stepping. Whether the vref shifters' keepers can start in that state in the real cell,
+or only from this operating point, is not known, and it was not traced. The thd bench
+at ss_cold and ff on the "rc" netlist had not finished when this was written, so how
+thd_db moves is not known.
 
 
 Faults
