@@ -71,7 +71,7 @@ Each row is a fault that was shown in the plan of ``madpas_dac2c`` before design
      - The switch study sized every switch to t_phase / tau between 9.5 and 12 on the schematic with 20 fF of plate wiring. The extracted cell read 16.1 LSB at ss_cold against 0.25 LSB, because the extracted wiring on the shifter gate nodes lowered the coupling ratio and the share gate reached only about -0.22 V.
      - high
      - Every switch is sized for t_phase / tau of at least 14 at the worst corner on the extracted cell, with the gate-node wiring in the drive's ratio. The redrawn block has Cg of 9 x 9 um (share) and 8 x 8 um (vref), drivers three times wider, a 0.5 um share switch, a 0.7 um vref PMOS and shorter delay cells.
-     - The settle row at every corner in CI and the settle bench's ratio figures from the extracted cell (``make``: error_lsb 0.0012 to 0.0090 LSB, ratio_share at least 16.7, ratio_vref at least 18.3, ratio_vss at least 37.8). share_tenth_width is caught by spec:settle (36.6 LSB at ss_cold). The crossings are not run (``madpas:crossings:sky130``).
+     - The settle row at every corner in CI and the settle bench's ratio figures from the extracted cell (``make``: error_lsb 0.0012 to 0.0090 LSB, ratio_share at least 16.7, ratio_vref at least 18.3, ratio_vss at least 37.8). share_tenth_width is caught by spec:settle (36.6 LSB at ss_cold). At ff and 125 C the cell fails to convert, the held plate leaking through the off vref PMOS (``madpas:crossings:sky130``).
    * - M4 c12_short sat on netgen's tolerance
      - 6.93 um on a 7 um unit is exactly 1 % of the length, which netgen accepts, and only 0.98 % of the capacitance.
      - medium

@@ -82,4 +82,4 @@ The benches hang the reader's loads of the architecture on out, each a kit devic
 
 ## Open items
 
-Every row of the specification that is not met yet, and every part that is not built yet, stands in signoff/pending with its reason. Its rows are still run and printed, and CI prints the list after every sign-off. At this stage the list holds, among others, the THD row on SKY130 (met at tt, missed at ss, ss_cold and ff), the two faults that can only be caught once that row is met (swap_stuck and top_coupling), the coupling between the plates, the gate-oxide check at ff, the crossings, the whole SG13G2 cell, `madpas size` and the views. Settling is met at every corner. The list itself is authoritative.
+Every row of the specification that is not met yet, and every part that is not built yet, stands in signoff/pending with its reason. Its rows are still run and printed, and CI prints the list after every sign-off. At this stage the list holds, among others, the THD row on SKY130 (met at tt, missed at ss, ss_cold and ff), the two faults that can only be caught once that row is met (swap_stuck and top_coupling), the coupling between the plates, the gate-oxide check at ff, the crossings (the cell fails to convert at ff and 125 C), the whole SG13G2 cell, `madpas size` and the views. Settling is met at every corner. The list itself is authoritative.
